@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIG := signoff/rowiqtrim.toml
+LOGIC := build/logic/iqcal_cosim.so
+RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
+
+.PHONY: all logic lint tables test cal signoff check clean
+
+all: logic
+
+# LOGIC
+$(LOGIC): $(RTL)
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && ngspice vlnggen ../../rtl/iqcal_cosim.v ../../rtl/iqcal.sv > vlnggen.log 2>&1 \
+		|| { tail -30 vlnggen.log; exit 1; }
+	test -f $(LOGIC) || { tail -30 build/logic/vlnggen.log; exit 1; }
+
+logic: $(LOGIC)
+
+lint:
+	verilator --lint-only -Wall rtl/iqcal_cosim.v rtl/iqcal.sv
+
+# SIZING TABLES
+tables:
+	$(PYTHON) tools/gmid.py --out tables
+
+# TESTS
+test: lint
+	$(PYTHON) -m pytest -q tests
+
+# CALIBRATION AT TYPICAL
+cal: logic
+	signoff sim $(CONFIG) cal --corner tt
+
+# SIGN-OFF
+signoff: logic
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+"""Calibration bench: the transistor trim search, then .ac at the frozen codes and their neighbours."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import irr  # noqa: E402
+
+TONE_HZ = 1e6
+STEP_S = 8e-6                 # 125 kHz step clock
+RESET_RELEASE_S = 46e-6       # logdet coupling settles first
+MAX_STEPS = 82
+INPUT_PEAK = 0.1              # per path, differential
+TARGET_GAIN_DB = 12.0
+BAND = (0.5e6, 2e6)
+BAND_SWEEP = "lin 31 0.5e6 2e6"         # 50 kHz steps, 1 MHz on the grid
+NEIGHBOUR_SWEEP = "lin 3 0.95e6 1.05e6"
+CHECK_TONES_HZ = (0.5e6, 1e6, 2e6)
+TONE_SETTLE_S = 12e-6         # the filter's slowest mode is near 2 us
+TONE_PERIODS = 4
+OFFSET_TOLERANCE_V = 1e-3
+CODE_BITS = 5
+MID_CODE = 16
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ENVIRONMENT
+def setting(name: str) -> str:
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def write_spiceinit(folder: Path) -> None:
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# NETLIST
+def tone_phase_deg(imbalance_deg: float, imbalance_db: float) -> float:
+    """Start phase of the tone against the clock, different for each sign combination.
+
+    The residual image turns with the code, so detector ripple is not
+    sampled at one phase in use; each imbalance run sees another phase."""
+    index = 2 * (imbalance_deg < 0) + (imbalance_db < 0)
+    return 67.5 * index
+
+
+def circuit(header: str, netlist: str) -> str:
+    """Instances shared by every deck, in one order, because the kit draws mismatch per instance."""
+    bits = " ".join([f"a{i}" for i in range(CODE_BITS)] + [f"p{i}" for i in range(CODE_BITS)])
+    return f"""* rowiqtrim calibration bench
+.include {header}
+.include {netlist}
+.include {ROOT / 'circuits/iqi.spice'}
+.include {ROOT / 'circuits/rowiqtrim.spice'}
+.include {ROOT / 'benches/fixture.spice'}
+
+* CHANNEL
+XDUT ip in qp qn outp outn ibias clk det fell {bits} vdd vss rowiqtrim
+
+* MIXER OUTPUT IMPEDANCE AND ADC INPUT
+XMIP sip ip vss mixer_port
+XMIN sin in vss mixer_port
+XMQP sqp qp vss mixer_port
+XMQN sqn qn vss mixer_port
+XADP outp vss adc_port
+XADN outn vss adc_port
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Ibias vdd ibias 10u
+"""
+
+
+def sources(imbalance_db: float, imbalance_deg: float, image: bool, amplitude: float,
+            frequency: float, start_deg: float) -> str:
+    """Mixer I and Q as sine and AC sources about vdd/2; the AC part is one volt differential on I."""
+    i_phasor, q_phasor = irr.quadrature_phasors(imbalance_db, imbalance_deg, image)
+    lines = ["* MIXER I AND Q"]
+    for name, phasor in (("i", i_phasor), ("q", q_phasor)):
+        magnitude = abs(phasor)
+        phase = math.degrees(math.atan2(phasor.imag, phasor.real))
+        for side, sign in (("p", 1), ("n", -1)):
+            sine_phase = start_deg + phase + 90 + (0 if sign > 0 else 180)
+            ac_phase = phase + (0 if sign > 0 else 180)
+            lines.append(
+                f"Vs{name}{side} s{name}{side} 0 dc {{vdd/2}} ac {magnitude / 2:.6g} {ac_phase:.6f} "
+                f"sin({{vdd/2}} {amplitude * magnitude / 2:.6g} {frequency:.6g} 0 0 {sine_phase:.6f})")
+    return "\n".join(lines) + "\n"
+
+
+def logic_tran(library: Path) -> str:
+    """Step clock, reset and the calibration logic; placed after every instance."""
+    outputs = " ".join(["dn"] + [f"dp{i}" for i in reversed(range(CODE_BITS))]
+                       + [f"da{i}" for i in reversed(range(CODE_BITS))])
+    analog = " ".join(["done"] + [f"p{i}" for i in reversed(range(CODE_BITS))]
+                      + [f"a{i}" for i in reversed(range(CODE_BITS))])
+    return f"""* STEP CLOCK AND RESET
+Vclk clk 0 pulse(0 {{vdd}} 0 2n 2n {STEP_S / 2 - 2e-9:.6g} {STEP_S:.6g})
+Vrst rst_n 0 pwl(0 0 {RESET_RELEASE_S:.6g} 0 {RESET_RELEASE_S + 10e-9:.6g} {{vdd}})
+
+* CALIBRATION LOGIC
+* d_cosim lists ports MSB first; the bridges feed the kit inverters inside iqi.
+Alogin [fell rst_n clk] [dfell drst dclk] logic_in
+Acal [dfell drst dclk] [{outputs}] logic_core
+Alogout [{outputs}] [{analog}] logic_out
+.model logic_in adc_bridge(in_low={{vdd*0.3}} in_high={{vdd*0.7}})
+.model logic_core d_cosim simulation="{library}"
+.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n)
+
+* SETTLED-FLAG DELAY
+* The run stops 10 us after done, so the last step has settled for the offset window.
+Rdone done done_late 1meg
+Cdone done_late 0 14.4p
+"""
+
+
+def logic_fixed(amp: int, phase: int) -> str:
+    lines = ["* FROZEN CODES", "Vclk clk 0 0"]
+    for prefix, code in (("a", amp), ("p", phase)):
+        for bit in range(CODE_BITS):
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {level}")
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+def ngspice(deck: Path, folder: Path) -> str:
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    # A tran halted by its stop condition reports doAnalyses too; that one is expected.
+    halted = "condition met: stop" in log
+    failed = re.search(r"(?m)^Error|simulation\(s\) aborted", log) or ("doAnalyses:" in log and not halted)
+    if result.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {deck.name}; see {deck.stem}.log\n{log[-1500:]}")
+    return log
+
+
+def value(log: str, name: str) -> float:
+    found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise BenchError(f"no value of {name} in the log")
+    return float(found[-1])
+
+
+def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: float) -> dict:
+    stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
+    deck = folder / "cal_tran.sp"
+    deck.write_text(common + stimulus + logic_tran(library) + f"""
+.options method=trap reltol=1e-3
+.control
+save v(outp) v(outn) v(done) v(done_late) v(det) v(fell) v(a0) v(a1) v(a2) v(a3) v(a4) v(p0) v(p1) v(p2) v(p3) v(p4)
+stop when v(done_late) > {vdd / 2}
+tran 20n {stop:.6g} 0 20n
+rusage
+let last = length(time) - 1
+let finished = v(done)[last] gt {vdd / 2}
+let stop_time = time[last]
+let amp = (v(a0)[last] gt {vdd / 2}) + 2*(v(a1)[last] gt {vdd / 2}) + 4*(v(a2)[last] gt {vdd / 2}) + 8*(v(a3)[last] gt {vdd / 2}) + 16*(v(a4)[last] gt {vdd / 2})
+let phase = (v(p0)[last] gt {vdd / 2}) + 2*(v(p1)[last] gt {vdd / 2}) + 4*(v(p2)[last] gt {vdd / 2}) + 8*(v(p3)[last] gt {vdd / 2}) + 16*(v(p4)[last] gt {vdd / 2})
+echo "finished = $&finished"
+echo "stop_time = $&stop_time"
+echo "amp_code = $&amp"
+echo "phase_code = $&phase"
+if finished
+  meas tran done_time when v(done)={vdd / 2} rise=1
+  let window_start = done_time + 2u
+  let window_stop = done_time + 10u
+  let out_diff = v(outp) - v(outn)
+  meas tran offset avg out_diff from=$&window_start to=$&window_stop
+  echo "done_time = $&done_time"
+  echo "offset = $&offset"
+end
+.endc
+.end
+""")
+    wall = time.time()
+    log = ngspice(deck, folder)
+    children = os.times()
+    if value(log, "finished") < 0.5:
+        raise BenchError("the calibration did not finish within the step budget")
+    done_time = value(log, "done_time")
+    return {
+        "amp_code": int(round(value(log, "amp_code"))),
+        "phase_code": int(round(value(log, "phase_code"))),
+        "steps": int(round((done_time - RESET_RELEASE_S) / STEP_S)),
+        "offset": value(log, "offset"),
+        "cpu_s": children.children_user + children.children_system,
+        "wall_s": time.time() - wall,
+    }
+
+
+def operating_point(folder: Path, netlist: str) -> str:
+    """Nodesets from one operating point, so the many .ac runs need no source stepping.
+
+    The interpolator's operating point converges only by source stepping,
+    about 12 s a time; started from these nodesets it takes a fraction of
+    a second.  The circuit is unchanged."""
+    deck = folder / "cal_op.sp"
+    deck.write_text(netlist + ".control\nop\nprint all > op_nodes.txt\n.endc\n.end\n")
+    ngspice(deck, folder)
+    lines = []
+    for line in (folder / "op_nodes.txt").read_text().splitlines():
+        name, equals, number = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name or name.endswith(".dt") or name in ("vdd", "vss"):
+            continue
+        lines.append(f".nodeset v({name})={float(number):.6g}")
+    if not lines:
+        raise BenchError("the operating point printed no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def neighbours(amp: int, phase: int):
+    top = 2 ** CODE_BITS - 1
+    for da in (-1, 0, 1):
+        for dp in (-1, 0, 1):
+            a, p = amp + da, phase + dp
+            if (da or dp) and 0 <= a <= top and 0 <= p <= top:
+                yield a, p
+
+
+def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrated: tuple,
+               imbalance: tuple) -> dict:
+    """One ngspice run: .ac of both sequences at each code pair, then tones at the calibrated codes."""
+    imbalance_db, imbalance_deg = imbalance
+    wanted_i, wanted_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, False)
+    image_i, image_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, True)
+
+    def phase_of(phasor, negative):
+        return math.degrees(math.atan2(phasor.imag, phasor.real)) + (180 if negative else 0)
+
+    def set_sequence(i_phasor, q_phasor):
+        return "\n".join(
+            f"alter @vs{name}{side}[acphase] = {phase_of(phasor, side == 'n'):.6f}"
+            for name, phasor in (("i", i_phasor), ("q", q_phasor)) for side in ("p", "n"))
+
+    def set_codes(amp, phase):
+        lines = []
+        for prefix, code in (("a", amp), ("p", phase)):
+            for bit in range(CODE_BITS):
+                lines.append(f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        return "\n".join(lines)
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    control.append(set_codes(*calibrated))
+    control += ["op", "let offset = v(outp) - v(outn)", 'echo "offset = $&offset"']
+    for amp, phase in codes:
+        control.append(set_codes(amp, phase))
+        # Neighbours are judged at 1 MHz alone, so they get a short sweep around it.
+        sweep = BAND_SWEEP if (amp, phase) in (calibrated, (MID_CODE, MID_CODE)) else NEIGHBOUR_SWEEP
+        for label, (i_phasor, q_phasor) in (("wanted", (wanted_i, wanted_q)), ("image", (image_i, image_q))):
+            control.append(set_sequence(i_phasor, q_phasor))
+            control.append(f"ac {sweep}")
+            control.append(f"wrdata ac_{amp}_{phase}_{label}.txt v(outp)-v(outn)")
+    control.append(set_codes(*calibrated))
+    for frequency in CHECK_TONES_HZ:
+        stop = TONE_SETTLE_S + TONE_PERIODS / frequency
+        for name, phasor in (("i", wanted_i), ("q", wanted_q)):
+            magnitude = abs(phasor)
+            for side in ("p", "n"):
+                control.append(
+                    f"alter @vs{name}{side}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
+                    f"{phase_of(phasor, side == 'n') + 90:.6f} ]")
+        control.append(f"tran {1 / frequency / 50:.6g} {stop:.6g} 0 {1 / frequency / 50:.6g}")
+        control.append(f"wrdata tone_{int(frequency)}.txt v(outp)-v(outn)")
+    options = "\n.options method=trap reltol=1e-3\n"
+    nodesets = operating_point(folder, common + stimulus_w + logic_fixed(*calibrated) + options)
+    deck = folder / "cal_ac.sp"
+    deck.write_text(common + stimulus_w + logic_fixed(*calibrated) + options + nodesets
+                    + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    log = ngspice(deck, folder)
+    responses = {}
+    for amp, phase in codes:
+        wanted = irr.read_ac(folder / f"ac_{amp}_{phase}_wanted.txt")[0]
+        image = irr.read_ac(folder / f"ac_{amp}_{phase}_image.txt")[0]
+        responses[(amp, phase)] = (wanted, image)
+    tones = {}
+    for frequency in CHECK_TONES_HZ:
+        time_axis, (signal,) = irr.read_tran(folder / f"tone_{int(frequency)}.txt")
+        amplitude = irr.tone_amplitude(time_axis, signal, frequency, TONE_SETTLE_S, TONE_PERIODS)
+        tones[frequency] = 20 * math.log10(amplitude / INPUT_PEAK)
+    return {"offset": value(log, "offset"), "responses": responses, "tones": tones}
+
+
+def main() -> int:
+    folder = Path(setting("DIR"))
+    imbalance_deg = float(setting("IMB_DEG"))
+    imbalance_db = float(setting("IMB_DB"))
+    library = ROOT / "build/logic/iqcal_cosim.so"
+    if not library.is_file():
+        raise BenchError(f"{library} is missing; run make logic")
+    write_spiceinit(folder)
+    common = circuit(setting("HEADER"), setting("NETLIST"))
+    start_deg = tone_phase_deg(imbalance_deg, imbalance_db)
+
+    image_tone = sources(imbalance_db, imbalance_deg, True, INPUT_PEAK, TONE_HZ, start_deg)
+    cal = calibrate(folder, common, image_tone, library, float(setting("VDD")))
+    calibrated = (cal["amp_code"], cal["phase_code"])
+
+    codes = [calibrated] + list(neighbours(*calibrated))
+    if (MID_CODE, MID_CODE) not in codes:
+        codes.append((MID_CODE, MID_CODE))
+    # The sine amplitude starts at zero, so every operating point of the .ac deck is the quiet one.
+    wanted_tone = sources(imbalance_db, imbalance_deg, False, 0.0, TONE_HZ, 0.0)
+    ac = measure_ac(folder, common, wanted_tone, codes, calibrated, (imbalance_db, imbalance_deg))
+
+    if abs(ac["offset"] - cal["offset"]) > OFFSET_TOLERANCE_V:
+        raise BenchError(f"output offset {cal['offset'] * 1e3:.3f} mV in the transient but "
+                         f"{ac['offset'] * 1e3:.3f} mV in the .ac deck: the decks are not the same circuit")
+
+    wanted, image = ac["responses"][calibrated]
+    irr_1mhz = irr.irr_at(wanted, image, TONE_HZ)
+    irr_band = irr.irr_band_min(wanted, image, *BAND)
+    neighbour_best = max(irr.irr_at(*ac["responses"][code], TONE_HZ) for code in neighbours(*calibrated))
+    gain_ac = irr.gain_error_db(wanted, TARGET_GAIN_DB, *BAND)
+    gain_tone = max(abs(gain - TARGET_GAIN_DB) for gain in ac["tones"].values())
+    uncal_w, uncal_i = ac["responses"][(MID_CODE, MID_CODE)]
+
+    figures = {
+        "irr_1mhz_db": irr_1mhz,
+        "irr_band_db": irr_band,
+        "neighbour_gap_db": neighbour_best - irr_1mhz,
+        "gain_error_db": max(gain_ac, gain_tone),
+        "gain_error_ac_db": gain_ac,
+        "gain_error_tone_db": gain_tone,
+        "irr_uncal_1mhz_db": irr.irr_at(uncal_w, uncal_i, TONE_HZ),
+        "irr_uncal_band_db": irr.irr_band_min(uncal_w, uncal_i, *BAND),
+        "amp_code": cal["amp_code"],
+        "phase_code": cal["phase_code"],
+        "steps": cal["steps"],
+        "offset_tran_mv": cal["offset"] * 1e3,
+        "offset_ac_mv": ac["offset"] * 1e3,
+        "cpu_s": cal["cpu_s"],
+    }
+    for frequency, gain in ac["tones"].items():
+        figures[f"tone_gain_{frequency / 1e6:g}mhz_db".replace(".", "p")] = gain
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, irr.MeasurementError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        sys.exit(1)

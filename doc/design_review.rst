@@ -1,0 +1,155 @@
+Design review of the plan
+=========================
+
+The plan was broken by working concrete cases through it by hand, with only the
+specification and the plan at hand. Each case below failed the plan as first
+written. The plan now carries the fix, and the last columns name the run that
+shows it and what that run gave. Figures come from schematic runs unless the
+row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - DR1
+     - Op-amp offsets reach the output DC-coupled (5 to 20 mV), more than the
+       image, so a DC-reading detector stalls the search at mid-code.
+     - blocking
+     - logdet AC-coupled at its input, no DC carried along its limiting chain
+     - ``logdet_dc`` (20 mV DC at the input), ``irr_band_mismatch``
+     - @DR1@
+   * - DR2
+     - d_cosim ports are single bits, so det cannot reach a real-number wrapper.
+     - blocking
+     - continuous Verilog-A quantiser of 12 bits or more behind bridges
+     - model and 200-seed benches
+     - not built yet (pending)
+   * - DR3
+     - Voltage-mode R-2R ladders load the source differently at each code and
+       make the amplitude DAC non-monotonic, so the search stops at a false
+       minimum.
+     - blocking
+     - current-steering ladders between the two summing nodes of the receiving
+       op-amp
+     - ``iqi_dac_mono``, ``irr_1mhz``
+     - @DR3@
+   * - DR4
+     - Short switches at the 0.54 V summing node are off at slow_cold, which
+       reverses the 15/16 carry.
+     - blocking
+     - NMOS switches with L of 2 um or more, Ron at most R/50 at slow_cold
+     - ``iqi_dac_mono`` at slow_cold and fast_hot
+     - @DR4@
+   * - DR5
+     - Injection resistors near 460 kOhm put a 10 MHz pole in the injection
+       path, 6 deg of lag at 1 MHz.
+     - serious
+     - no injection resistor above 100 kOhm, attenuator ahead of the ladder
+     - ``iqi_dac_mono`` (``inj_track_deg``), ``irr_band``
+     - @DR5@
+   * - DR6
+     - A resistive outamp input loads the filter and tilts the channel by 1 to
+       3.4 dB.
+     - blocking for gain
+     - four equal source followers after the filter
+     - ``gain``, ``ppf_ac``
+     - @DR6@
+   * - DR7
+     - Decision noise is not in the budget and cannot be seen in a transient.
+     - serious (silicon)
+     - low resistor levels, output noise at most 120 nV/sqrt(Hz) near 1 MHz,
+       .noise estimate
+     - ``noise``
+     - @DR7@
+   * - DR8
+     - An L = 0.5 um input pair cannot start with its outputs at 0 V at
+       slow_cold.
+     - serious
+     - input pairs of L 2 um, CMFB on the first-stage loads, start-up pull
+     - ``startup`` at every corner
+     - @DR8@
+   * - DR9
+     - An .ac deck with other instances or another order is another chip under
+       mismatch.
+     - serious
+     - .ac deck made from the transient deck, output offset compared
+     - ``cal`` (fails when the two offsets differ by more than 1 mV)
+     - @DR9@
+   * - DR10
+     - Model agreement compares two sub-LSB residuals.
+     - serious
+     - model parameters from transistor .ac at the same corner
+     - model bench
+     - not built yet (pending)
+   * - DR11
+     - CPU time of the calibration runs was not budgeted.
+     - serious
+     - one session for the nine codes, run budget measured
+     - ``cal`` prints ``cpu_s``
+     - @DR11@
+   * - DR12
+     - A one-unit capacitor fault in the filter is absorbed by calibration.
+     - serious
+     - plant the swapped Q-phase capacitors of sections 2 and 3 instead
+     - fault entry
+     - not built yet (pending)
+   * - DR13
+     - Long-channel thresholds were used for L = 0.5 um devices.
+     - serious
+     - thresholds per length, input pairs of L 2 um or more
+     - ``startup``, headroom in the block notes
+     - @DR13@
+   * - DR14
+     - The filter load on the op-amps was overstated.
+     - minor
+     - corrected in the plan
+     - ``iqi_loop``
+     - @DR14@
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R2-1
+     - No bench passes a wanted tone at its rated level, so an output stage
+       that clips at 250 mV peak passes the gain row.
+     - serious
+     - after calibration the ``cal`` bench runs the wanted sequence at 100 mV
+       peak per path at 0.5, 1 and 2 MHz, and ``gain_error_db`` is the worse
+       of the tone gain and the .ac gain
+     - ``gain`` (``tone_gain_*`` figures), ``chain_tran``
+     - @R21@
+   * - R2-2
+     - The residual image turns with the code, so 2 MHz ripple on det is
+       sampled at a phase that moves, and the worse code can win.
+     - serious
+     - ripple on det held to about 2 mV peak by the detector's output filter;
+       each imbalance run starts its tone at its own phase against the clock
+     - ``logdet_tf`` (``ripple_mv``), ``neighbour_gap``
+     - @R22@
+   * - R2-3
+     - The yield model takes each path as one weight at 1 MHz and draws no
+       op-amp gain or lag mismatch, so its first percentile is optimistic.
+     - serious
+     - fit each path's gain and lag at 0.5, 1 and 2 MHz and draw I/Q op-amp
+       gain and lag mismatch with sigmas from transistor .ac runs
+     - model and 200-seed benches
+     - not built yet (pending, with this rule)
