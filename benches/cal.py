@@ -238,7 +238,7 @@ def neighbours(amp: int, phase: int):
 
 def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrated: tuple,
                imbalance: tuple) -> dict:
-    """One ngspice run: .ac of both sequences at each code pair, then tones at the calibrated codes."""
+    """.ac of both sequences at each code pair, then wanted tones at the calibrated codes."""
     imbalance_db, imbalance_deg = imbalance
     wanted_i, wanted_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, False)
     image_i, image_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, True)
@@ -270,23 +270,29 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
             control.append(set_sequence(i_phasor, q_phasor))
             control.append(f"ac {sweep}")
             control.append(f"wrdata ac_{amp}_{phase}_{label}.txt v(outp)-v(outn)")
-    control.append(set_codes(*calibrated))
+    options = "\n.options method=trap reltol=1e-3 itl4=100\n"
+    netlist = common + stimulus_w + logic_fixed(*calibrated) + options
+    nodesets = operating_point(folder, netlist)
+    deck = folder / "cal_ac.sp"
+    deck.write_text(netlist + nodesets + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    log = ngspice(deck, folder)
+
+    # Wanted tones at rated level, so a clipping output shows in the gain.
+    tone_control = ["set wr_singlescale", "set wr_vecnames"]
     for frequency in CHECK_TONES_HZ:
         stop = TONE_SETTLE_S + TONE_PERIODS / frequency
         for name, phasor in (("i", wanted_i), ("q", wanted_q)):
             magnitude = abs(phasor)
             for side in ("p", "n"):
-                control.append(
+                tone_control.append(
                     f"alter @vs{name}{side}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
                     f"{phase_of(phasor, side == 'n') + 90:.6f} ]")
-        control.append(f"tran {1 / frequency / 50:.6g} {stop:.6g} 0 {1 / frequency / 50:.6g}")
-        control.append(f"wrdata tone_{int(frequency)}.txt v(outp)-v(outn)")
-    options = "\n.options method=trap reltol=1e-3\n"
-    nodesets = operating_point(folder, common + stimulus_w + logic_fixed(*calibrated) + options)
-    deck = folder / "cal_ac.sp"
-    deck.write_text(common + stimulus_w + logic_fixed(*calibrated) + options + nodesets
-                    + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    log = ngspice(deck, folder)
+        tone_control.append(f"tran {1 / frequency / 50:.6g} {stop:.6g} 0 {1 / frequency / 50:.6g}")
+        tone_control.append(f"wrdata tone_{int(frequency)}.txt v(outp)-v(outn)")
+    deck = folder / "cal_tone.sp"
+    deck.write_text(netlist + nodesets + ".control\n" + "\n".join(tone_control) + "\n.endc\n.end\n")
+    ngspice(deck, folder)
+
     responses = {}
     for amp, phase in codes:
         wanted = irr.read_ac(folder / f"ac_{amp}_{phase}_wanted.txt")[0]

@@ -35,19 +35,28 @@ XRINP ip1 vb vss rppd w=0.5u l=2500u b=0
 XRINN in1 vb vss rppd w=0.5u l=2500u b=0
 
 * LIMITER 1
+* Every stage output carries 150 fF, so the stage bandwidth is set near 25 MHz rather
+* than by wiring. Without it the switching edges of a fully limited chain fall below
+* 1 ns, and a transient with a 10 ns step limit stops on timestep too small.
 XMLP1 op1 ip1 s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; gm/ID 15, L 0.5u, copies MB1
 XMLN1 on1 in1 s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLT1 s1 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u ; two fingers of MB1, 17 uA
 XRLP1 vdd op1 vss rppd w=0.5u l=67.31u b=0 ; gain 10.3 dB, limits near 0.5 V differential
 XRLN1 vdd on1 vss rppd w=0.5u l=67.31u b=0
+XCLP1 op1 vss cap_cmim w=10u l=10u ; 150 fF, stage pole near 25 MHz
+XCLN1 on1 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 1
-* The rectifier reference MR3 sits on the midpoint cm of the bias resistors, so a
-* common-mode step through the coupling caps does not unbalance it. Corner 133 kHz.
+* RB returns each input to vb and sets the common-mode time constant (about 5 us). RS
+* senses the input common mode on cm for the reference MR3 and carries no DC current,
+* so a common-mode shift stored on the coupling caps never unbalances the rectifier.
+* RB in parallel with RS gives the 133 kHz corner. Both are rhigh because the side-wall
+* and area capacitance of MOhm rppd lines loads ip and in, and lags cm.
 XCCP2 op1 ip2 cap_cmim w=36.5u l=36.5u
 XCCN2 on1 in2 cap_cmim w=36.5u l=36.5u
-XRBP2 ip2 cm2 vss rppd w=0.5u l=1154u b=0
-XRBN2 in2 cm2 vss rppd w=0.5u l=1154u b=0
-XRCM2 cm2 vb vss rppd w=0.5u l=5769u b=0 ; five times RBP/2, keeps cm on the input common mode
+XRBP2 ip2 vb vss rhigh w=0.5u l=882u b=0 ; 2.4 MOhm, common-mode return
+XRBN2 in2 vb vss rhigh w=0.5u l=882u b=0
+XRSP2 ip2 cm2 vss rhigh w=0.5u l=294u b=0 ; 0.8 MOhm, common-mode sense
+XRSN2 in2 cm2 vss rhigh w=0.5u l=294u b=0
 XMR1_1 na ip2 sr1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 25, weak inversion for the lowest knee
 XMR2_1 na in2 sr1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_1 nb3 cm2 sr1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u ; two fingers, half the tail at rest
@@ -59,12 +68,15 @@ XMLN2 on2 in2 s2 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u 
 XMLT2 s2 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 XRLP2 vdd op2 vss rppd w=0.5u l=67.31u b=0
 XRLN2 vdd on2 vss rppd w=0.5u l=67.31u b=0
+XCLP2 op2 vss cap_cmim w=10u l=10u
+XCLN2 on2 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 2
 XCCP3 op2 ip3 cap_cmim w=36.5u l=36.5u
 XCCN3 on2 in3 cap_cmim w=36.5u l=36.5u
-XRBP3 ip3 cm3 vss rppd w=0.5u l=1154u b=0
-XRBN3 in3 cm3 vss rppd w=0.5u l=1154u b=0
-XRCM3 cm3 vb vss rppd w=0.5u l=5769u b=0
+XRBP3 ip3 vb vss rhigh w=0.5u l=882u b=0
+XRBN3 in3 vb vss rhigh w=0.5u l=882u b=0
+XRSP3 ip3 cm3 vss rhigh w=0.5u l=294u b=0
+XRSN3 in3 cm3 vss rhigh w=0.5u l=294u b=0
 XMR1_2 na ip3 sr2 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_2 na in3 sr2 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_2 nb3 cm3 sr2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -76,12 +88,15 @@ XMLN3 on3 in3 s3 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u 
 XMLT3 s3 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 XRLP3 vdd op3 vss rppd w=0.5u l=67.31u b=0
 XRLN3 vdd on3 vss rppd w=0.5u l=67.31u b=0
+XCLP3 op3 vss cap_cmim w=10u l=10u
+XCLN3 on3 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 3
 XCCP4 op3 ip4 cap_cmim w=36.5u l=36.5u
 XCCN4 on3 in4 cap_cmim w=36.5u l=36.5u
-XRBP4 ip4 cm4 vss rppd w=0.5u l=1154u b=0
-XRBN4 in4 cm4 vss rppd w=0.5u l=1154u b=0
-XRCM4 cm4 vb vss rppd w=0.5u l=5769u b=0
+XRBP4 ip4 vb vss rhigh w=0.5u l=882u b=0
+XRBN4 in4 vb vss rhigh w=0.5u l=882u b=0
+XRSP4 ip4 cm4 vss rhigh w=0.5u l=294u b=0
+XRSN4 in4 cm4 vss rhigh w=0.5u l=294u b=0
 XMR1_3 na ip4 sr3 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_3 na in4 sr3 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_3 nb3 cm4 sr3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -93,12 +108,15 @@ XMLN4 on4 in4 s4 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u 
 XMLT4 s4 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 XRLP4 vdd op4 vss rppd w=0.5u l=67.31u b=0
 XRLN4 vdd on4 vss rppd w=0.5u l=67.31u b=0
+XCLP4 op4 vss cap_cmim w=10u l=10u
+XCLN4 on4 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 4
 XCCP5 op4 ip5 cap_cmim w=36.5u l=36.5u
 XCCN5 on4 in5 cap_cmim w=36.5u l=36.5u
-XRBP5 ip5 cm5 vss rppd w=0.5u l=1154u b=0
-XRBN5 in5 cm5 vss rppd w=0.5u l=1154u b=0
-XRCM5 cm5 vb vss rppd w=0.5u l=5769u b=0
+XRBP5 ip5 vb vss rhigh w=0.5u l=882u b=0
+XRBN5 in5 vb vss rhigh w=0.5u l=882u b=0
+XRSP5 ip5 cm5 vss rhigh w=0.5u l=294u b=0
+XRSN5 in5 cm5 vss rhigh w=0.5u l=294u b=0
 XMR1_4 na ip5 sr4 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_4 na in5 sr4 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_4 nb3 cm5 sr4 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -110,12 +128,15 @@ XMLN5 on5 in5 s5 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u 
 XMLT5 s5 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 XRLP5 vdd op5 vss rppd w=0.5u l=67.31u b=0
 XRLN5 vdd on5 vss rppd w=0.5u l=67.31u b=0
+XCLP5 op5 vss cap_cmim w=10u l=10u
+XCLN5 on5 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 5
 XCCP6 op5 ip6 cap_cmim w=36.5u l=36.5u
 XCCN6 on5 in6 cap_cmim w=36.5u l=36.5u
-XRBP6 ip6 cm6 vss rppd w=0.5u l=1154u b=0
-XRBN6 in6 cm6 vss rppd w=0.5u l=1154u b=0
-XRCM6 cm6 vb vss rppd w=0.5u l=5769u b=0
+XRBP6 ip6 vb vss rhigh w=0.5u l=882u b=0
+XRBN6 in6 vb vss rhigh w=0.5u l=882u b=0
+XRSP6 ip6 cm6 vss rhigh w=0.5u l=294u b=0
+XRSN6 in6 cm6 vss rhigh w=0.5u l=294u b=0
 XMR1_5 na ip6 sr5 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_5 na in6 sr5 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_5 nb3 cm6 sr5 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -127,12 +148,15 @@ XMLN6 on6 in6 s6 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u 
 XMLT6 s6 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 XRLP6 vdd op6 vss rppd w=0.5u l=67.31u b=0
 XRLN6 vdd on6 vss rppd w=0.5u l=67.31u b=0
+XCLP6 op6 vss cap_cmim w=10u l=10u
+XCLN6 on6 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 6
 XCCP7 op6 ip7 cap_cmim w=36.5u l=36.5u
 XCCN7 on6 in7 cap_cmim w=36.5u l=36.5u
-XRBP7 ip7 cm7 vss rppd w=0.5u l=1154u b=0
-XRBN7 in7 cm7 vss rppd w=0.5u l=1154u b=0
-XRCM7 cm7 vb vss rppd w=0.5u l=5769u b=0
+XRBP7 ip7 vb vss rhigh w=0.5u l=882u b=0
+XRBN7 in7 vb vss rhigh w=0.5u l=882u b=0
+XRSP7 ip7 cm7 vss rhigh w=0.5u l=294u b=0
+XRSN7 in7 cm7 vss rhigh w=0.5u l=294u b=0
 XMR1_6 na ip7 sr6 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_6 na in7 sr6 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_6 nb3 cm7 sr6 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u

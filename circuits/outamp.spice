@@ -55,8 +55,8 @@ XCW14 ib vss cparasitic c=5f
 * GAIN SETTING
 XRIP ip sump vss rppd w=1u l=141u b=0 ; 36.5k, the follower adds about 3.5k
 XRIN in sumn vss rppd w=1u l=141u b=0
-XRFP on sump vss rppd w=1u l=694.5u b=0 ; 180k, x4 from the follower source voltage
-XRFN op sumn vss rppd w=1u l=694.5u b=0
+XRFP on sump vss rppd w=1u l=766u b=0 ; 198k, 12 dB for the channel from the mixer source
+XRFN op sumn vss rppd w=1u l=766u b=0
 XCFP on sump cap_cmim w=7u l=7u ; 75f, cancels the input-pair pole at the summing node
 XCFN op sumn cap_cmim w=7u l=7u
 

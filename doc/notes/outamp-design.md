@@ -1,8 +1,8 @@
 # Output amplifier
 
-The amplifier is a folded cascode with a PMOS input pair, because the ppf followers deliver their signal at 0.22 to 0.45 V. Each side is an inverting stage with a 36.5 kOhm input resistor and a 180 kOhm feedback resistor, and the output common mode is held at vcm by a separate CMFB amplifier that drives the top current sources.
+The amplifier is a folded cascode with a PMOS input pair, because the ppf followers deliver their signal at 0.22 to 0.45 V. Each side is an inverting stage with a 36.5 kOhm input resistor and a 198 kOhm feedback resistor, and the output common mode is held at vcm by a separate CMFB amplifier that drives the top current sources.
 
-The feedback resistor is sized so that the gain from the follower's open-circuit voltage is 12 dB at 1 MHz. The follower output resistance (about 4 kOhm) and the finite loop gain (25 dB at DC) would otherwise cost about 0.9 dB. Measured from its own input pins the amplifier therefore shows 13.2 dB, and the chain from the ppf input gives 8.2 dB at 1 MHz, tt.
+The feedback resistor was first sized to 180 kOhm, so that the gain from the follower's open-circuit voltage is 12 dB at 1 MHz. The follower output resistance (about 4 kOhm) and the finite loop gain (25 dB at DC) would otherwise cost about 0.9 dB. The first whole-channel calibration runs then gave 10.7 to 11.2 dB from the mixer source at 1 MHz, because the 2 kOhm source loses about 1.3 dB into the interpolator's input network. The feedback resistor is now 198 kOhm (+0.85 dB), which centres the channel on 12 dB.
 
 | Branch | Current at tt | Devices |
 |---|---|---|
