@@ -227,15 +227,6 @@ def operating_point(folder: Path, netlist: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def neighbours(amp: int, phase: int):
-    top = 2 ** CODE_BITS - 1
-    for da in (-1, 0, 1):
-        for dp in (-1, 0, 1):
-            a, p = amp + da, phase + dp
-            if (da or dp) and 0 <= a <= top and 0 <= p <= top:
-                yield a, p
-
-
 def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrated: tuple,
                imbalance: tuple) -> dict:
     """.ac of both sequences at each code pair, then wanted tones at the calibrated codes."""
@@ -321,7 +312,7 @@ def main() -> int:
     cal = calibrate(folder, common, image_tone, library, float(setting("VDD")))
     calibrated = (cal["amp_code"], cal["phase_code"])
 
-    codes = [calibrated] + list(neighbours(*calibrated))
+    codes = [calibrated] + irr.neighbour_codes(calibrated, 2 ** CODE_BITS - 1)
     if (MID_CODE, MID_CODE) not in codes:
         codes.append((MID_CODE, MID_CODE))
     # The sine amplitude starts at zero, so every operating point of the .ac deck is the quiet one.
@@ -332,30 +323,16 @@ def main() -> int:
         raise BenchError(f"output offset {cal['offset'] * 1e3:.3f} mV in the transient but "
                          f"{ac['offset'] * 1e3:.3f} mV in the .ac deck: the decks are not the same circuit")
 
-    wanted, image = ac["responses"][calibrated]
-    irr_1mhz = irr.irr_at(wanted, image, TONE_HZ)
-    irr_band = irr.irr_band_min(wanted, image, *BAND)
-    neighbour_best = max(irr.irr_at(*ac["responses"][code], TONE_HZ) for code in neighbours(*calibrated))
-    gain_ac = irr.gain_error_db(wanted, TARGET_GAIN_DB, *BAND)
-    gain_tone = max(abs(gain - TARGET_GAIN_DB) for gain in ac["tones"].values())
-    uncal_w, uncal_i = ac["responses"][(MID_CODE, MID_CODE)]
-
-    figures = {
-        "irr_1mhz_db": irr_1mhz,
-        "irr_band_db": irr_band,
-        "neighbour_gap_db": neighbour_best - irr_1mhz,
-        "gain_error_db": max(gain_ac, gain_tone),
-        "gain_error_ac_db": gain_ac,
-        "gain_error_tone_db": gain_tone,
-        "irr_uncal_1mhz_db": irr.irr_at(uncal_w, uncal_i, TONE_HZ),
-        "irr_uncal_band_db": irr.irr_band_min(uncal_w, uncal_i, *BAND),
+    figures = irr.calibration_figures(ac["responses"], calibrated, (MID_CODE, MID_CODE), ac["tones"],
+                                      TONE_HZ, BAND, TARGET_GAIN_DB, 2 ** CODE_BITS - 1)
+    figures.update({
         "amp_code": cal["amp_code"],
         "phase_code": cal["phase_code"],
         "steps": cal["steps"],
         "offset_tran_mv": cal["offset"] * 1e3,
         "offset_ac_mv": ac["offset"] * 1e3,
         "cpu_s": cal["cpu_s"],
-    }
+    })
     for frequency, gain in ac["tones"].items():
         figures[f"tone_gain_{frequency / 1e6:g}mhz_db".replace(".", "p")] = gain
     for name, number in figures.items():

@@ -1,13 +1,13 @@
 .subckt iqi_dac ip in qp qn isp isn iop ion qsp qsn qop qon a0t a1t a2t a3t a4t a0b a1b a2b a3b a4b p0t p1t p2t p3t p4t p0b p1b p2b p3b p4b vss
 * OWN PATHS
-XRINI1 ip isn vss rppd w=2u l=123.57u
+XRINI1 ip isn vss rppd w=2u l=123.57u ; 16k own-path input, G = 1.585 with the 25.4k feedback
 XRINI2 in isp vss rppd w=2u l=123.57u
 XRINQ1 qp qsn vss rppd w=2u l=123.57u
 XRINQ2 qn qsp vss rppd w=2u l=123.57u
 
 * FEEDBACK
-XRFI1 ion isn vss rppd w=2u l=196.01u
-XCFI1 ion isn cap_cmim w=23.09u l=23.09u
+XRFI1 ion isn vss rppd w=2u l=196.01u ; 25.4k feedback
+XCFI1 ion isn cap_cmim w=23.09u l=23.09u ; 0.8 pF across Rf cancels the switch capacitance on the summing node
 XRFI2 iop isp vss rppd w=2u l=196.01u
 XCFI2 iop isp cap_cmim w=23.09u l=23.09u
 XRFQ1 qon qsn vss rppd w=2u l=196.01u
@@ -16,9 +16,9 @@ XRFQ2 qop qsp vss rppd w=2u l=196.01u
 XCFQ2 qop qsp cap_cmim w=23.09u l=23.09u
 
 * PHASE DAC, Q INTO I
-XRBPQ pqp0 pqn0 vss rppd w=0.5u l=90.70u
+XRBPQ pqp0 pqn0 vss rppd w=0.5u l=90.70u ; attenuator shunt across the pair, full scale w R/Rin = 0.136
 * ladder from qp, weight (code - 16)/16 into isn
-XRPQPA0 qp pqpa0 vss rppd w=0.5u l=98.20u
+XRPQPA0 qp pqpa0 vss rppd w=0.5u l=98.20u ; 50k ladder unit R, two in series for 2R
 XRPQPA1 pqpa0 pqp0 vss rppd w=0.5u l=98.20u
 XRPQPS0 pqp0 pqp1 vss rppd w=0.5u l=98.20u
 XRPQPS1 pqp1 pqp2 vss rppd w=0.5u l=98.20u
@@ -26,7 +26,7 @@ XRPQPS2 pqp2 pqp3 vss rppd w=0.5u l=98.20u
 XRPQPS3 pqp3 pqp4 vss rppd w=0.5u l=98.20u
 XRPQPL4A pqp0 pqpm4 vss rppd w=0.5u l=98.20u
 XRPQPL4B pqpm4 pqpe4 vss rppd w=0.5u l=98.20u
-XMPQP4P pqpe4 p4t isn vss sg13_lv_nmos w=22u l=2u ng=2 as=5.83p ad=5.83p ps=34.06u pd=34.06u
+XMPQP4P pqpe4 p4t isn vss sg13_lv_nmos w=22u l=2u ng=2 as=5.83p ad=5.83p ps=34.06u pd=34.06u ; steering switch, 22/2u, Ron R/60 at slow_cold with the channel at 0.54 V
 XMPQP4N pqpe4 p4b isp vss sg13_lv_nmos w=22u l=2u ng=2 as=5.83p ad=5.83p ps=34.06u pd=34.06u
 XRPQPL3A pqp1 pqpm3 vss rppd w=0.5u l=98.20u
 XRPQPL3B pqpm3 pqpe3 vss rppd w=0.5u l=98.20u
@@ -138,7 +138,7 @@ XRPINTA pin4 pinmt vss rppd w=0.5u l=98.20u
 XRPINTB pinmt qsn vss rppd w=0.5u l=98.20u
 
 * AMPLITUDE DAC, I
-XRBAI aip0 ain0 vss rppd w=0.5u l=99.33u
+XRBAI aip0 ain0 vss rppd w=0.5u l=99.33u ; amplitude attenuator shunt, full scale 0.144
 * ladder from ip, weight (code - 16)/16 into isn
 XRAIPA0 ip aipa0 vss rppd w=0.5u l=98.20u
 XRAIPA1 aipa0 aip0 vss rppd w=0.5u l=98.20u

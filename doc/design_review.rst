@@ -93,7 +93,7 @@ First review
    * - DR11
      - CPU time of the calibration runs was not budgeted.
      - serious
-     - one session for the nine codes, run budget measured
+     - one ngspice run for the nine codes, run budget measured
      - ``cal`` prints ``cpu_s``
      - @DR11@
    * - DR12

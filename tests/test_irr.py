@@ -141,3 +141,64 @@ def test_zero_image_fails():
     wanted = irr.Response(freq, np.ones(3, complex))
     with pytest.raises(irr.MeasurementError):
         irr.irr_band_min(wanted, irr.Response(freq, np.zeros(3, complex)), 0.5e6, 2e6)
+
+
+# CALIBRATION FIGURES
+def flat(freq, value):
+    return irr.Response(freq, np.full(freq.shape, complex(value)))
+
+
+def code_responses(best_irr_db, neighbour_irr_db, neighbour_best, gain_db=12.0):
+    """Wanted at the given gain, image set for the IRR wanted at each code pair around (16, 16)."""
+    freq = np.array([0.5e6, 1e6, 2e6])
+    wanted_level = 10 ** (gain_db / 20)
+    responses = {}
+    for da in (-1, 0, 1):
+        for dp in (-1, 0, 1):
+            level = best_irr_db if (da, dp) == (0, 0) else neighbour_irr_db
+            if (16 + da, 16 + dp) == neighbour_best:
+                level = neighbour_irr_db + 3
+            responses[(16 + da, 16 + dp)] = (flat(freq, wanted_level), flat(freq, wanted_level / 10 ** (level / 20)))
+    responses[(10, 10)] = (flat(freq, wanted_level), flat(freq, wanted_level / 10 ** (28 / 20)))
+    return responses
+
+
+def test_neighbour_gap_known_answer_in_either_position():
+    for best in ((15, 15), (17, 17)):
+        responses = code_responses(50.0, 40.0, best)
+        figures = irr.calibration_figures(responses, (16, 16), (10, 10), {1e6: 12.0}, 1e6, (0.5e6, 2e6), 12.0)
+        assert figures["neighbour_gap_db"] == pytest.approx(43.0 - 50.0)
+        assert figures["irr_1mhz_db"] == pytest.approx(50.0)
+        assert figures["irr_uncal_1mhz_db"] == pytest.approx(28.0)
+
+
+def test_neighbour_better_than_calibrated_gives_positive_gap():
+    responses = code_responses(40.0, 38.0, (16, 17))
+    figures = irr.calibration_figures(responses, (16, 16), (10, 10), {1e6: 12.0}, 1e6, (0.5e6, 2e6), 12.0)
+    assert figures["neighbour_gap_db"] == pytest.approx(1.0)
+
+
+def test_gain_error_takes_the_worse_of_tone_and_ac():
+    responses = code_responses(50.0, 40.0, (15, 15), gain_db=11.0)
+    low_tone = {0.5e6: 12.0, 1e6: 9.5, 2e6: 12.0}
+    high_tone = {0.5e6: 12.5, 1e6: 12.0, 2e6: 12.0}
+    worse_tone = irr.calibration_figures(responses, (16, 16), (10, 10), low_tone, 1e6, (0.5e6, 2e6), 12.0)
+    worse_ac = irr.calibration_figures(responses, (16, 16), (10, 10), high_tone, 1e6, (0.5e6, 2e6), 12.0)
+    assert worse_tone["gain_error_db"] == pytest.approx(2.5)
+    assert worse_ac["gain_error_db"] == pytest.approx(1.0)
+
+
+def test_missing_neighbour_fails():
+    responses = code_responses(50.0, 40.0, (15, 15))
+    del responses[(17, 15)]
+    with pytest.raises(irr.MeasurementError):
+        irr.calibration_figures(responses, (16, 16), (10, 10), {1e6: 12.0}, 1e6, (0.5e6, 2e6), 12.0)
+
+
+def test_code_end_has_fewer_neighbours():
+    responses = code_responses(50.0, 40.0, (17, 17))
+    shifted = {(a - 16, p - 16): value for (a, p), value in responses.items() if a >= 16 and p >= 16}
+    shifted[(10, 10)] = responses[(10, 10)]
+    figures = irr.calibration_figures(shifted, (0, 0), (10, 10), {1e6: 12.0}, 1e6, (0.5e6, 2e6), 12.0)
+    assert figures["irr_1mhz_db"] == pytest.approx(50.0)
+    assert figures["neighbour_gap_db"] == pytest.approx(-7.0)

@@ -148,3 +148,44 @@ def tone_amplitude(time: np.ndarray, signal: np.ndarray, frequency: float,
 def _check_same_grid(first: Response, second: Response) -> None:
     if first.freq.shape != second.freq.shape or not np.allclose(first.freq, second.freq):
         raise MeasurementError("wanted and image responses are on different frequency grids")
+
+
+# CALIBRATION FIGURES
+def neighbour_codes(codes: tuple, top_code: int = 31) -> list:
+    """The up to eight code pairs around a pair, inside the code range."""
+    amp, phase = codes
+    return [(amp + da, phase + dp) for da in (-1, 0, 1) for dp in (-1, 0, 1)
+            if (da or dp) and 0 <= amp + da <= top_code and 0 <= phase + dp <= top_code]
+
+
+def calibration_figures(responses: dict, calibrated: tuple, uncalibrated: tuple, tone_gains_db: dict,
+                        frequency: float, band_edges: tuple, target_gain_db: float, top_code: int = 31) -> dict:
+    """Figures of one calibration run from the .ac responses at each code pair and the tone gains.
+
+    responses maps (amp_code, phase_code) to (wanted, image).  Every neighbour
+    of the calibrated pair inside the code range must be present."""
+    if calibrated not in responses or uncalibrated not in responses:
+        raise MeasurementError("the calibrated or the uncalibrated codes have no response")
+    if not tone_gains_db:
+        raise MeasurementError("no tone gains")
+    neighbours = neighbour_codes(calibrated, top_code)
+    missing = [code for code in neighbours if code not in responses]
+    if missing:
+        raise MeasurementError(f"no response at the neighbouring codes {missing}")
+
+    wanted, image = responses[calibrated]
+    at_code = irr_at(wanted, image, frequency)
+    best_neighbour = max(irr_at(*responses[code], frequency) for code in neighbours)
+    gain_ac = gain_error_db(wanted, target_gain_db, *band_edges)
+    gain_tone = max(abs(gain - target_gain_db) for gain in tone_gains_db.values())
+    uncal_wanted, uncal_image = responses[uncalibrated]
+    return {
+        "irr_1mhz_db": at_code,
+        "irr_band_db": irr_band_min(wanted, image, *band_edges),
+        "neighbour_gap_db": best_neighbour - at_code,
+        "gain_error_db": max(gain_ac, gain_tone),
+        "gain_error_ac_db": gain_ac,
+        "gain_error_tone_db": gain_tone,
+        "irr_uncal_1mhz_db": irr_at(uncal_wanted, uncal_image, frequency),
+        "irr_uncal_band_db": irr_band_min(uncal_wanted, uncal_image, *band_edges),
+    }
