@@ -227,6 +227,34 @@ def operating_point(folder: Path, netlist: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def run_tone(folder: Path, netlist: str, nodesets: str, tone_sources: list, frequency: float,
+             vdd: float) -> None:
+    """One wanted tone at rated level, tried with each integration setting in turn.
+
+    logdet's limiters switch within a nanosecond or two under a rated tone, and
+    trap or gear alone sometimes stop on 'timestep too small' there.  The
+    circuit is the same in every try; only the integration changes."""
+    stop = TONE_SETTLE_S + TONE_PERIODS / frequency
+    period = 1 / frequency
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for source, magnitude, phase in tone_sources:
+        control.append(f"alter @{source}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
+                       f"{phase:.6f} ]")
+    failures = []
+    for method, step in (("trap", period / 50), ("gear", period / 50), ("gear", 2e-9)):
+        deck = folder / f"cal_tone_{int(frequency)}_{method}_{step * 1e9:.0f}ns.sp"
+        deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100\n" + nodesets
+                        + ".control\n" + "\n".join(control)
+                        + f"\ntran {step:.6g} {stop:.6g} 0 {step:.6g}"
+                        + f"\nwrdata tone_{int(frequency)}.txt v(outp)-v(outn)\n.endc\n.end\n")
+        try:
+            ngspice(deck, folder)
+            return
+        except BenchError as error:
+            failures.append(f"{method} {step * 1e9:.0f} ns: {str(error).splitlines()[0]}")
+    raise BenchError(f"the {frequency / 1e6:g} MHz tone failed with every setting: " + "; ".join(failures))
+
+
 def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrated: tuple,
                imbalance: tuple) -> dict:
     """.ac of both sequences at each code pair, then wanted tones at the calibrated codes."""
@@ -269,20 +297,12 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     log = ngspice(deck, folder)
 
     # Wanted tones at rated level, so a clipping output shows in the gain.
-    tone_control = ["set wr_singlescale", "set wr_vecnames"]
+    tone_sources = []
+    for name, phasor in (("i", wanted_i), ("q", wanted_q)):
+        for side in ("p", "n"):
+            tone_sources.append((f"vs{name}{side}", abs(phasor), phase_of(phasor, side == "n") + 90))
     for frequency in CHECK_TONES_HZ:
-        stop = TONE_SETTLE_S + TONE_PERIODS / frequency
-        for name, phasor in (("i", wanted_i), ("q", wanted_q)):
-            magnitude = abs(phasor)
-            for side in ("p", "n"):
-                tone_control.append(
-                    f"alter @vs{name}{side}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
-                    f"{phase_of(phasor, side == 'n') + 90:.6f} ]")
-        tone_control.append(f"tran {1 / frequency / 50:.6g} {stop:.6g} 0 {1 / frequency / 50:.6g}")
-        tone_control.append(f"wrdata tone_{int(frequency)}.txt v(outp)-v(outn)")
-    deck = folder / "cal_tone.sp"
-    deck.write_text(netlist + nodesets + ".control\n" + "\n".join(tone_control) + "\n.endc\n.end\n")
-    ngspice(deck, folder)
+        run_tone(folder, netlist.replace(options, ""), nodesets, tone_sources, frequency, vdd)
 
     responses = {}
     for amp, phase in codes:
