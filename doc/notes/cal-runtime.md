@@ -1,6 +1,6 @@
 # Run time of the calibration bench
 
-One calibration run at tt takes about 590 s of CPU for the transient and 2 to 4 minutes for the .ac and tone runs that follow, on one thread. That is over the 8 minutes planned for a slow_cold run of 80 steps. The slow_cold figure of each CI run is printed as `cal.cpu_s`.
+One calibration run takes 560 to 630 s of CPU for the transient at tt and 515 to 590 s at slow_cold (33 to 35 steps), then 2 to 4 minutes for the .ac and tone runs that follow, on one thread. A slow_cold run of the full 80 steps would take about 20 minutes, against the 8 minutes planned. The transient time of every CI run is printed as `cal.cpu_s`.
 
 What dominates:
 
