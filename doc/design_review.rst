@@ -26,7 +26,7 @@ First review
      - blocking
      - logdet AC-coupled at its input, no DC carried along its limiting chain
      - ``logdet_dc`` (20 mV DC at the input), ``irr_band_mismatch``
-     - @DR1@
+     - logdet_dc: no change of det with 20 mV DC at any corner. irr_band_mismatch still missed on seed 3 (27.4 dB), from comparator offset rather than DC (pending)
    * - DR2
      - d_cosim ports are single bits, so det cannot reach a real-number wrapper.
      - blocking
@@ -41,49 +41,49 @@ First review
      - current-steering ladders between the two summing nodes of the receiving
        op-amp
      - ``iqi_dac_mono``, ``irr_1mhz``
-     - @DR3@
+     - amplitude steps 0.046 to 0.049 dB at every carry; irr_1mhz 57.4 dB worst
    * - DR4
      - Short switches at the 0.54 V summing node are off at slow_cold, which
        reverses the 15/16 carry.
      - blocking
      - NMOS switches with L of 2 um or more, Ron at most R/50 at slow_cold
      - ``iqi_dac_mono`` at slow_cold and fast_hot
-     - @DR4@
+     - 15/16 carry 0.290 deg and 0.0464 dB at slow_cold, monotonic at both corners
    * - DR5
      - Injection resistors near 460 kOhm put a 10 MHz pole in the injection
        path, 6 deg of lag at 1 MHz.
      - serious
      - no injection resistor above 100 kOhm, attenuator ahead of the ladder
      - ``iqi_dac_mono`` (``inj_track_deg``), ``irr_band``
-     - @DR5@
+     - inj_track_deg 0.72 deg worst (slow_cold); irr_band 41.2 dB worst
    * - DR6
      - A resistive outamp input loads the filter and tilts the channel by 1 to
        3.4 dB.
      - blocking for gain
      - four equal source followers after the filter
      - ``gain``, ``ppf_ac``
-     - @DR6@
+     - gain error 0.76 dB worst (fast_hot); filter with followers 45.0 dB band minimum
    * - DR7
      - Decision noise is not in the budget and cannot be seen in a transient.
      - serious (silicon)
      - low resistor levels, output noise at most 120 nV/sqrt(Hz) near 1 MHz,
        .noise estimate
      - ``noise``
-     - @DR7@
+     - missed: 265 to 293 nV/sqrt(Hz), resistors dominate (pending)
    * - DR8
      - An L = 0.5 um input pair cannot start with its outputs at 0 V at
        slow_cold.
      - serious
      - input pairs of L 2 um, CMFB on the first-stage loads, start-up pull
      - ``startup`` at every corner
-     - @DR8@
+     - startup 6.2 to 24.4 us at the three corners
    * - DR9
      - An .ac deck with other instances or another order is another chip under
        mismatch.
      - serious
      - .ac deck made from the transient deck, output offset compared
      - ``cal`` (fails when the two offsets differ by more than 1 mV)
-     - @DR9@
+     - offsets agree within 0.06 mV on nominal runs and within 0.51 mV on the five seeds, whose offsets are 3.4 to 22.8 mV
    * - DR10
      - Model agreement compares two sub-LSB residuals.
      - serious
@@ -95,7 +95,7 @@ First review
      - serious
      - one ngspice run for the nine codes, run budget measured
      - ``cal`` prints ``cpu_s``
-     - @DR11@
+     - 470 to 840 s for the transient alone; over the plan, see the run-time note
    * - DR12
      - A one-unit capacitor fault in the filter is absorbed by calibration.
      - serious
@@ -107,13 +107,13 @@ First review
      - serious
      - thresholds per length, input pairs of L 2 um or more
      - ``startup``, headroom in the block notes
-     - @DR13@
+     - startup met at slow_cold; input pairs of L 2 um
    * - DR14
      - The filter load on the op-amps was overstated.
      - minor
      - corrected in the plan
      - ``iqi_loop``
-     - @DR14@
+     - pm_deg 66.1 deg worst, cm_pm_deg 66.2 deg worst (fast_hot)
 
 Second review
 -------------
@@ -136,7 +136,7 @@ Second review
        peak per path at 0.5, 1 and 2 MHz, and ``gain_error_db`` is the worse
        of the tone gain and the .ac gain
      - ``gain`` (``tone_gain_*`` figures), ``chain_tran``
-     - @R21@
+     - rated-tone gain 11.29 to 12.16 dB at 1 MHz; gain error 0.76 dB worst
    * - R2-2
      - The residual image turns with the code, so 2 MHz ripple on det is
        sampled at a phase that moves, and the worse code can win.
@@ -144,7 +144,7 @@ Second review
      - ripple on det held to about 2 mV peak by the detector's output filter;
        each imbalance run starts its tone at its own phase against the clock
      - ``logdet_tf`` (``ripple_mv``), ``neighbour_gap``
-     - @R22@
+     - ripple_mv 1.79 mV worst (fast_hot); neighbour_gap -3.6 dB worst at tt
    * - R2-3
      - The yield model takes each path as one weight at 1 MHz and draws no
        op-amp gain or lag mismatch, so its first percentile is optimistic.
