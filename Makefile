@@ -3,9 +3,13 @@ CONFIG := signoff/rowiqtrim.toml
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all logic lint tables test cal signoff check clean
+.PHONY: all setup logic lint tables test cal signoff check clean
 
 all: logic
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
 # LOGIC
 $(LOGIC): $(RTL)
@@ -29,7 +33,7 @@ test: lint
 
 # CALIBRATION AT TYPICAL
 cal: logic
-	signoff sim $(CONFIG) cal --corner tt
+	signoff sim $(CONFIG) cal --corner tt --samples 0
 
 # SIGN-OFF
 signoff: logic

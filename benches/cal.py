@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -190,7 +189,6 @@ end
 .endc
 .end
 """)
-    wall = time.time()
     log = ngspice(deck, folder)
     children = os.times()
     if value(log, "finished") < 0.5:
@@ -202,7 +200,6 @@ end
         "steps": int(round((done_time - RESET_RELEASE_S) / STEP_S)),
         "offset": value(log, "offset"),
         "cpu_s": children.children_user + children.children_system,
-        "wall_s": time.time() - wall,
     }
 
 

@@ -60,10 +60,10 @@ The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results 
 
 ## Using it
 
-Two commands on a fresh machine with the tools below. The first runs the calibration at typical for all four imbalance signs and prints the codes and figures; the second passes the tests and the whole sign-off run that CI makes.
+Two commands on a fresh machine with the tools below. The first installs the Python packages, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 15 minutes on four cores). The second passes the tests and the whole sign-off run that CI makes (about 40 minutes on 8 cores).
 
 ```
-make cal
+make setup cal
 make check
 ```
 
