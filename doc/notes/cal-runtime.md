@@ -12,4 +12,4 @@ What dominates:
 
 The .ac part was cut from over 7 minutes to about 2 minutes by starting every operating point from nodesets (see cal-bench-operating-point.md) and by sweeping the eight neighbours over three points around 1 MHz only.
 
-The whole CI run (17 calibration runs and every other bench at three corners, 8 cores) took about 40 minutes, of which the sign-off's spec group was 2331 s.
+The whole CI run (17 calibration runs and every other bench at three corners, 8 cores) took about 40 minutes (spec group 2331 s and 2449 s in two runs).
