@@ -86,6 +86,11 @@ Ibias vdd ibias 10u
 """
 
 
+def side_phase_deg(phasor: complex, side: str) -> float:
+    """Phase of one side of a differential source carrying the phasor; the n side is inverted."""
+    return math.degrees(math.atan2(phasor.imag, phasor.real)) + (180 if side == "n" else 0)
+
+
 def sources(imbalance_db: float, imbalance_deg: float, image: bool, amplitude: float,
             frequency: float, start_deg: float) -> str:
     """Mixer I and Q as sine and AC sources about vdd/2; the AC part is one volt differential on I."""
@@ -93,10 +98,9 @@ def sources(imbalance_db: float, imbalance_deg: float, image: bool, amplitude: f
     lines = ["* MIXER I AND Q"]
     for name, phasor in (("i", i_phasor), ("q", q_phasor)):
         magnitude = abs(phasor)
-        phase = math.degrees(math.atan2(phasor.imag, phasor.real))
-        for side, sign in (("p", 1), ("n", -1)):
-            sine_phase = start_deg + phase + 90 + (0 if sign > 0 else 180)
-            ac_phase = phase + (0 if sign > 0 else 180)
+        for side in ("p", "n"):
+            ac_phase = side_phase_deg(phasor, side)
+            sine_phase = start_deg + ac_phase + 90
             lines.append(
                 f"Vs{name}{side} s{name}{side} 0 dc {{vdd/2}} ac {magnitude / 2:.6g} {ac_phase:.6f} "
                 f"sin({{vdd/2}} {amplitude * magnitude / 2:.6g} {frequency:.6g} 0 0 {sine_phase:.6f})")
@@ -259,12 +263,9 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     wanted_i, wanted_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, False)
     image_i, image_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, True)
 
-    def phase_of(phasor, negative):
-        return math.degrees(math.atan2(phasor.imag, phasor.real)) + (180 if negative else 0)
-
     def set_sequence(i_phasor, q_phasor):
         return "\n".join(
-            f"alter @vs{name}{side}[acphase] = {phase_of(phasor, side == 'n'):.6f}"
+            f"alter @vs{name}{side}[acphase] = {side_phase_deg(phasor, side):.6f}"
             for name, phasor in (("i", i_phasor), ("q", q_phasor)) for side in ("p", "n"))
 
     def set_codes(amp, phase):
@@ -297,7 +298,7 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     tone_sources = []
     for name, phasor in (("i", wanted_i), ("q", wanted_q)):
         for side in ("p", "n"):
-            tone_sources.append((f"vs{name}{side}", abs(phasor), phase_of(phasor, side == "n") + 90))
+            tone_sources.append((f"vs{name}{side}", abs(phasor), side_phase_deg(phasor, side) + 90))
     for frequency in CHECK_TONES_HZ:
         run_tone(folder, netlist.replace(options, ""), nodesets, tone_sources, frequency, vdd)
 
