@@ -155,6 +155,12 @@ def ngspice(deck: Path, folder: Path) -> str:
     return log
 
 
+def child_cpu_s() -> float:
+    """CPU time of every ngspice run so far, each on one thread."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def value(log: str, name: str) -> float:
     found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
     if not found:
@@ -194,7 +200,6 @@ end
 .end
 """)
     log = ngspice(deck, folder)
-    children = os.times()
     if value(log, "finished") < 0.5:
         raise BenchError("the calibration did not finish within the step budget")
     done_time = value(log, "done_time")
@@ -203,7 +208,7 @@ end
         "phase_code": int(round(value(log, "phase_code"))),
         "steps": int(round((done_time - RESET_RELEASE_S) / STEP_S)),
         "offset": value(log, "offset"),
-        "cpu_s": children.children_user + children.children_system,
+        "tran_cpu_s": child_cpu_s(),
     }
 
 
@@ -293,6 +298,7 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     deck = folder / "cal_ac.sp"
     deck.write_text(netlist + nodesets + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     log = ngspice(deck, folder)
+    ac_cpu_s = child_cpu_s()
 
     # Wanted tones at rated level, so a clipping output shows in the gain.
     tone_sources = []
@@ -312,7 +318,7 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
         time_axis, (signal,) = irr.read_tran(folder / f"tone_{int(frequency)}.txt")
         amplitude = irr.tone_amplitude(time_axis, signal, frequency, TONE_SETTLE_S, TONE_PERIODS)
         tones[frequency] = 20 * math.log10(amplitude / INPUT_PEAK)
-    return {"offset": value(log, "offset"), "responses": responses, "tones": tones}
+    return {"offset": value(log, "offset"), "responses": responses, "tones": tones, "ac_cpu_s": ac_cpu_s}
 
 
 def main() -> int:
@@ -349,7 +355,9 @@ def main() -> int:
         "steps": cal["steps"],
         "offset_tran_mv": cal["offset"] * 1e3,
         "offset_ac_mv": ac["offset"] * 1e3,
-        "cpu_s": cal["cpu_s"],
+        "tran_cpu_s": cal["tran_cpu_s"],
+        "ac_cpu_s": ac["ac_cpu_s"] - cal["tran_cpu_s"],
+        "cpu_s": child_cpu_s(),
     })
     for frequency, gain in ac["tones"].items():
         figures[f"tone_gain_{frequency / 1e6:g}mhz_db".replace(".", "p")] = gain
