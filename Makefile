@@ -3,7 +3,7 @@ CONFIG := signoff/rowiqtrim.toml
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all setup logic lint tables test cal signoff check clean
+.PHONY: all setup logic lint tables test cal crossed signoff check clean
 
 all: logic
 
@@ -34,6 +34,15 @@ test: lint
 # CALIBRATION AT TYPICAL
 cal: logic
 	signoff sim $(CONFIG) cal --corner tt --samples 0
+
+# CROSSED CORNERS
+# Outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives.
+CROSSED_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf,fs,ss_passives_bcs,ff_passives_wcs
+CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_tb startup
+crossed: logic
+	-signoff sim crossed/rowiqtrim_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		--samples 0 -j 4 --out build/crossed
+	$(PYTHON) tools/crossed_table.py build/crossed/spec doc/crossed-corners.md $(CROSSED_CORNERS)
 
 # SIGN-OFF
 signoff: logic
