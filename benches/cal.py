@@ -14,7 +14,7 @@ import irr  # noqa: E402
 
 TONE_HZ = 1e6
 STEP_S = 8e-6                 # 125 kHz step clock
-RESET_RELEASE_S = 46e-6       # logdet coupling settles first
+RESET_RELEASE_S = 30e-6       # det within 0.5 mV of its level from 20 us at tt
 MAX_STEPS = 82
 INPUT_PEAK = 0.1              # per path, differential
 TARGET_GAIN_DB = 12.0
