@@ -1,15 +1,16 @@
 PYTHON ?= python3
 CONFIG := signoff/rowiqtrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all setup logic lint tables test cal signoff check clean
+.PHONY: all setup logic layout lint tables test cal signoff check clean
 
 all: logic
 
 # PYTHON PACKAGES
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk
 
 # LOGIC
 $(LOGIC): $(RTL)
@@ -19,6 +20,10 @@ $(LOGIC): $(RTL)
 	test -f $(LOGIC) || { tail -30 build/logic/vlnggen.log; exit 1; }
 
 logic: $(LOGIC)
+
+# INTERPOLATOR CORE LAYOUT
+layout:
+	$(PYTHON) layout/core.py
 
 lint:
 	verilator --lint-only -Wall rtl/iqcal_cosim.v rtl/iqcal.sv
@@ -32,12 +37,12 @@ test: lint
 	$(PYTHON) -m pytest -q tests
 
 # CALIBRATION AT TYPICAL
-cal: logic
+cal: logic layout
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
 # SIGN-OFF
-signoff: logic
-	signoff run $(CONFIG)
+signoff: logic layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -51,9 +51,16 @@ IVQN xdut.xopq.ond qop dc 0 ac 0
 ICQP 0 qon dc 0 ac 0
 ICQN 0 qop dc 0 ac 0
 
+* PROBE RESISTOR COPY
+* The drawn op-amp's devices are renumbered in its extracted netlist, so the loop-probe resistance
+* is read from a copy of the same rppd here rather than from the one in place.
+Vrp rpa vcm dc 0.05
+XRPC rpa vcm 0 rppd w=1u l=1u
+
 .control
 set noaskquit
 op
+let rprobe = 0.05/abs(i(vrp))
 
 foreach amp 1 2
   if $amp = 1
@@ -67,8 +74,8 @@ foreach amp 1 2
     set pn = qop
     set oa = xopq
   end
-  let rp = @n.xdut.{$oa}.xrop.nr1[r_dc]
-  let rn = @n.xdut.{$oa}.xron.nr1[r_dc]
+  let rp = rprobe
+  let rn = rprobe
   set rplot = $curplot
 
   foreach kind 1 2

@@ -258,90 +258,4 @@ XMAQN0P aqne0 a0t qsn vss sg13_lv_nmos w=22u l=2u ng=2 as=5.83p ad=5.83p ps=34.0
 XMAQN0N aqne0 a0b qsp vss sg13_lv_nmos w=22u l=2u ng=2 as=5.83p ad=5.83p ps=34.06u pd=34.06u
 XRAQNTA aqn4 aqnmt vss rppd w=0.5u l=98.20u
 XRAQNTB aqnmt qsp vss rppd w=0.5u l=98.20u
-
-* WIRE LOADS
-XWisp isp vss cparasitic c=30f
-XWisn isn vss cparasitic c=30f
-XWqsp qsp vss cparasitic c=30f
-XWqsn qsn vss cparasitic c=30f
-XWPQP0 pqp0 vss cparasitic c=3f
-XWPQPE4 pqpe4 vss cparasitic c=5f
-XWPQP1 pqp1 vss cparasitic c=3f
-XWPQPE3 pqpe3 vss cparasitic c=5f
-XWPQP2 pqp2 vss cparasitic c=3f
-XWPQPE2 pqpe2 vss cparasitic c=5f
-XWPQP3 pqp3 vss cparasitic c=3f
-XWPQPE1 pqpe1 vss cparasitic c=5f
-XWPQP4 pqp4 vss cparasitic c=3f
-XWPQPE0 pqpe0 vss cparasitic c=5f
-XWPQN0 pqn0 vss cparasitic c=3f
-XWPQNE4 pqne4 vss cparasitic c=5f
-XWPQN1 pqn1 vss cparasitic c=3f
-XWPQNE3 pqne3 vss cparasitic c=5f
-XWPQN2 pqn2 vss cparasitic c=3f
-XWPQNE2 pqne2 vss cparasitic c=5f
-XWPQN3 pqn3 vss cparasitic c=3f
-XWPQNE1 pqne1 vss cparasitic c=5f
-XWPQN4 pqn4 vss cparasitic c=3f
-XWPQNE0 pqne0 vss cparasitic c=5f
-XWPIP0 pip0 vss cparasitic c=3f
-XWPIPE4 pipe4 vss cparasitic c=5f
-XWPIP1 pip1 vss cparasitic c=3f
-XWPIPE3 pipe3 vss cparasitic c=5f
-XWPIP2 pip2 vss cparasitic c=3f
-XWPIPE2 pipe2 vss cparasitic c=5f
-XWPIP3 pip3 vss cparasitic c=3f
-XWPIPE1 pipe1 vss cparasitic c=5f
-XWPIP4 pip4 vss cparasitic c=3f
-XWPIPE0 pipe0 vss cparasitic c=5f
-XWPIN0 pin0 vss cparasitic c=3f
-XWPINE4 pine4 vss cparasitic c=5f
-XWPIN1 pin1 vss cparasitic c=3f
-XWPINE3 pine3 vss cparasitic c=5f
-XWPIN2 pin2 vss cparasitic c=3f
-XWPINE2 pine2 vss cparasitic c=5f
-XWPIN3 pin3 vss cparasitic c=3f
-XWPINE1 pine1 vss cparasitic c=5f
-XWPIN4 pin4 vss cparasitic c=3f
-XWPINE0 pine0 vss cparasitic c=5f
-XWAIP0 aip0 vss cparasitic c=3f
-XWAIPE4 aipe4 vss cparasitic c=5f
-XWAIP1 aip1 vss cparasitic c=3f
-XWAIPE3 aipe3 vss cparasitic c=5f
-XWAIP2 aip2 vss cparasitic c=3f
-XWAIPE2 aipe2 vss cparasitic c=5f
-XWAIP3 aip3 vss cparasitic c=3f
-XWAIPE1 aipe1 vss cparasitic c=5f
-XWAIP4 aip4 vss cparasitic c=3f
-XWAIPE0 aipe0 vss cparasitic c=5f
-XWAIN0 ain0 vss cparasitic c=3f
-XWAINE4 aine4 vss cparasitic c=5f
-XWAIN1 ain1 vss cparasitic c=3f
-XWAINE3 aine3 vss cparasitic c=5f
-XWAIN2 ain2 vss cparasitic c=3f
-XWAINE2 aine2 vss cparasitic c=5f
-XWAIN3 ain3 vss cparasitic c=3f
-XWAINE1 aine1 vss cparasitic c=5f
-XWAIN4 ain4 vss cparasitic c=3f
-XWAINE0 aine0 vss cparasitic c=5f
-XWAQP0 aqp0 vss cparasitic c=3f
-XWAQPE4 aqpe4 vss cparasitic c=5f
-XWAQP1 aqp1 vss cparasitic c=3f
-XWAQPE3 aqpe3 vss cparasitic c=5f
-XWAQP2 aqp2 vss cparasitic c=3f
-XWAQPE2 aqpe2 vss cparasitic c=5f
-XWAQP3 aqp3 vss cparasitic c=3f
-XWAQPE1 aqpe1 vss cparasitic c=5f
-XWAQP4 aqp4 vss cparasitic c=3f
-XWAQPE0 aqpe0 vss cparasitic c=5f
-XWAQN0 aqn0 vss cparasitic c=3f
-XWAQNE4 aqne4 vss cparasitic c=5f
-XWAQN1 aqn1 vss cparasitic c=3f
-XWAQNE3 aqne3 vss cparasitic c=5f
-XWAQN2 aqn2 vss cparasitic c=3f
-XWAQNE2 aqne2 vss cparasitic c=5f
-XWAQN3 aqn3 vss cparasitic c=3f
-XWAQNE1 aqne1 vss cparasitic c=5f
-XWAQN4 aqn4 vss cparasitic c=3f
-XWAQNE0 aqne0 vss cparasitic c=5f
 .ends

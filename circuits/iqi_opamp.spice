@@ -51,25 +51,10 @@ XRCN outn cms vss rppd w=0.5u l=196.6u
 XMCTA ca ib vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA each side of the CMFB pair
 XMCTB cb ib vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XRDEG ca cb vss rppd w=0.5u l=78.50u ; 40k degeneration widens the CMFB range
-XMCA x cms ca vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L 2u for offset
-XMCB cmd vcm cb vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMCA x cms ca vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u ; L 2u for offset, two fingers for a common-centroid pair
+XMCB cmd vcm cb vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 XMPD xu x vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; CMFB diode, same fingers as the loads
 XMPDC x vcp xu vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; cascoded like the loads it drives
 XMPE cdu cmd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 XMPEC cmd vcp cdu vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
-
-* WIRE LOADS
-XWD1P d1p vss cparasitic c=10f
-XWD1N d1n vss cparasitic c=10f
-XWS1P s1p vss cparasitic c=5f
-XWS1N s1n vss cparasitic c=5f
-XWX x vss cparasitic c=10f
-XWTAIL tail vss cparasitic c=5f
-XWCA ca vss cparasitic c=3f
-XWCB cb vss cparasitic c=3f
-XWOPD opd vss cparasitic c=10f
-XWOND ond vss cparasitic c=10f
-XWOUTP outp vss cparasitic c=10f
-XWOUTN outn vss cparasitic c=10f
-XWCMS cms vss cparasitic c=5f
 .ends
