@@ -10,7 +10,7 @@ all: logic
 
 # PYTHON PACKAGES
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk klayout
 
 # LOGIC
 $(LOGIC): $(RTL)

@@ -56,7 +56,7 @@ Project rows of the same run that are missed and stand on the pending list: the 
 
 ![IRR and gain at tt before and after calibration](doc/irr_tt.png)
 
-The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results of the tt calibration run with +3 deg and +0.5 dB in the CI sign-off run above. Area is not given yet, because no block is drawn.
+The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results of the tt calibration run with +3 deg and +0.5 dB in the CI sign-off run above. The interpolator core is drawn (doc/notes/core-layout.md): iqi_dac takes 97,341 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2 of `signoff run signoff/core.toml`). The rest of the channel is not drawn, so no total area is given.
 
 ## Using it
 
