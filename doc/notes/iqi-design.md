@@ -90,8 +90,8 @@ A scratch .ac sweep of the phase code at tt, with a positive-sequence input, gav
 
 ## Not done yet
 
-- The core is not drawn, so nothing here is extracted. The wire loads are estimates (10 to 30 fF per net).
+- The figures above are from the schematics with estimated wire loads (10 to 30 fF per net). The core has since been drawn, and its extracted figures are in core-layout.md.
 - No .noise run of the interpolator has been made.
-- A scratch copy with the Miller capacitors at a third of their value kept pm_deg at 61.6 deg or more but dropped cm_pm_deg to 16 to 25 deg, so that fault is caught by iqi_cm_phase_margin rather than iqi_phase_margin.
+- A scratch copy with the Miller capacitors at a third of their value kept pm_deg at 61.6 deg or more but dropped cm_pm_deg to 16 to 25 deg, so that fault is caught by iqi_cm_phase_margin rather than iqi_phase_margin. The planted fault of the drawn core is described in core-layout.md.
 - The project configuration lists iqi_loop only. iqi_dac_mono, iqi_opamp and iqi_startup need their [[bench]] entries and project rows.
 - At slow_cold every operating point of the full iqi falls back to ngspice's transient operating point (see iqi-operating-point.md).

@@ -1,6 +1,6 @@
 # Loop gain of the interpolator op-amps
 
-benches/iqi_loop.sp measures both loops of each op-amp in the full iqi, with codes at 16, the mixer impedance on the inputs and the polyphase filter on the outputs. It uses Middlebrook's double injection and does not open the DC loop. The bench cannot insert a series source into iqi, so each op-amp drives its pins through a 0.33 kOhm rppd from its output-stage drains. A current source across that resistor is a series voltage source of I x R. R is read from the resistor itself (`r_dc` of the r3_cmc instance, which is also its small-signal value), and the current injection goes into the pin. Four .ac runs per op-amp give the differential and the common-mode loop.
+benches/iqi_loop.sp measures both loops of each op-amp in the full iqi, with codes at 16, the mixer impedance on the inputs and the polyphase filter on the outputs. It uses Middlebrook's double injection and does not open the DC loop. The bench cannot insert a series source into iqi, so each op-amp drives its pins through a 0.33 kOhm rppd from its output-stage drains. A current source across that resistor is a series voltage source of I x R. R is read from a copy of the same rppd (1/1 um) that the bench biases at vcm, because the drawn op-amp's extracted netlist renumbers its devices, and the current injection goes into the pin. Before the op-amp was drawn, R was read from the resistor itself (`r_dc` of the r3_cmc instance); a scratch deck gave the same value both ways (299.96 Ohm at fast_hot, 353.73 Ohm at slow_cold). Four .ac runs per op-amp give the differential and the common-mode loop.
 
 A scratch check on a small circuit with a known return ratio, with the same current-across-resistor injection, agreed to better than 0.001 dB and 0.001 deg.
 

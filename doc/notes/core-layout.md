@@ -1,0 +1,96 @@
+# Interpolator core layout
+
+The interpolator core is drawn by `layout/core.py` (`make layout`). The script builds every distinct device once from the kit's KLayout PCells through the klayout module, places the copies with gdstk and draws the wiring itself. It writes build/gds/iqi_dac.gds and build/gds/iqi_opamp.gds. iqi places the op-amp twice and the DAC once. iqi itself, its 20 switch drivers and the wiring between the three cells are not drawn.
+
+![The drawn core: iqi_dac on the left, iqi_opamp on the right](../iqi_core.png)
+
+The picture is made by `klayout -zz -r layout/render.py` from the built GDS.
+
+## Floorplan
+
+| Cell | Size | Area (CELL.area_um2) |
+|---|---|---|
+| iqi_dac | 184.2 x 528.6 um | 97,341 um2 |
+| iqi_opamp | 106.3 x 138.5 um | 14,726 um2 |
+| core, DAC and two op-amps | | 126,793 um2 |
+
+iqi_dac is a stack of rows. From the bottom: the amplitude DAC's lower switches, its resistor array and its upper switches, then the same three rows for the phase DAC, and on top the own-path and feedback resistors beside the four 0.8 pF capacitors. A routing channel runs below every row and above the last one.
+
+iqi_opamp has three MOS rows and one row of passives, each symmetric about a vertical axis:
+
+- NMOS sinks and bias: the tail MT on the axis, then MB0 (split in two), MBP and MBC, MCTA and MCTB, the start-up sinks, and MSP and MSN outermost.
+- NMOS input row: MNR on the axis, the input pair split into halves in the order M1 M2 MNR M2 M1, the cascodes M3 and M4, and the CMFB pair as MCA MCB ... MCB MCA at the ends.
+- PMOS row in one n-well: the cascode bias pair MPC1 and MPC2 on the axis, then MPB and MPR, the CMFB loads, the load cascodes M5 and M6, the loads ML1 and ML2, and the output devices MOP and MON outermost.
+- Passives: XRDEG on the axis, the CMFB sense resistors, probe resistors, zero resistors, and the Miller capacitors XCCP and XCCN at the two ends.
+
+The left device of each pair is the mirror image of the right one. The op-amp's devices are listed in the script as a table (model, size, nets) with a second table of rows, so a changed device is a one-line edit.
+
+## Common-centroid arrays
+
+Each DAC array holds four ladders, the two polarities of the I path and the two of the Q path (aip, ain, aqp and aqn for the amplitude, pqp, pqn, pip and pin for the phase). Unit k of every ladder sits in group k, in the order 0 1 2 3 for even k and 3 2 1 0 for odd k. With 18 groups every ladder has the centroid of the array, so a linear gradient along the array moves the I and Q ladders and both polarities alike. The units are taken in ladder order (A0, A1, L4A, L4B, S0, L3A, ...), so that no ladder net spans more than three groups. The two attenuator shunts sit side by side at the centre, one pitch apart, and two dummy units with both heads on vss close each end. The pitch is 2.38 um, the strip pitch of the 22/2 um switch, so a switch's drops never meet a resistor's.
+
+Each 2R leg ends at the top or the bottom of the array, depending on the parity of its place in the ladder, and its two switches sit in the switch row on that side, within 15.5 um of the leg's column.
+
+The own-path resistors, the feedback resistors and the feedback capacitors are each placed I Q Q I, and each resistor group has a dummy at both ends.
+
+The dummies are not in the schematic, because the match drops shorted dummies. The CMFB sense resistors of the op-amp are drawn as four series segments of 49.15 um and XRDEG as two of 39.25 um, which the match merges. The CMFB pair (MCA, MCB) now has two 4 um fingers instead of one 8 um finger, so that each can be split in two halves. In these models the drain current per micron depends on finger width (see iqi-mirror-fingers.md), so the split had to be made in the schematic too.
+
+## Wiring
+
+Each device is drawn as its PCell with a Via1 pad on every source and drain strip and on each resistor head. The gates of a MOS device are joined by a poly strap beyond the channel, with one contact per finger and a Metal1 strap to a Via1 beside the device.
+
+Every pin drops on Metal2 into the channel beside its row. There each net has one Metal3 track, and tracks are packed by first pin from the left. A net that uses several channels gets one Metal4 riser through them. Metal4 carries nothing else but the via stacks under the capacitor plates, which the risers avoid. The script stops if two drops in one channel come closer than 0.5 um or a net has a single pin. Ports are labelled on their Metal3 track, and so are opd and ond, which the loop bench probes.
+
+The op-amp's resistors take their bottom head aside on Metal1, so that both pins drop into the channel above. The capacitor plates leave through a TopMetal1 tab with TopVia1 and a Metal5 tab, each onto a via stack down to Metal2.
+
+A substrate tie runs along every NMOS row and switch row, tied to vss by drops between the devices. The PMOS row has an n-well tie on vdd.
+
+## Sign-off
+
+All figures in this section come from the extracted layout, in the run `signoff run signoff/core.toml -j 1` (SIGNOFF PASS, 20.5 minutes on one core), with capacitance extracted and no wire resistance.
+
+| Check | iqi_dac | iqi_opamp |
+|---|---|---|
+| drc (kit's KLayout deck, no density) | no violation | no violation |
+| lvs | 240 devices, 33 ports match | 40 devices, 8 ports match |
+| pex, wiring capacitance | 4874 fF | 757 fF |
+| area | 97,341 um2 | 14,726 um2 |
+
+The configuration holds one row on each block. The op-amp's row is its loaded gain-bandwidth from benches/iqi_opamp.sp, an op-amp alone. The DAC's row is the amplitude step across the 15/16 carry from benches/iqi_dac_carry.sp, which runs the two 6 us windows of iqi_dac_mono around that carry and nothing else, because the whole iqi_dac_mono transient ran for more than 20 CPU minutes at slow_cold on the extracted core without finishing. The project configuration still runs iqi_dac_mono for its carry rows, now on the extracted core.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| iqi_opamp.gbw_mhz (row, at least 15) | 98.2 | 98.7 | 93.8 |
+| iqi_opamp.a0_db | 70.4 | 71.7 | 68.7 |
+| iqi_opamp.opamp_current_ua | 199.5 | 181.5 | 214.9 |
+| iqi_opamp.swing_vpp_diff | 1.66 | 1.55 | 1.74 |
+| iqi_dac_carry.amp_step_15_16_db (row, at least 0.025) | | 0.0471 | 0.0472 |
+
+The schematic gave 97.0, 97.4 and 92.7 MHz and a 15/16 step of 0.0464 and 0.0465 dB. The gain-bandwidth is a little higher because the extracted loads are smaller than the 10 fF estimates that were removed.
+
+## Locked rows on the extracted core
+
+The project configuration now gives both blocks their layout, so every locked row simulates the extracted op-amps and DAC (the polyphase filter and the switch drivers stay schematics). The loop bench was run at two corners with `signoff sim signoff/rowiqtrim.toml iqi_loop --corner CORNER`:
+
+| Figure | slow_cold | fast_hot | fast_hot, schematic |
+|---|---|---|---|
+| pm_deg, I and Q (at least 55) | 80.0, 80.4 | 64.9, 65.2 | 66.1 |
+| cm_pm_deg, I and Q (at least 45) | 68.8, 68.8 | 58.7, 58.7 | 66.2 |
+| ugf_mhz | 7.32 | 7.15 | 7.40 |
+| cm_ugf_mhz | 8.88 | 10.9 | 11.0 |
+
+The common-mode margin at fast_hot is 7.5 deg lower than on the schematic. At slow_cold the operating point still comes from ngspice's transient fallback (see iqi-operating-point.md), and the two runs took 7.5 and 10 minutes of CPU. The calibration bench was not run on the extracted core.
+
+## Planted faults
+
+| Fault | Patch | Build | Caught by | Run |
+|---|---|---|---|---|
+| A DAC unit left unconnected | tests/faults/dac_unit_open.patch | make layout | lvs: 96 rppd in the layout against 100 | `signoff run signoff/core.toml -j 1` |
+| Miller capacitors at a third, in the schematic and the layout script | tests/faults/miller_third.patch | make layout | iqi_cm_phase_margin | the fault's own run, below |
+
+The Miller fault was run by `signoff run signoff/rowiqtrim.toml --only faults -j 1`. In the patched copy the extracted op-amp matched its schematic (both capacitors 16.33 um square) and iqi_cm_phase_margin failed. cm_pm_deg was 5.6 and 5.7 deg at tt and -23.4 and -23.6 deg at fast_hot, while pm_deg stayed at 68.9 to 69.3 and 60.7 to 61.1 deg. At slow_cold the transient operating point left both op-amps off their working point (loop gain -34 dB at 1 kHz), so the loop never crossed 0 dB and that run gave no value. The comparison run that the command starts next holds every row of the configuration, the calibration bench included, so it was stopped before it finished. The clean loop figures are those of the table above, and the whole sign-off run makes the comparison.
+
+## Problems met
+
+- The first DRC run of iqi_dac found off-grid shapes at the capacitor via stacks (placed at 0.3 and 0.7 of the plate) and Metal3 and Metal4 pads of those stacks under the 0.144 um2 minimum area, then one Metal3 track of a single drop below it. Every coordinate is now snapped to 5 nm, the stack pads are 0.4 um square and a track is at least 0.6 um long.
+- The loop bench read the probe resistance from the device in place (`r_dc` of xrop). The extracted netlist renumbers devices, so that name is gone. The bench now reads it from a copy of the same rppd (1/1 um) at vcm. On a scratch deck both gave 299.96 Ohm at fast_hot and 353.73 Ohm at slow_cold.
