@@ -529,7 +529,7 @@ def opamp_device(name):
 
 
 def opamp_parts():
-    """Build the PCells that the op-amp needs, one for each distinct size."""
+    """The op-amp's PCells, one for each distinct size, and the key of each name placed."""
     specs, keys = {}, {}
     for row in OPAMP_ROWS:
         for name in row[0] + [n for pair in row[1] for n in pair]:

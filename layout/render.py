@@ -1,4 +1,3 @@
-"""Render the drawn core to doc/iqi_core.png: klayout -zz -r layout/render.py"""
 import pya
 
 CELLS = ["iqi_dac", "iqi_opamp"]
