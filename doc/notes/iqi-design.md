@@ -94,4 +94,4 @@ A scratch .ac sweep of the phase code at tt, with a positive-sequence input, gav
 - No .noise run of the interpolator has been made.
 - A scratch copy with the Miller capacitors at a third of their value kept pm_deg at 61.6 deg or more but dropped cm_pm_deg to 16 to 25 deg, so that fault is caught by iqi_cm_phase_margin rather than iqi_phase_margin.
 - The project configuration lists iqi_loop only. iqi_dac_mono, iqi_opamp and iqi_startup need their [[bench]] entries and project rows.
-- At slow_cold every operating point of the full iqi falls back to ngspice's transient operating point (see iqi-operating-point.md).
+- No operating point of the full iqi converges by plain Newton iteration, and at slow_cold it falls back to ngspice's transient operating point. The kit's model and the op-amp's positive common-mode loop are the causes (see "Operating point of the interpolator").
