@@ -27,6 +27,7 @@ TONE_PERIODS = 4
 OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
+CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 
 
 class BenchError(RuntimeError):
@@ -215,9 +216,11 @@ end
 def operating_point(folder: Path, netlist: str) -> str:
     """Nodesets from one operating point, so the many .ac runs need no source stepping.
 
-    The interpolator's operating point converges only by source stepping,
-    about 12 s a time; started from these nodesets it takes a fraction of
-    a second.  The circuit is unchanged."""
+    The interpolator's operating point needs source stepping or the transient
+    fallback, 10 to 45 s a time; started from these nodesets every code
+    converges by plain Newton in a few seconds.  The code pins and the switch
+    drivers get no nodeset, because at a neighbour code it would hold the
+    switch gates at the calibrated code and send ngspice back to stepping."""
     deck = folder / "cal_op.sp"
     deck.write_text(netlist + ".control\nop\nprint all > op_nodes.txt\n.endc\n.end\n")
     ngspice(deck, folder)
@@ -226,6 +229,8 @@ def operating_point(folder: Path, netlist: str) -> str:
         name, equals, number = line.partition("=")
         name = name.strip()
         if not equals or "#" in name or name.endswith(".dt") or name in ("vdd", "vss"):
+            continue
+        if CODE_NODE.match(name):
             continue
         lines.append(f".nodeset v({name})={float(number):.6g}")
     if not lines:
