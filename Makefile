@@ -50,8 +50,18 @@ crossed: logic layout
 	$(PYTHON) tools/crossed_table.py build/crossed/spec doc/crossed-corners.md $(CROSSED_CORNERS)
 
 # SIGN-OFF
+# The drawn core's configuration runs beside the channel's, because its DRC takes one core
+# for most of its run; its log is printed when both are done.
 signoff: logic layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; pids=""; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		signoff run $$config -j 2 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 check: test signoff
 
