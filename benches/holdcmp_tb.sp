@@ -1,67 +1,81 @@
-holdcmp decisions against det steps
+holdcmp decision error and decisions against det steps
 X1 det clk fell ib vdd 0 holdcmp
 Vdd vdd 0 {vdd}
 Iib ib 0 10u
 
 * STEP CLOCK
-* Rising edges at 8 us, 16 us, ...; det moves 0.3 us after each rising edge.
-Vclk clk 0 pulse(0 {vdd} 8u 2n 2n 3.998u 8u)
+* Rising edges at 0.5 us, 8.5 us, ...; det moves 0.3 us after each rising edge.
+Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 3.998u 8u)
 
 * DET SOURCE
-* Levels 0.15, 0.5 and 0.9 V, each followed by steps of +1, -1, +3, -3, +10 and -10 mV.
-Vdet src 0 pwl(0u 0.1300 8.3u 0.1300 8.6u 0.1500 16.3u 0.1500 16.6u 0.1510 24.3u 0.1510 
-+ 24.6u 0.1500 32.3u 0.1500 32.6u 0.1530 40.3u 0.1530 40.6u 0.1500 48.3u 0.1500 
-+ 48.6u 0.1600 56.3u 0.1600 56.6u 0.1500 64.3u 0.1500 64.6u 0.5000 72.3u 0.5000 
-+ 72.6u 0.5010 80.3u 0.5010 80.6u 0.5000 88.3u 0.5000 88.6u 0.5030 96.3u 0.5030 
-+ 96.6u 0.5000 104.3u 0.5000 104.6u 0.5100 112.3u 0.5100 112.6u 0.5000 120.3u 0.5000 
-+ 120.6u 0.9000 128.3u 0.9000 128.6u 0.9010 136.3u 0.9010 136.6u 0.9000 144.3u 0.9000 
-+ 144.6u 0.9030 152.3u 0.9030 152.6u 0.9000 160.3u 0.9000 160.6u 0.9100 168.3u 0.9100 
-+ 168.6u 0.9000)
+* det = level + step * shape + enable * sequence. The control section sets level, step and
+* enable between runs; the shape ramps from 0 to 1 with the first step of a run.
+Vlevel level 0 dc 0
+Vstep step 0 dc 0
+Venable enable 0 dc 1
+Vshape shape 0 pwl(0 0 0.8u 0 1.1u 1)
+Vseq seq 0 pwl(0u 0.1300 0.8u 0.1300 1.1u 0.1500 8.8u 0.1500 9.1u 0.1510 16.8u 0.1510
++ 17.1u 0.1500 24.8u 0.1500 25.1u 0.1530 32.8u 0.1530 33.1u 0.1500 40.8u 0.1500
++ 41.1u 0.1600 48.8u 0.1600 49.1u 0.1500 56.8u 0.1500 57.1u 0.5000 64.8u 0.5000
++ 65.1u 0.5010 72.8u 0.5010 73.1u 0.5000 80.8u 0.5000 81.1u 0.5030 88.8u 0.5030
++ 89.1u 0.5000 96.8u 0.5000 97.1u 0.5100 104.8u 0.5100 105.1u 0.5000 112.8u 0.5000
++ 113.1u 0.9000 120.8u 0.9000 121.1u 0.9010 128.8u 0.9010 129.1u 0.9000 136.8u 0.9000
++ 137.1u 0.9030 144.8u 0.9030 145.1u 0.9000 152.8u 0.9000 153.1u 0.9100 160.8u 0.9100
++ 161.1u 0.9000)
+Bdet src 0 v = v(level) + v(step)*v(shape) + v(enable)*v(seq)
 Rdet src det 2k
 
-.options method=gear reltol=1e-4
+* With the default trtol a 20 ns step after a quiet stretch let the latched StrongARM jump
+* to its other state in one step (the step passes the error test on a few fF); trtol=1, as
+* ngspice uses with XSPICE devices in the channel benches, keeps the latch where it is.
+.options method=gear reltol=1e-4 trtol=1
 .csparam vhalf={vdd/2}
-.save v(det) v(clk) v(fell) v(x1.x) v(x1.xr) v(x1.trk) i(vdd)
+.csparam vlow={0.2*vdd}
+.csparam vhigh={0.8*vdd}
+.save v(det) v(clk) v(fell) v(x1.trk) i(vdd)
 
 .control
-tran 2n 177u 0 20n
+
+* STEP SEQUENCE
+* Steps of +1, -1, +3, -3, +10 and -10 mV at 0.15, 0.5 and 0.9 V, each decision checked
+* for its sign and for a settled fell around the next rising edge.
+tran 2n 169u 0 20n
 
 compose delta_mv values 20 1 (-1) 3 (-3) 10 (-10) 350 1 (-1) 3 (-3) 10 (-10) 400 1 (-1) 3 (-3) 10 (-10)
 let ncycle = length(delta_mv)
-let vdiff = vector(ncycle)
 let unstable = 0
 let wrong = 0
 let wrong_small = 0
 let track_worst = 0
-let vth = vhalf
 
-* SAMPLE EACH DECISION
 let n = 0
 while n < ncycle
-  let tfall = 8u*(n + 1) + 4u
-  let tnext = 8u*(n + 2)
-  let ta = tfall - 5n
-  meas tran vx find v(x1.x) at=$&ta
-  meas tran vxr find v(x1.xr) at=$&ta
-  let vdiff[n] = vx - vxr
+  let tfall = 8u*n + 4.5u
+  let tnext = 8u*n + 8.5u
   let tb = tfall + 200n
   let tc = tnext - 5n
   let td = tnext + 30n
   meas tran f_early find v(fell) at=$&tb
   meas tran f_before find v(fell) at=$&tc
   meas tran f_after find v(fell) at=$&td
-  if ((f_early > vth) <> (f_before > vth)) | ((f_after > vth) <> (f_before > vth))
+  if ((f_early > vhalf) <> (f_before > vhalf)) | ((f_after > vhalf) <> (f_before > vhalf))
+    let unstable = unstable + 1
+  elseif (f_before > vlow) & (f_before < vhigh)
     let unstable = unstable + 1
   end
   let expected = delta_mv[n] lt 0
-  if (f_before > vth) <> expected
+  if (f_before > vhalf) <> expected
     if abs(delta_mv[n]) >= 3
       let wrong = wrong + 1
     else
       let wrong_small = wrong_small + 1
     end
   end
-  meas tran t_track when v(x1.trk)=$&vth rise=1 from=$&tfall
+  let t_track = 0
+  meas tran t_track when v(x1.trk)=$&vhalf rise=1 from=$&tfall
+  if t_track < tfall
+    let unstable = unstable + 1
+  end
   let track = t_track - tfall
   if track > track_worst
     let track_worst = track
@@ -69,40 +83,75 @@ while n < ncycle
   let n = n + 1
 end
 
-* DECISION ERROR
-* The hold path gain comes from the 10 mV steps; the error is the comparator input, referred to det, less the applied step.
-let gsum = 0
-let gcount = 0
-let n = 0
-while n < ncycle
-  let step = abs(delta_mv[n])
-  if (step > 9.5) & (step < 10.5)
-    let gsum = gsum + vdiff[n]/(delta_mv[n]*1e-3)
-    let gcount = gcount + 1
-  end
-  let n = n + 1
-end
-let gain = gsum/gcount
-let err_worst = 0
-let n = 0
-while n < ncycle
-  if abs(delta_mv[n]) < 10.5
-    let err = abs(vdiff[n]/gain*1e3 - delta_mv[n])
-    if err > err_worst
-      let err_worst = err
-    end
-  end
-  let n = n + 1
-end
-
-let idd = -mean(i(vdd))*1e6
+meas tran idd_avg avg i(vdd) from=0.5u to=168.5u
+let idd = -idd_avg*1e6
 let track_ns = track_worst*1e9
-echo "hold_gain = $&gain"
-echo "error_mv = $&err_worst"
 echo "wrong_decisions = $&wrong"
 echo "wrong_small_decisions = $&wrong_small"
 echo "fell_unstable = $&unstable"
 echo "track_delay_ns = $&track_ns"
 echo "idd_ua = $&idd"
+set sequence = $curplot
+setplot const
+destroy $sequence
+
+* DECISION THRESHOLD
+* Each run starts tracking at the level, holds at the first rising edge, steps det by the
+* trial step and reads the decision 300 ns after the falling edge. Nine halvings of
+* -4 to +4 mV leave 15.6 uV; the threshold is the mid-point. A threshold outside the
+* range reads as nearly 4 mV, and its wrong decisions show in the step sequence.
+alter venable dc = 0
+let threshold = vector(3)*0
+let bad_runs = 0
+let index = 0
+foreach level 0.15 0.5 0.9
+  alter vlevel dc = $level
+  let low = -4m
+  let high = 4m
+  let k = 0
+  while k < 9
+    let trial = (low + high)/2
+    alter vstep dc = trial
+    tran 2n 4.8u 0 20n
+    meas tran f_read find v(fell) at=4.8u
+    meas tran f_early find v(fell) at=4.6u
+    set run = $curplot
+    setplot const
+    let f_read = {$run}.f_read
+    let f_early = {$run}.f_early
+    destroy $run
+    if ((f_read > vlow) & (f_read < vhigh)) | ((f_read > vhalf) <> (f_early > vhalf))
+      let bad_runs = bad_runs + 1
+    end
+    if f_read > vhalf
+      let low = trial
+    else
+      let high = trial
+    end
+    let k = k + 1
+  end
+  let threshold[index] = (low + high)/2*1e3
+  let index = index + 1
+end
+
+* The figure is the threshold of largest magnitude, with its sign.
+let worst = threshold[0]
+let index = 1
+while index < 3
+  if abs(threshold[index]) > abs(worst)
+    let worst = threshold[index]
+  end
+  let index = index + 1
+end
+let at_015 = threshold[0]
+let at_050 = threshold[1]
+let at_090 = threshold[2]
+echo "threshold_015_mv = $&at_015"
+echo "threshold_050_mv = $&at_050"
+echo "threshold_090_mv = $&at_090"
+echo "unsettled_trials = $&bad_runs"
+if bad_runs = 0
+  echo "decision_error_mv = $&worst"
+end
 .endc
 .end

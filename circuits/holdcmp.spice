@@ -1,15 +1,19 @@
 .subckt holdcmp det clk fell ib vdd vss
 
-* TRACK REFERENCE
+* REFERENCE AND BIAS
 XMIB ib ib vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u ; 10 uA diode, L 2u for matching
+XCIB vdd ib cap_cmim w=18.3u l=18.3u ; 0.5 pF to the PMOS source rail keeps clock and comparator kick off the bias line
 XMPR vref ib vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u ; 10 uA copy
-XMNR vref vref vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; gm/ID 6, vref about 0.58 V, tracks the StrongARM input threshold
-XCREF vref vss cap_cmim w=25.8u l=25.8u ; absorbs switch charge while tracking
+XMNR vref vref vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; gm/ID 6, vref about 0.58 V, tracks the StrongARM input threshold
+XCREF vref vss cap_cmim w=25.8u l=25.8u ; 1 pF, matches CO for the comparator kick
+XMPB nb ib vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2.5 uA
+XMNB nb nb vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCNB nb vss cap_cmim w=10u l=10u ; keeps the comparator kick off the preamplifier tail
 
 * CLOCK AND TRACK TIMING
-* trk falls three gates after the rising clk edge, after the comparator has started its
-* reset, so the reset kick lands on vref and not on the held nodes. It rises again about
-* 100 ns after the falling edge, set by RDL and CDL.
+* trk falls a few gates after the rising clk edge and rises again about 100 ns after the
+* falling edge, set by RDL and CDL. The StrongARM clock sclk is NAND(ck, trkb), so the
+* comparator resets only once the hold has opened and evaluates at the falling edge.
 XICK1N clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum inverter
 XICK1P clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XICK2N ck clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -28,34 +32,56 @@ XITRK1N trkb trkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 XITRK1P trkb trkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XITRK2N trk trkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XITRK2P trk trkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSCKN1 sclk ck nsck_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; twice the inverter NMOS for the series pair
+XSCKN2 nsck_mid trkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSCKP1 sclk ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSCKP2 sclk trkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * HOLD
-* Live det reaches x through CS, and x is reset to vref while tracking. After the rising
-* edge x = vref + (det - held det), and xr holds vref. RISO and CDET make det look like
-* ground to the comparator kick, and CD matches CS in series with CDET, so the kick and
-* the switch charge are common mode.
+* Live det reaches x through CS. While tracking, the preamplifier output drives x and xr is
+* reset to vref, so CS stores det less the preamplifier offset. After the rising edge
+* x = stored level + (det - held det). RISO and CDET make det look like ground to the
+* switch charge, and CD matches CS in series with CDET, so the charge is common mode.
 XRISO det detl vss rppd w=0.5u l=19.23u b=0 ; isolates the detector output from CDET
 XCDET detl vss cap_cmim w=51.6u l=51.6u
 XCS detl x cap_cmim w=18.3u l=18.3u ; hold capacitor
 XCD xr vss cap_cmim w=17.2u l=17.2u ; CS in series with CDET
-XMSN1 x trk vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; transmission gates, minimum size for low charge
-XMSP1 x trkb vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMSN2 xr trk vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMSP2 xr trkb vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRFB o ofb vss rppd w=1u l=3.5u b=0 ; loop-probe resistor, about 1k
+XRFR vref vrr vss rppd w=1u l=3.5u b=0 ; matches RFB
+XMSN1 x trk ofb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; transmission gates, minimum size for low charge
+XMSP1 x trkb ofb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSN2 xr trk vrr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSP2 xr trkb vrr vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PREAMPLIFIER
+* Closed in unity gain through RFB while tracking, open during the high half. Its gain
+* divides the StrongARM offset, and its own offset is stored on CS. The output branch is
+* a mirror of each input branch, so o sits at vref without squeezing the input pair.
+XMAT tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 5 uA tail
+XMA1 pa xr tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID about 18
+XMA2 pb x tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMA3 pa pa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMA5 o pa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; L 2u sets the output resistance
+XMA4 pb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; inside the loop, short for a fast mirror
+XMA6 nm pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMA7 nm nm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMA8 oc nm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMA9 o vref oc vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cascode, its gate at the output level
+XCO o vss cap_cmim w=25.8u l=25.8u ; 1 pF, sets the unity-gain bandwidth and matches CREF
 
 * STRONGARM COMPARATOR
-* Evaluates while clk is low and resets while clk is high. o2 falls when x < xr.
-XMCT tail clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clocked tail
-XMC1 d1 x tail vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; input pair, L 0.26u for lower kick
-XMC2 d2 xr tail vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMC3 o1 o2 d1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cross-coupled pair
-XMC4 o2 o1 d2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMC5 o1 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMC6 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMC7 o1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of all four nodes, no memory between decisions
-XMC8 o2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMC9 d1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMC10 d2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Evaluates while sclk is high. o2 falls when vref < o, that is when det fell.
+XMCT tail_c sclk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clocked tail
+XMC1 d1 vref tail_c vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; input pair
+XMC2 d2 o tail_c vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMC3 o1 o2 d1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cross-coupled pair
+XMC4 o2 o1 d2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMC5 o1 o2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMC6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMC7 o1 sclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of all four nodes, no memory between decisions
+XMC8 o2 sclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMC9 d1 sclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMC10 d2 sclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * OUTPUT LATCH
 * Equal inverters load o1 and o2. Driving the latch gates directly gave a state-dependent
@@ -91,7 +117,7 @@ XCW13 ntrk_mid vss cparasitic c=1f
 XCW14 detl vss cparasitic c=5f
 XCW15 x vss cparasitic c=3f
 XCW16 xr vss cparasitic c=3f
-XCW17 tail vss cparasitic c=2f
+XCW17 tail_c vss cparasitic c=2f
 XCW18 d1 vss cparasitic c=2f
 XCW19 d2 vss cparasitic c=2f
 XCW20 o1 vss cparasitic c=3f
@@ -101,4 +127,15 @@ XCW23 set vss cparasitic c=2f
 XCW24 fellb vss cparasitic c=3f
 XCW25 nl1_mid vss cparasitic c=1f
 XCW26 nl2_mid vss cparasitic c=1f
+XCW27 nb vss cparasitic c=3f
+XCW28 sclk vss cparasitic c=5f
+XCW29 nsck_mid vss cparasitic c=1f
+XCW30 ofb vss cparasitic c=2f
+XCW31 vrr vss cparasitic c=2f
+XCW32 o vss cparasitic c=5f
+XCW33 pa vss cparasitic c=3f
+XCW34 pb vss cparasitic c=3f
+XCW35 nm vss cparasitic c=3f
+XCW36 oc vss cparasitic c=2f
+XCW37 tail vss cparasitic c=3f
 .ends holdcmp
