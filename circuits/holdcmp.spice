@@ -4,7 +4,7 @@
 XMIB ib ib vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u ; 10 uA diode, L 2u for matching
 XCIB vdd ib cap_cmim w=18.3u l=18.3u ; 0.5 pF to the PMOS source rail keeps clock and comparator kick off the bias line
 XMPR vref ib vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u ; 10 uA copy
-XMNR vref vref vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; gm/ID 6, vref about 0.58 V, tracks the StrongARM input threshold
+XMNR vref vref vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; L 4u puts vref near 0.70 V at every corner, where the PMOS switches still conduct at slow_cold
 XCREF vref vss cap_cmim w=25.8u l=25.8u ; 1 pF, matches CO for the comparator kick
 XMPB nb ib vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2.5 uA
 XMNB nb nb vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -48,17 +48,18 @@ XCS detl x cap_cmim w=18.3u l=18.3u ; hold capacitor
 XCD xr vss cap_cmim w=17.2u l=17.2u ; CS in series with CDET
 XRFB o ofb vss rppd w=1u l=3.5u b=0 ; loop-probe resistor, about 1k
 XRFR vref vrr vss rppd w=1u l=3.5u b=0 ; matches RFB
-XMSN1 x trk ofb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; transmission gates, minimum size for low charge
+XMSN1 x trk ofb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; transmission gates, 1u keeps the switch pole above 25 MHz at slow_cold
 XMSP1 x trkb ofb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMSN2 xr trk vrr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMSP2 xr trkb vrr vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PREAMPLIFIER
 * Closed in unity gain through RFB while tracking, open during the high half. Its gain
-* divides the StrongARM offset, and its own offset is stored on CS. The output branch is
-* a mirror of each input branch, so o sits at vref without squeezing the input pair.
+* divides the StrongARM offset, and its own offset is stored on CS. Both input branches
+* are mirrored into the output branch, so o sits at vref clear of the input pair, and its
+* NMOS side is cascoded for gain.
 XMAT tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 5 uA tail
-XMA1 pa xr tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID about 18
+XMA1 pa xr tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID about 16
 XMA2 pb x tail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMA3 pa pa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMA5 o pa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; L 2u sets the output resistance
@@ -72,9 +73,9 @@ XCO o vss cap_cmim w=25.8u l=25.8u ; 1 pF, sets the unity-gain bandwidth and mat
 * STRONGARM COMPARATOR
 * Evaluates while sclk is high. o2 falls when vref < o, that is when det fell.
 XMCT tail_c sclk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clocked tail
-XMC1 d1 vref tail_c vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; input pair
+XMC1 d1 vref tail_c vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; input pair, sized for matching now that the preamplifier takes the kick
 XMC2 d2 o tail_c vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMC3 o1 o2 d1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cross-coupled pair
+XMC3 o1 o2 d1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cross-coupled pair, L 0.5u for matching
 XMC4 o2 o1 d2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMC5 o1 o2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMC6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
