@@ -4,20 +4,20 @@
 
 holdcmp samples det at the rising clk edge and compares the live det with the held value at the falling edge. The result is kept as `fell` until the next decision.
 
-The hold is a series capacitor. CS (0.5 pF) connects det (through RISO and CDET) to node x. While tracking, x and the dummy node xr are both reset to vref through transmission gates. At the rising edge both gates open together, so x = vref + (det - held det) and xr = vref. The StrongARM therefore compares x with xr at a fixed input level near vref (0.58 V at tt, set by a diode-connected NMOS fed with 10 uA from ib). That is the buffer of the hold: it keeps the comparator input common mode where the NMOS pair works, whatever the det level.
+The hold is a series capacitor. CS (0.5 pF) connects det (through RISO and CDET) to node x, the inverting input of a preamplifier. While tracking, the preamplifier is closed in unity gain: its output o drives x through RFB and a transmission gate, and its other input xr is reset to vref through a matched path. CS then stores det less the preamplifier's own offset. At the rising edge both gates open together, x moves from the stored level by (det - held det), and o moves by the preamplifier's open-loop gain. The StrongARM compares o with vref at the falling edge, so its offset is divided by the gain from det to o. The preamplifier, its sizes and its mismatch figures are described in "holdcmp: offset storage".
 
-We chose this over a buffered hold of det itself because det spans about 0.14 to 0.95 V. At 1.08 V no single-type follower or StrongARM input pair covers that range, and a second buffer would add its own offset to the held path only.
+vref is set near 0.70 V at every corner by a diode-connected NMOS fed with 10 uA from ib. It is the common level of x, xr and o, and the StrongARM's reference input. We chose a series-capacitor hold over a buffered hold of det itself because det spans about 0.14 to 0.95 V, which no single-type follower or StrongARM input pair covers at 1.08 V.
 
-- **Timing.** The StrongARM clock is clk inverted, so it resets while clk is high and evaluates on the falling edge. trk = NOR(clk, clk delayed) falls three gates after the rising edge and rises when the RC-delayed clock (110 kOhm, 1 pF, L = 1u first inverter) has fallen, 85 to 120 ns after the falling edge. The comparator reset therefore starts before the hold opens.
-- **Symmetry.** RISO (10 kOhm) and CDET (4 pF) make the det side look like ground to the comparator kick. CD (0.444 pF) equals CS in series with CDET, so the kick and the switch charge land equally on x and xr.
+- **Timing.** trk = NOR(clk, clk delayed) falls a few gates after the rising edge and rises when the RC-delayed clock (110 kOhm, 1 pF, L = 1u first inverter) has fallen, 85 to 120 ns after the falling edge. The StrongARM clock is NAND(clk, not trk), so the comparator resets only after the hold has opened and evaluates at the falling edge. Its reset and evaluation kicks land on o and vref, while x and xr are floating and shielded by the preamplifier.
+- **Symmetry.** RISO (10 kOhm) and CDET (4 pF) make det look like ground to the switch charge. CD (0.444 pF) equals CS in series with CDET and RFR equals RFB, so the switch charge lands equally on x and xr. CO on o matches CREF on vref (1 pF each), so the evaluation kick is common mode at the StrongARM.
 - **Latch.** Equal inverters buffer the StrongARM outputs into a NOR latch. fell changes only a few ns after the falling edge and holds through the next rising edge, where the logic reads it.
 
 | clk | trk (hold switches) | StrongARM | fell |
 | --- | --- | --- | --- |
-| rising edge | opens, det is held | resets | unchanged |
-| high, 4 us | open | reset | previous decision |
-| falling edge | open | evaluates x against xr | updated within a few ns |
-| 100 ns after falling edge | closes, tracks det | holds decision | held |
+| rising edge | opens, det is held | resets once trk has fallen | unchanged |
+| high, 4 us | open, preamplifier open loop | reset | previous decision |
+| falling edge | open | evaluates o against vref | updated within a few ns |
+| 100 ns after falling edge | closes, preamplifier in unity gain | holds decision | held |
 
 ## Ports
 
@@ -31,20 +31,19 @@ We chose this over a buffered hold of det itself because det spans about 0.14 to
 
 ## Results
 
-Schematic runs of `benches/holdcmp_tb.sp`. det steps by +1, -1, +3, -3, +10 and -10 mV around 0.15, 0.5 and 0.9 V through a 2 kOhm source. The error is the comparator input just before the falling edge, referred to det through the measured hold gain, less the applied step. It covers pedestal, droop and charge sharing. Every decision, including those at 1 mV, is also checked for sign.
+Nominal schematic runs of `benches/holdcmp_tb.sp` (`signoff sim signoff/rowiqtrim.toml holdcmp_tb --samples 0` at each corner). The bench steps det by +1, -1, +3, -3, +10 and -10 mV around 0.15, 0.5 and 0.9 V through a 2 kOhm source and checks each decision for sign and for a settled fell. It then searches, at each of the three levels, for the det step at which the decision changes. The figures over 20 mismatch seeds are in "holdcmp: offset storage".
 
 | figure | target | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
-| error_mv | about 3 or less | 0.70 | 0.56 | 0.82 |
+| decision_error_mv | mean and 3 sigma of 20 seeds within 1.5 | 0.023 | 0.055 | 0.008 |
 | wrong_decisions, 3 mV and above | 0 | 0 | 0 | 0 |
 | wrong_small_decisions, 1 mV | | 0 | 0 | 0 |
 | fell_unstable at rising edges | 0 | 0 | 0 | 0 |
-| track_delay_ns | about 100 | 102 | 119 | 85 |
-| hold_gain | | 0.986 | 0.987 | 0.985 |
-| idd_ua | 80 at tt | 35 | 28 | 50 |
+| track_delay_ns | about 100 | 101.8 | 119.3 | 84.7 |
+| idd_ua | 80 allotted | 34.0 | 33.7 | 34.3 |
 
 ## Using the block
 
 - fell is valid from a few ns after the falling clk edge until the next falling edge. It is stable at the rising edge.
 - When tracking resumes, the charge on CS is returned to CDET. This disturbs det by about 11 % of the last det change for a few tens of ns, and it is settled long before the next rising edge.
-- A det change larger than about 0.5 V within one step drives x outside the supply. The decision is still correct for such a change, but it is not bounded in error.
+- The bench decides steps of up to 0.4 V correctly. A larger rise within one step drives x toward the supply, first at slow_cold, where x starts 0.37 V below vdd.

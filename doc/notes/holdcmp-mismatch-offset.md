@@ -6,4 +6,4 @@ The StrongARM input pair is 2/0.26 um. With the kit's mismatch (3.9 mV um for th
 
 We tried the plain remedy first on a scratch copy: a 24/1 um input pair, 4/0.5 um cross-coupled devices and a wider tail. The systematic error rose from 0.7 mV to 20 mV, because the larger gate capacitance on the hold node changed the kick and moved the input common mode away from the reference diode that tracks it. That copy was not kept.
 
-The fix that fits is offset storage: a small preamplifier ahead of the StrongARM, closed in unity gain while the hold tracks, so that its offset is stored on the series hold capacitor and the StrongARM's own offset is divided by the preamplifier gain. Until that is built, `irr_band_mismatch` stays on the pending list with its best figure.
+The fix that fits is offset storage: a small preamplifier ahead of the StrongARM, closed in unity gain while the hold tracks, so that its offset is stored on the series hold capacitor and the StrongARM's own offset is divided by the preamplifier gain. It is built and described in "holdcmp: offset storage". `irr_band_mismatch` stays on the pending list with its best figure until the five-seed calibration run is repeated with it.
