@@ -127,7 +127,7 @@ echo "amp_lsb_ac_db = $&am_lsb"
 * CARRIES, TRANSIENT WITH CODES STEPPING
 alter @va4[dc]=0
 alter @vp4[dc]=0
-tran 5n 72u
+tran 20n 72u
 let io = v(iop)-v(ion)
 let qo = v(qop)-v(qon)
 let ci = io*cos(2*pi*1e6*time)

@@ -61,23 +61,25 @@ XADP outp vss adc_port
 XADN outn vss adc_port
 
 * SUPPLY RAMP
-* Every node, op-amp outputs included, starts at 0 V. The dc values serve the operating
-* point that sets each block's nominal current.
-Vdd_bias vdd_bias 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_opi vdd_opi 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_opq vdd_opq 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_drv vdd_drv 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_ppf vdd_ppf 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_out vdd_out 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_det vdd_det 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
-Vdd_cmp vdd_cmp 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
+* Every node, op-amp outputs included, starts at 0 V in the transient. The sources are flat
+* (start = 1) for the operating point, which sets each block's nominal current, so that
+* ngspice's transient fallback for that point sees the full supply too.
+.param start=1
+Vdd_bias vdd_bias 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_opi vdd_opi 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_opq vdd_opq 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_drv vdd_drv 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_ppf vdd_ppf 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_out vdd_out 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_det vdd_det 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
+Vdd_cmp vdd_cmp 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
 Vss vss 0 0
-Vref vref 0 dc {vdd} pwl(0 0 1u 0 6u {vdd})
+Vref vref 0 dc {vdd} pwl(0 {vdd*start} 1u {vdd*start} 6u {vdd})
 Ibias vref ibias 10u
-Vsip sip 0 dc {vdd/2} pwl(0 0 1u 0 6u {vdd/2})
-Vsin sin 0 dc {vdd/2} pwl(0 0 1u 0 6u {vdd/2})
-Vsqp sqp 0 dc {vdd/2} pwl(0 0 1u 0 6u {vdd/2})
-Vsqn sqn 0 dc {vdd/2} pwl(0 0 1u 0 6u {vdd/2})
+Vsip sip 0 dc {vdd/2} pwl(0 {vdd/2*start} 1u {vdd/2*start} 6u {vdd/2})
+Vsin sin 0 dc {vdd/2} pwl(0 {vdd/2*start} 1u {vdd/2*start} 6u {vdd/2})
+Vsqp sqp 0 dc {vdd/2} pwl(0 {vdd/2*start} 1u {vdd/2*start} 6u {vdd/2})
+Vsqn sqn 0 dc {vdd/2} pwl(0 {vdd/2*start} 1u {vdd/2*start} 6u {vdd/2})
 Vclk clk 0 0
 
 .options method=gear reltol=1e-4
@@ -89,7 +91,7 @@ Vclk clk 0 0
 * the operating point too is caught. The comparator latch sits metastable in an operating
 * point, so holdcmp is held to its design current instead.
 op
-compose design_ua values 34 213 213 0 64 239 190 21
+compose design_ua values 34 214 214 0 64 239 190 35
 let nominal = vector(8)
 let nominal[0] = -i(vdd_bias)*1e6
 let nominal[1] = -i(vdd_opi)*1e6
@@ -101,6 +103,8 @@ let nominal[6] = -i(vdd_det)*1e6
 let nominal[7] = design_ua[7]
 
 * START-UP TRANSIENT
+alterparam start=0
+reset
 save v(iop) v(ion) v(qop) v(qon) v(ifp) v(ifn) v(outp) v(outn) v(det) v(vcm)
 + i(vdd_bias) i(vdd_opi) i(vdd_opq) i(vdd_drv) i(vdd_ppf) i(vdd_out) i(vdd_det) i(vdd_cmp)
 tran 50n 150u 0 50n uic
