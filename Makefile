@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all setup logic layout lint tables test cal crossed signoff check clean
+.PHONY: all setup logic layout extracted lint tables test cal crossed signoff check clean
 
 all: logic
 
@@ -25,6 +25,13 @@ logic: $(LOGIC)
 layout:
 	$(PYTHON) layout/core.py
 
+# Magic's extraction of the drawn core, prepared for the channel's benches
+extracted: layout
+	signoff extract signoff/core.toml iqi_dac iqi_opamp
+	for cell in iqi_dac iqi_opamp; do \
+		$(PYTHON) tools/prepare_extracted.py build/extracted/$$cell.spice build/netlists/$$cell.spice || exit 1; \
+	done
+
 lint:
 	verilator --lint-only -Wall rtl/iqcal_cosim.v rtl/iqcal.sv
 
@@ -37,14 +44,14 @@ test: lint
 	$(PYTHON) -m pytest -q tests
 
 # CALIBRATION AT TYPICAL
-cal: logic layout
+cal: logic extracted
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
 # CROSSED CORNERS
 # Outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives.
 CROSSED_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf,fs,ss_passives_bcs,ff_passives_wcs
 CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_tb startup
-crossed: logic layout
+crossed: logic extracted
 	-signoff sim crossed/rowiqtrim_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		--samples 0 -j 4 --out build/crossed
 	$(PYTHON) tools/crossed_table.py build/crossed/spec doc/crossed-corners.md $(CROSSED_CORNERS)
@@ -52,7 +59,7 @@ crossed: logic layout
 # SIGN-OFF
 # The drawn core's configuration runs beside the channel's, because its DRC takes one core
 # for most of its run; its log is printed when both are done.
-signoff: logic layout
+signoff: logic extracted
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
