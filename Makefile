@@ -48,13 +48,18 @@ cal: logic extracted
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
 # CROSSED CORNERS
-# Outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives.
+# Outside CI: each block's shortest bench at the crossings of process, supply, temperature and
+# passives, one folder a bench, so a single bench can be rerun with CROSSED_BENCHES=name.
 CROSSED_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf,fs,ss_passives_bcs,ff_passives_wcs
-CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_tb startup
+CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_loop holdcmp_tb startup
 crossed: logic extracted
-	-signoff sim crossed/rowiqtrim_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
-		--samples 0 -j 4 --out build/crossed
-	$(PYTHON) tools/crossed_table.py build/crossed/spec doc/crossed-corners.md $(CROSSED_CORNERS)
+	for bench in $(CROSSED_BENCHES); do \
+		samples=0; [ $$bench = holdcmp_tb ] && samples=1; \
+		signoff sim crossed/rowiqtrim_crossed.toml $$bench --corner $(CROSSED_CORNERS) \
+			--samples $$samples -j 3 --out build/crossed/$$bench > build/crossed-$$bench.log 2>&1; \
+		tail -1 build/crossed-$$bench.log; \
+	done
+	$(PYTHON) tools/crossed_table.py doc/crossed-corners.md $(CROSSED_CORNERS) build/crossed/*/spec
 
 # SIGN-OFF
 # The drawn core's configuration runs beside the channel's, because its DRC takes one core

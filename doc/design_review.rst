@@ -153,3 +153,110 @@ Second review
        gain and lag mismatch with sigmas from transistor .ac runs
      - model and 200-seed benches
      - not built yet (pending, with this rule)
+
+Third review
+------------
+
+The first whole channel was read as a review reads one (netlists, benches,
+pending list, the logs of a clean-clone CI run and calibration runs outside the
+bench's set), and the changed plan was worked through by a reviewer who had only
+the specification and the plan. Results name the run that gave them; schematic
+unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R3-1
+     - Mismatch seed 3 ends at mid-code (27.4 dB): the StrongARM's offset
+       (about 7.6 mV sigma) exceeds the decision budget, and the old error
+       figure measured only the hold path.
+     - blocking
+     - preamplifier ahead of the StrongARM, closed in unity gain through the
+       hold capacitor while the hold tracks, so its offset is stored and the
+       comparator's is divided by about 85; the testbench searches the det step
+       at which the whole hold-and-compare changes its decision
+     - ``holdcmp_decision_error``, ``holdcmp_wrong_decisions``,
+       ``holdcmp_fell_stable``, ``holdcmp_phase_margin`` (20 seeds, every
+       corner), ``irr_band_mismatch``
+     - decision threshold mean plus or minus three sigma within -0.25 to
+       +0.26 mV at every corner; no wrong decision; loop margin 78.6 deg worst
+       (holdcmp_tb and holdcmp_loop, ``signoff sim`` with 20 samples).
+       irr_band_mismatch: see the CI sign-off run
+   * - R3-2
+     - The interpolator's operating point needs source stepping or the
+       transient fallback, and each neighbour code in the calibration bench took
+       about 20 s.
+     - serious
+     - cause traced (doc/notes/iqi-operating-point.md): plain Newton fails
+       because the kit's PSP model has no voltage limiting, and gmin and source
+       stepping fail on a positive common-mode loop through the tail's output
+       conductance; the circuit has one DC state and starts from any state, so
+       it was not changed. The calibration bench no longer sets nodesets on the
+       code pins and switch drivers
+     - ``cal`` (neighbour operating points), iqi benches
+     - not mended in the circuit: the fallback note stays at slow_cold. From
+       the filtered nodesets every neighbour code and both code ends converge by
+       plain Newton in 2 to 3 s at every corner (scratch copies of the .ac deck)
+   * - R3-3
+     - The detector filter's settling and noise bandwidth cannot both be met by
+       scaling an RC filter whose time constant spreads over the corners.
+     - serious
+     - see doc/notes/logdet-design.md
+     - ``logdet_settling``, ``logdet_noise_bandwidth``, ``logdet_loop``
+     - see signoff/pending and the CI sign-off run
+   * - R3-4
+     - Output noise 265 to 293 nV/sqrt(Hz) against 120, and no written
+       decision-noise budget.
+     - serious
+     - budget written (doc/notes/decision-budget.md): at the end of the first
+       amplitude pass det moves by 2.8 mV rms at tt, three times its share; the
+       phase pass tolerates a first pass up to four codes off
+     - ``output_noise``, the note
+     - output_noise still missed and pending, with the budget as its reason
+   * - R3-5
+     - The calibration bench took 19 minutes of CPU at tt, and CI 41 minutes.
+     - serious
+     - time measured (doc/notes/cal-runtime.md); neighbour operating points
+       without code nodesets, reset released at 30 us, drawn core simulated
+       from a prepared extraction (fingers folded, rppd bodies held by 1 GOhm
+       instead of 1e15 Ohm)
+     - ``cal.cpu_s``, CI time
+     - see doc/notes/cal-runtime.md
+   * - R3-7
+     - Once the op-amp is drawn, a fault patch on the schematic alone only
+       changes the LVS reference.
+     - serious
+     - ``miller_third`` patches the schematic and the layout script, and its
+       build remakes the layout and the prepared extraction
+     - fault ``miller_third``
+     - in the patched copy lvs matches and cm_pm_deg falls to 5.6 deg at tt and
+       -23.4 deg at fast_hot on the extracted op-amp (``signoff run --only
+       faults``)
+   * - R3-8
+     - The 3 mV decision budget was booked twice, and judging 20 seeds by their
+       largest error lets a 4 mV comparator pass.
+     - serious
+     - offset, pedestal and droop 1.5 mV, noise 2.5 mV at 3 sigma
+       (doc/notes/decision-budget.md); holdcmp's threshold judged by mean plus
+       three sigma over 20 seeds at every corner
+     - ``holdcmp_decision_error``
+     - -0.25 to +0.26 mV against 1.5 mV (see R3-1)
+   * - R3-10
+     - The start-up row measured when nodes stop moving, so a dead op-amp held
+       at the input common mode passed.
+     - serious
+     - each block on its own supply source in the testbench; its current after
+       start-up must lie within 20% of its operating point, which must lie within
+       50% of the design current; settling is printed only when every block holds
+     - ``startup``
+     - all blocks within 7% at every corner. On a copy with the I op-amp's bias
+       mirror (bias XMP1) disconnected the I op-amp drew 0.05 uA and the row
+       printed no settling. Copies without the op-amp start-up sinks or logdet's
+       start-up kick still started from the ramp at tt and slow_cold

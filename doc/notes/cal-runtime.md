@@ -1,15 +1,31 @@
 # Run time of the calibration bench
 
-One calibration run takes 560 to 630 s of CPU for the transient at tt and 515 to 590 s at slow_cold (33 to 35 steps), then 2 to 4 minutes for the .ac and tone runs that follow, on one thread. A slow_cold run of the full 80 steps would take about 20 minutes, against the 8 minutes planned. The transient time of every CI run is printed as `cal.cpu_s`.
+The bench prints `cpu_s` (all of its ngspice runs), `tran_cpu_s` (the calibration transient) and `ac_cpu_s` (the operating point and the .ac runs); the tone runs take the rest. Each ngspice run uses one thread.
 
-What dominates:
+## Where the transient spends its time
 
-- The channel is 2671 equations: about 350 PSP transistors (80 DAC switches and 40 inverters among them), 228 rppd resistors in the r3_cmc model, whose internal nodes count too, and 242 wire-load capacitors.
-- Device evaluation is three quarters of the time (matrix load 13.4 s of 17.8 s in a 4 us sample run with `rusage all`). Factor and solve are small.
-- The transient takes about 100 accepted time points a microsecond, twice the 20 ns step limit. Clock edges, comparator decisions and the DAC switching set the rest. Each point needs about 4.3 Newton iterations.
-- trap needs about 25% less time than gear at the same tolerance (13.3 s against 18.0 s for 8 us), so the calibration transient uses trap at reltol 1e-3. A 40 ns step limit saved nothing, because the events set the step.
-- A typical calibration is 34 to 36 steps, which with 46 us of start-up makes 330 us of transient at about 1.7 s a microsecond.
+We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 dB) with `rusage all` over its first 40 and 62 us, on a machine loaded with five other simulations. The circuit is about 2700 equations: 350 PSP transistors, 228 rppd resistors in the r3_cmc model and 242 wire-load capacitors.
 
-The .ac part was cut from over 7 minutes to about 2 minutes by starting every operating point from nodesets (see cal-bench-operating-point.md) and by sweeping the eight neighbours over three points around 1 MHz only.
+| Run, first 40 us | Time points | Rejected | Newton iterations | CPU |
+| --- | --- | --- | --- | --- |
+| As in the bench | 3787 | 645 | 14331 | 92 s |
+| Tone amplitude 0 | 2811 | 249 | 9232 | 65 s |
+| Clock held low | 3252 | 439 | 12348 | 83 s |
+| Step limit 40 ns | 3361 | 844 | 14848 | 101 s |
+| Step limit 80 ns | 3339 | 915 | 15017 | 102 s |
 
-The whole CI run (17 calibration runs and every other bench at three corners, 8 cores) took about 40 minutes (spec group 2331 s and 2449 s in two runs).
+- The 20 ns step limit alone forces 2000 of the 3787 points. The limiter edges of logdet under the tone add about 1000, and the holdcmp clock about 500.
+- A longer step limit gives fewer accepted points but more rejected ones, and no gain. The truncation error sets the step there, at the tightened trtol that ngspice holds with XSPICE devices in the deck.
+- Device evaluation is about three quarters of the CPU, and each point needs 3.8 Newton iterations.
+- `xtrtol=2` cut the first 62 us from 6140 to 4976 points (18% less CPU). We did not adopt it, because the decisions of the first amplitude pass differ on det by well under 1 mV and a run with the looser tolerance would have to show the same codes at every corner.
+- The operating point at the start took 2600 Newton iterations (source stepping, about 16 s).
+
+## What was cut
+
+- **Neighbour operating points.** The .ac deck started every code from nodesets of the calibrated operating point, including the code pins and the switch-driver outputs. Those nodesets held the switch gates at the calibrated code, so every neighbour fell back to source stepping (17 to 25 s) or the transient fallback at slow_cold (32 to 46 s). Without them every neighbour converges by plain Newton in 2 to 3 s (doc/notes/iqi-operating-point.md). The first run of this change at tt took `ac_cpu_s` from 259 s to the figure in the CI run.
+- **Reset release.** det is within 0.5 mV of its level 20 us after the tone starts at tt, so the logic now starts at 30 us instead of 46 us, two steps earlier. The clock and the tone keep their phase.
+- **The extracted core.** Magic leaves the body of every rppd as a net of its own, held to ground by 1e15 Ohm, 182 nets in the core. That conductance lies below ngspice's pivot threshold: with it the first 6 us of the transient took 211 s, 157 s of them in matrix factorisation, against 34 s on the schematic. The channel now simulates a prepared extraction (tools/prepare_extracted.py) that holds those nets by 1 GOhm, far above their impedance at 1 MHz, keeps every capacitor of 0.01 fF or more, and folds the per-finger transistors back into multi-finger devices (121 to 31 in the op-amp, 160 to 80 in the DAC). The same 6 us then took 53 s. Without folding it took 80 s.
+
+## Figures
+
+The first channel's bench at tt took 1145 s of CPU on a loaded machine: 765 s of transient, 259 s of operating point and .ac, 121 s of tones. The figures of the present bench are those of the CI sign-off run in the README.
