@@ -54,7 +54,7 @@ CROSSED_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf,fs,ss_passives_bcs,ff_p
 CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_loop holdcmp_tb startup
 crossed: logic extracted
 	for bench in $(CROSSED_BENCHES); do \
-		samples=0; [ $$bench = holdcmp_tb ] && samples=1; \
+		samples=0; [ $$bench = holdcmp_tb ] && samples=2; \
 		signoff sim crossed/rowiqtrim_crossed.toml $$bench --corner $(CROSSED_CORNERS) \
 			--samples $$samples -j 3 --out build/crossed/$$bench > build/crossed-$$bench.log 2>&1; \
 		tail -1 build/crossed-$$bench.log; \
