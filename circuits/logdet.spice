@@ -14,12 +14,16 @@ XCR vr vss cap_cmim w=25.8u l=25.8u
 
 * CONSTANT-GM BIAS FOR THE LIMITERS
 * The stage pairs copy MB1 at the same density, so their gm follows 1/RB and the
-* stage gain is set by the ratio RL/RB at every corner.
+* stage gain is set by the ratio RL/RB at every corner. The tails are 2u long and
+* mirror MBT, because 0.5u tails changed their current with the source swing of a
+* limiting pair and left a common-mode step on the coupling caps after each amplitude step.
 XMB1 nb nb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; gm/ID 15 at 8.6 uA, unit finger of the stage pair
 XMB2 pg nb sb vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=3.4p as=3.4p pd=22.7u ps=22.7u ; four fingers of MB1
 XRB sb vss vss rppd w=0.5u l=15.38u b=0 ; sets 8.6 uA and gm
 XMB3 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 11, L 1u for output resistance
 XMB4 nb pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMB5 nt pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of MB4, 4.3 uA
+XMBT nt nt vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; tail reference, L 2u
 XMS1 pg sx nb vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; start-up kick, off once nb is up
 XMS2 sx vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, well under 1 uA
 XMS3 sx nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; pulls sx low when the loop runs
@@ -40,7 +44,7 @@ XRINN in1 vb vss rppd w=0.5u l=2500u b=0
 * 1 ns, and a transient with a 10 ns step limit stops on timestep too small.
 XMLP1 op1 ip1 s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; gm/ID 15, L 0.5u, copies MB1
 XMLN1 on1 in1 s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT1 s1 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u ; two fingers of MB1, 17 uA
+XMLT1 s1 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u ; 3.6 times MBT, about 15.5 uA as the 0.5u tails carried
 XRLP1 vdd op1 vss rppd w=0.5u l=67.31u b=0 ; gain 10.3 dB, limits near 0.5 V differential
 XRLN1 vdd on1 vss rppd w=0.5u l=67.31u b=0
 XCLP1 op1 vss cap_cmim w=10u l=10u ; 150 fF, stage pole near 25 MHz
@@ -65,7 +69,7 @@ XMRT1 sr1 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 2
 XMLP2 op2 ip2 s2 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN2 on2 in2 s2 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT2 s2 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT2 s2 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP2 vdd op2 vss rppd w=0.5u l=67.31u b=0
 XRLN2 vdd on2 vss rppd w=0.5u l=67.31u b=0
 XCLP2 op2 vss cap_cmim w=10u l=10u
@@ -85,7 +89,7 @@ XMRT2 sr2 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 3
 XMLP3 op3 ip3 s3 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN3 on3 in3 s3 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT3 s3 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT3 s3 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP3 vdd op3 vss rppd w=0.5u l=67.31u b=0
 XRLN3 vdd on3 vss rppd w=0.5u l=67.31u b=0
 XCLP3 op3 vss cap_cmim w=10u l=10u
@@ -105,7 +109,7 @@ XMRT3 sr3 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 4
 XMLP4 op4 ip4 s4 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN4 on4 in4 s4 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT4 s4 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT4 s4 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP4 vdd op4 vss rppd w=0.5u l=67.31u b=0
 XRLN4 vdd on4 vss rppd w=0.5u l=67.31u b=0
 XCLP4 op4 vss cap_cmim w=10u l=10u
@@ -125,7 +129,7 @@ XMRT4 sr4 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 5
 XMLP5 op5 ip5 s5 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN5 on5 in5 s5 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT5 s5 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT5 s5 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP5 vdd op5 vss rppd w=0.5u l=67.31u b=0
 XRLN5 vdd on5 vss rppd w=0.5u l=67.31u b=0
 XCLP5 op5 vss cap_cmim w=10u l=10u
@@ -145,7 +149,7 @@ XMRT5 sr5 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 6
 XMLP6 op6 ip6 s6 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN6 on6 in6 s6 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT6 s6 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT6 s6 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP6 vdd op6 vss rppd w=0.5u l=67.31u b=0
 XRLN6 vdd on6 vss rppd w=0.5u l=67.31u b=0
 XCLP6 op6 vss cap_cmim w=10u l=10u
@@ -260,4 +264,5 @@ XCW62 o2 vss cparasitic c=3f
 XCW63 os vss cparasitic c=3f
 XCW64 oz vss cparasitic c=2f
 XCW65 det vss cparasitic c=10f
+XCW66 nt vss cparasitic c=20f
 .ends logdet
