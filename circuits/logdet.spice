@@ -50,17 +50,20 @@ XRLN1 vdd on1 vss rppd w=0.5u l=67.31u b=0
 XCLP1 op1 vss cap_cmim w=10u l=10u ; 150 fF, stage pole near 25 MHz
 XCLN1 on1 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 1
-* RB returns each input to vb and sets the common-mode time constant (about 5 us). RS
+* RB returns each input to vb and sets the common-mode time constant (about 3.4 us). RS
 * senses the input common mode on cm for the reference MR3 and carries no DC current,
 * so a common-mode shift stored on the coupling caps never unbalances the rectifier.
-* RB in parallel with RS gives the 133 kHz corner. Both are rhigh because the side-wall
-* and area capacitance of MOhm rppd lines loads ip and in, and lags cm.
+* RB in parallel with RS gives the 190 kHz corner. An amplitude drop at a zero crossing
+* leaves an offset on these caps, which decays with this corner and sets much of the
+* settling after a falling step. A higher corner costs chain gain at fast_hot, where
+* rhigh is lowest, and with it the linearity at the low end. Both are rhigh because the
+* side-wall and area capacitance of MOhm rppd lines loads ip and in, and lags cm.
 XCCP2 op1 ip2 cap_cmim w=36.5u l=36.5u
 XCCN2 on1 in2 cap_cmim w=36.5u l=36.5u
-XRBP2 ip2 vb vss rhigh w=0.5u l=882u b=0 ; 2.4 MOhm, common-mode return
-XRBN2 in2 vb vss rhigh w=0.5u l=882u b=0
-XRSP2 ip2 cm2 vss rhigh w=0.5u l=294u b=0 ; 0.8 MOhm, common-mode sense
-XRSN2 in2 cm2 vss rhigh w=0.5u l=294u b=0
+XRBP2 ip2 vb vss rhigh w=0.5u l=617u b=0 ; 1.7 MOhm, common-mode return
+XRBN2 in2 vb vss rhigh w=0.5u l=617u b=0
+XRSP2 ip2 cm2 vss rhigh w=0.5u l=206u b=0 ; 0.56 MOhm, common-mode sense
+XRSN2 in2 cm2 vss rhigh w=0.5u l=206u b=0
 XMR1_1 na ip2 sr1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 25, weak inversion for the lowest knee
 XMR2_1 na in2 sr1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_1 nb3 cm2 sr1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u ; two fingers, half the tail at rest
@@ -77,10 +80,10 @@ XCLN2 on2 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 2
 XCCP3 op2 ip3 cap_cmim w=36.5u l=36.5u
 XCCN3 on2 in3 cap_cmim w=36.5u l=36.5u
-XRBP3 ip3 vb vss rhigh w=0.5u l=882u b=0
-XRBN3 in3 vb vss rhigh w=0.5u l=882u b=0
-XRSP3 ip3 cm3 vss rhigh w=0.5u l=294u b=0
-XRSN3 in3 cm3 vss rhigh w=0.5u l=294u b=0
+XRBP3 ip3 vb vss rhigh w=0.5u l=617u b=0
+XRBN3 in3 vb vss rhigh w=0.5u l=617u b=0
+XRSP3 ip3 cm3 vss rhigh w=0.5u l=206u b=0
+XRSN3 in3 cm3 vss rhigh w=0.5u l=206u b=0
 XMR1_2 na ip3 sr2 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_2 na in3 sr2 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_2 nb3 cm3 sr2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -97,10 +100,10 @@ XCLN3 on3 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 3
 XCCP4 op3 ip4 cap_cmim w=36.5u l=36.5u
 XCCN4 on3 in4 cap_cmim w=36.5u l=36.5u
-XRBP4 ip4 vb vss rhigh w=0.5u l=882u b=0
-XRBN4 in4 vb vss rhigh w=0.5u l=882u b=0
-XRSP4 ip4 cm4 vss rhigh w=0.5u l=294u b=0
-XRSN4 in4 cm4 vss rhigh w=0.5u l=294u b=0
+XRBP4 ip4 vb vss rhigh w=0.5u l=617u b=0
+XRBN4 in4 vb vss rhigh w=0.5u l=617u b=0
+XRSP4 ip4 cm4 vss rhigh w=0.5u l=206u b=0
+XRSN4 in4 cm4 vss rhigh w=0.5u l=206u b=0
 XMR1_3 na ip4 sr3 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_3 na in4 sr3 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_3 nb3 cm4 sr3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -117,10 +120,10 @@ XCLN4 on4 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 4
 XCCP5 op4 ip5 cap_cmim w=36.5u l=36.5u
 XCCN5 on4 in5 cap_cmim w=36.5u l=36.5u
-XRBP5 ip5 vb vss rhigh w=0.5u l=882u b=0
-XRBN5 in5 vb vss rhigh w=0.5u l=882u b=0
-XRSP5 ip5 cm5 vss rhigh w=0.5u l=294u b=0
-XRSN5 in5 cm5 vss rhigh w=0.5u l=294u b=0
+XRBP5 ip5 vb vss rhigh w=0.5u l=617u b=0
+XRBN5 in5 vb vss rhigh w=0.5u l=617u b=0
+XRSP5 ip5 cm5 vss rhigh w=0.5u l=206u b=0
+XRSN5 in5 cm5 vss rhigh w=0.5u l=206u b=0
 XMR1_4 na ip5 sr4 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_4 na in5 sr4 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_4 nb3 cm5 sr4 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -137,10 +140,10 @@ XCLN5 on5 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 5
 XCCP6 op5 ip6 cap_cmim w=36.5u l=36.5u
 XCCN6 on5 in6 cap_cmim w=36.5u l=36.5u
-XRBP6 ip6 vb vss rhigh w=0.5u l=882u b=0
-XRBN6 in6 vb vss rhigh w=0.5u l=882u b=0
-XRSP6 ip6 cm6 vss rhigh w=0.5u l=294u b=0
-XRSN6 in6 cm6 vss rhigh w=0.5u l=294u b=0
+XRBP6 ip6 vb vss rhigh w=0.5u l=617u b=0
+XRBN6 in6 vb vss rhigh w=0.5u l=617u b=0
+XRSP6 ip6 cm6 vss rhigh w=0.5u l=206u b=0
+XRSN6 in6 cm6 vss rhigh w=0.5u l=206u b=0
 XMR1_5 na ip6 sr5 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_5 na in6 sr5 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_5 nb3 cm6 sr5 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -157,10 +160,10 @@ XCLN6 on6 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 6
 XCCP7 op6 ip7 cap_cmim w=36.5u l=36.5u
 XCCN7 on6 in7 cap_cmim w=36.5u l=36.5u
-XRBP7 ip7 vb vss rhigh w=0.5u l=882u b=0
-XRBN7 in7 vb vss rhigh w=0.5u l=882u b=0
-XRSP7 ip7 cm7 vss rhigh w=0.5u l=294u b=0
-XRSN7 in7 cm7 vss rhigh w=0.5u l=294u b=0
+XRBP7 ip7 vb vss rhigh w=0.5u l=617u b=0
+XRBN7 in7 vb vss rhigh w=0.5u l=617u b=0
+XRSP7 ip7 cm7 vss rhigh w=0.5u l=206u b=0
+XRSN7 in7 cm7 vss rhigh w=0.5u l=206u b=0
 XMR1_6 na ip7 sr6 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_6 na in7 sr6 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_6 nb3 cm7 sr6 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
