@@ -180,14 +180,19 @@ XMSB1 nb3 nb3 vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=21.8p as=21.8p pd=139u 
 XMSB2 p nb3 vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.9p as=10.9p pd=69.4u ps=69.4u ; 8/16 of the I3 sum
 
 * THIRD-ORDER FILTER
-* Current-input multiple-feedback low-pass: a real pole near 300 kHz at p, and a pair
-* near 380 kHz with Q 0.6 around the op-amp. Noise bandwidth about 260 kHz.
-XCP p vss cap_cmim w=85.6u l=85.6u
-XRP p t vss rppd w=0.5u l=167.3u b=0
-XCT t vss cap_cmim w=49u l=49u
-XR3 t sum vss rppd w=0.5u l=500u b=0
+* Current-input multiple-feedback low-pass: a real pole near 265 kHz at p, and a pair
+* near 345 kHz with Q 0.73 around the op-amp. Noise bandwidth about 245 kHz.
+* The six values were tuned together on this transistor filter, driven by the recorded
+* rectifier current of the 3 to 30 mV steps at slow_cold and fast_hot, so they include
+* the op-amp's finite gain and the resistors' own capacitance. The settling depends on
+* the overshoot of the pair just cancelling the tail of the real pole, so retune all six
+* together rather than scaling one.
+XCP p vss cap_cmim w=70.77u l=70.77u
+XRP p t vss rppd w=0.5u l=273.47u b=0
+XCT t vss cap_cmim w=50.54u l=50.54u
+XR3 t sum vss rppd w=0.5u l=421.16u b=0
 XR2 t det vss rppd w=0.5u l=500u b=0 ; transimpedance, sets the slope
-XC2 det sum cap_cmim w=12.5u l=12.5u
+XC2 det sum cap_cmim w=18.04u l=18.04u
 
 * OP-AMP
 XMO1 o1 sum os vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 22 at 3 uA
@@ -195,10 +200,11 @@ XMO2 o2 vr os vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 XMOT os nref vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=2.04p as=2.04p pd=14u ps=14u ; three fingers of MNR, 6 uA
 XMO3 o1 o1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; gm/ID 12
 XMO4 o2 o1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMO5 det o2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=5.44p as=5.44p pd=37.4u ps=37.4u ; gm/ID 16, low saturation voltage for the det top
-XMO6 det nref vss vss sg13_lv_nmos w=12u l=2u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u ; six fingers of MNR, 12 uA
+XMO5 do o2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=5.44p as=5.44p pd=37.4u ps=37.4u ; gm/ID 16, low saturation voltage for the det top
+XMO6 do nref vss vss sg13_lv_nmos w=12u l=2u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u ; six fingers of MNR, 12 uA
 XRZ o2 oz vss rppd w=0.5u l=19.23u b=0 ; nulling resistor, above 1/gm of MO5
-XCM oz det cap_cmim w=25.8u l=25.8u ; GBW about 8 MHz
+XCM oz do cap_cmim w=29.09u l=29.09u ; GBW about 6 MHz
+XRO do det vss rppd w=1u l=1u b=0 ; loop probe point, 0.33 kOhm
 
 * WIRE LOADS
 XCW0 inp vss cparasitic c=10f
@@ -268,4 +274,5 @@ XCW63 os vss cparasitic c=3f
 XCW64 oz vss cparasitic c=2f
 XCW65 det vss cparasitic c=10f
 XCW66 nt vss cparasitic c=20f
+XCW67 do vss cparasitic c=3f
 .ends logdet
