@@ -14,12 +14,16 @@ XCR vr vss cap_cmim w=25.8u l=25.8u
 
 * CONSTANT-GM BIAS FOR THE LIMITERS
 * The stage pairs copy MB1 at the same density, so their gm follows 1/RB and the
-* stage gain is set by the ratio RL/RB at every corner.
+* stage gain is set by the ratio RL/RB at every corner. The tails are 2u long and
+* mirror MBT, because 0.5u tails changed their current with the source swing of a
+* limiting pair and left a common-mode step on the coupling caps after each amplitude step.
 XMB1 nb nb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; gm/ID 15 at 8.6 uA, unit finger of the stage pair
 XMB2 pg nb sb vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=3.4p as=3.4p pd=22.7u ps=22.7u ; four fingers of MB1
 XRB sb vss vss rppd w=0.5u l=15.38u b=0 ; sets 8.6 uA and gm
 XMB3 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 11, L 1u for output resistance
 XMB4 nb pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMB5 nt pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of MB4, 4.3 uA
+XMBT nt nt vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; tail reference, L 2u
 XMS1 pg sx nb vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; start-up kick, off once nb is up
 XMS2 sx vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, well under 1 uA
 XMS3 sx nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; pulls sx low when the loop runs
@@ -40,23 +44,26 @@ XRINN in1 vb vss rppd w=0.5u l=2500u b=0
 * 1 ns, and a transient with a 10 ns step limit stops on timestep too small.
 XMLP1 op1 ip1 s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; gm/ID 15, L 0.5u, copies MB1
 XMLN1 on1 in1 s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT1 s1 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u ; two fingers of MB1, 17 uA
+XMLT1 s1 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u ; 3.6 times MBT, about 15.5 uA as the 0.5u tails carried
 XRLP1 vdd op1 vss rppd w=0.5u l=67.31u b=0 ; gain 10.3 dB, limits near 0.5 V differential
 XRLN1 vdd on1 vss rppd w=0.5u l=67.31u b=0
 XCLP1 op1 vss cap_cmim w=10u l=10u ; 150 fF, stage pole near 25 MHz
 XCLN1 on1 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 1
-* RB returns each input to vb and sets the common-mode time constant (about 5 us). RS
+* RB returns each input to vb and sets the common-mode time constant (about 3.4 us). RS
 * senses the input common mode on cm for the reference MR3 and carries no DC current,
 * so a common-mode shift stored on the coupling caps never unbalances the rectifier.
-* RB in parallel with RS gives the 133 kHz corner. Both are rhigh because the side-wall
-* and area capacitance of MOhm rppd lines loads ip and in, and lags cm.
+* RB in parallel with RS gives the 190 kHz corner. An amplitude drop at a zero crossing
+* leaves an offset on these caps, which decays with this corner and sets much of the
+* settling after a falling step. A higher corner costs chain gain at fast_hot, where
+* rhigh is lowest, and with it the linearity at the low end. Both are rhigh because the
+* side-wall and area capacitance of MOhm rppd lines loads ip and in, and lags cm.
 XCCP2 op1 ip2 cap_cmim w=36.5u l=36.5u
 XCCN2 on1 in2 cap_cmim w=36.5u l=36.5u
-XRBP2 ip2 vb vss rhigh w=0.5u l=882u b=0 ; 2.4 MOhm, common-mode return
-XRBN2 in2 vb vss rhigh w=0.5u l=882u b=0
-XRSP2 ip2 cm2 vss rhigh w=0.5u l=294u b=0 ; 0.8 MOhm, common-mode sense
-XRSN2 in2 cm2 vss rhigh w=0.5u l=294u b=0
+XRBP2 ip2 vb vss rhigh w=0.5u l=617u b=0 ; 1.7 MOhm, common-mode return
+XRBN2 in2 vb vss rhigh w=0.5u l=617u b=0
+XRSP2 ip2 cm2 vss rhigh w=0.5u l=206u b=0 ; 0.56 MOhm, common-mode sense
+XRSN2 in2 cm2 vss rhigh w=0.5u l=206u b=0
 XMR1_1 na ip2 sr1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 25, weak inversion for the lowest knee
 XMR2_1 na in2 sr1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_1 nb3 cm2 sr1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u ; two fingers, half the tail at rest
@@ -65,7 +72,7 @@ XMRT1 sr1 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 2
 XMLP2 op2 ip2 s2 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN2 on2 in2 s2 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT2 s2 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT2 s2 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP2 vdd op2 vss rppd w=0.5u l=67.31u b=0
 XRLN2 vdd on2 vss rppd w=0.5u l=67.31u b=0
 XCLP2 op2 vss cap_cmim w=10u l=10u
@@ -73,10 +80,10 @@ XCLN2 on2 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 2
 XCCP3 op2 ip3 cap_cmim w=36.5u l=36.5u
 XCCN3 on2 in3 cap_cmim w=36.5u l=36.5u
-XRBP3 ip3 vb vss rhigh w=0.5u l=882u b=0
-XRBN3 in3 vb vss rhigh w=0.5u l=882u b=0
-XRSP3 ip3 cm3 vss rhigh w=0.5u l=294u b=0
-XRSN3 in3 cm3 vss rhigh w=0.5u l=294u b=0
+XRBP3 ip3 vb vss rhigh w=0.5u l=617u b=0
+XRBN3 in3 vb vss rhigh w=0.5u l=617u b=0
+XRSP3 ip3 cm3 vss rhigh w=0.5u l=206u b=0
+XRSN3 in3 cm3 vss rhigh w=0.5u l=206u b=0
 XMR1_2 na ip3 sr2 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_2 na in3 sr2 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_2 nb3 cm3 sr2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -85,7 +92,7 @@ XMRT2 sr2 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 3
 XMLP3 op3 ip3 s3 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN3 on3 in3 s3 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT3 s3 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT3 s3 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP3 vdd op3 vss rppd w=0.5u l=67.31u b=0
 XRLN3 vdd on3 vss rppd w=0.5u l=67.31u b=0
 XCLP3 op3 vss cap_cmim w=10u l=10u
@@ -93,10 +100,10 @@ XCLN3 on3 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 3
 XCCP4 op3 ip4 cap_cmim w=36.5u l=36.5u
 XCCN4 on3 in4 cap_cmim w=36.5u l=36.5u
-XRBP4 ip4 vb vss rhigh w=0.5u l=882u b=0
-XRBN4 in4 vb vss rhigh w=0.5u l=882u b=0
-XRSP4 ip4 cm4 vss rhigh w=0.5u l=294u b=0
-XRSN4 in4 cm4 vss rhigh w=0.5u l=294u b=0
+XRBP4 ip4 vb vss rhigh w=0.5u l=617u b=0
+XRBN4 in4 vb vss rhigh w=0.5u l=617u b=0
+XRSP4 ip4 cm4 vss rhigh w=0.5u l=206u b=0
+XRSN4 in4 cm4 vss rhigh w=0.5u l=206u b=0
 XMR1_3 na ip4 sr3 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_3 na in4 sr3 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_3 nb3 cm4 sr3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -105,7 +112,7 @@ XMRT3 sr3 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 4
 XMLP4 op4 ip4 s4 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN4 on4 in4 s4 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT4 s4 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT4 s4 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP4 vdd op4 vss rppd w=0.5u l=67.31u b=0
 XRLN4 vdd on4 vss rppd w=0.5u l=67.31u b=0
 XCLP4 op4 vss cap_cmim w=10u l=10u
@@ -113,10 +120,10 @@ XCLN4 on4 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 4
 XCCP5 op4 ip5 cap_cmim w=36.5u l=36.5u
 XCCN5 on4 in5 cap_cmim w=36.5u l=36.5u
-XRBP5 ip5 vb vss rhigh w=0.5u l=882u b=0
-XRBN5 in5 vb vss rhigh w=0.5u l=882u b=0
-XRSP5 ip5 cm5 vss rhigh w=0.5u l=294u b=0
-XRSN5 in5 cm5 vss rhigh w=0.5u l=294u b=0
+XRBP5 ip5 vb vss rhigh w=0.5u l=617u b=0
+XRBN5 in5 vb vss rhigh w=0.5u l=617u b=0
+XRSP5 ip5 cm5 vss rhigh w=0.5u l=206u b=0
+XRSN5 in5 cm5 vss rhigh w=0.5u l=206u b=0
 XMR1_4 na ip5 sr4 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_4 na in5 sr4 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_4 nb3 cm5 sr4 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -125,7 +132,7 @@ XMRT4 sr4 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 5
 XMLP5 op5 ip5 s5 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN5 on5 in5 s5 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT5 s5 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT5 s5 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP5 vdd op5 vss rppd w=0.5u l=67.31u b=0
 XRLN5 vdd on5 vss rppd w=0.5u l=67.31u b=0
 XCLP5 op5 vss cap_cmim w=10u l=10u
@@ -133,10 +140,10 @@ XCLN5 on5 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 5
 XCCP6 op5 ip6 cap_cmim w=36.5u l=36.5u
 XCCN6 on5 in6 cap_cmim w=36.5u l=36.5u
-XRBP6 ip6 vb vss rhigh w=0.5u l=882u b=0
-XRBN6 in6 vb vss rhigh w=0.5u l=882u b=0
-XRSP6 ip6 cm6 vss rhigh w=0.5u l=294u b=0
-XRSN6 in6 cm6 vss rhigh w=0.5u l=294u b=0
+XRBP6 ip6 vb vss rhigh w=0.5u l=617u b=0
+XRBN6 in6 vb vss rhigh w=0.5u l=617u b=0
+XRSP6 ip6 cm6 vss rhigh w=0.5u l=206u b=0
+XRSN6 in6 cm6 vss rhigh w=0.5u l=206u b=0
 XMR1_5 na ip6 sr5 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_5 na in6 sr5 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_5 nb3 cm6 sr5 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -145,7 +152,7 @@ XMRT5 sr5 nref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * LIMITER 6
 XMLP6 op6 ip6 s6 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMLN6 on6 in6 s6 vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMLT6 s6 nb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.4u ps=11.4u
+XMLT6 s6 nt vss vss sg13_lv_nmos w=18u l=2u ng=4 ad=6.12p as=6.12p pd=38.7u ps=38.7u
 XRLP6 vdd op6 vss rppd w=0.5u l=67.31u b=0
 XRLN6 vdd on6 vss rppd w=0.5u l=67.31u b=0
 XCLP6 op6 vss cap_cmim w=10u l=10u
@@ -153,10 +160,10 @@ XCLN6 on6 vss cap_cmim w=10u l=10u
 * COUPLING AND RECTIFIER 6
 XCCP7 op6 ip7 cap_cmim w=36.5u l=36.5u
 XCCN7 on6 in7 cap_cmim w=36.5u l=36.5u
-XRBP7 ip7 vb vss rhigh w=0.5u l=882u b=0
-XRBN7 in7 vb vss rhigh w=0.5u l=882u b=0
-XRSP7 ip7 cm7 vss rhigh w=0.5u l=294u b=0
-XRSN7 in7 cm7 vss rhigh w=0.5u l=294u b=0
+XRBP7 ip7 vb vss rhigh w=0.5u l=617u b=0
+XRBN7 in7 vb vss rhigh w=0.5u l=617u b=0
+XRSP7 ip7 cm7 vss rhigh w=0.5u l=206u b=0
+XRSN7 in7 cm7 vss rhigh w=0.5u l=206u b=0
 XMR1_6 na ip7 sr6 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR2_6 na in7 sr6 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMR3_6 nb3 cm7 sr6 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
@@ -173,14 +180,19 @@ XMSB1 nb3 nb3 vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=21.8p as=21.8p pd=139u 
 XMSB2 p nb3 vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.9p as=10.9p pd=69.4u ps=69.4u ; 8/16 of the I3 sum
 
 * THIRD-ORDER FILTER
-* Current-input multiple-feedback low-pass: a real pole near 300 kHz at p, and a pair
-* near 380 kHz with Q 0.6 around the op-amp. Noise bandwidth about 260 kHz.
-XCP p vss cap_cmim w=85.6u l=85.6u
-XRP p t vss rppd w=0.5u l=167.3u b=0
-XCT t vss cap_cmim w=49u l=49u
-XR3 t sum vss rppd w=0.5u l=500u b=0
+* Current-input multiple-feedback low-pass: a real pole near 265 kHz at p, and a pair
+* near 345 kHz with Q 0.73 around the op-amp. Noise bandwidth about 245 kHz.
+* The six values were tuned together on this transistor filter, driven by the recorded
+* rectifier current of the 3 to 30 mV steps at slow_cold and fast_hot, so they include
+* the op-amp's finite gain and the resistors' own capacitance. The settling depends on
+* the overshoot of the pair just cancelling the tail of the real pole, so retune all six
+* together rather than scaling one.
+XCP p vss cap_cmim w=70.77u l=70.77u
+XRP p t vss rppd w=0.5u l=273.47u b=0
+XCT t vss cap_cmim w=50.54u l=50.54u
+XR3 t sum vss rppd w=0.5u l=421.16u b=0
 XR2 t det vss rppd w=0.5u l=500u b=0 ; transimpedance, sets the slope
-XC2 det sum cap_cmim w=12.5u l=12.5u
+XC2 det sum cap_cmim w=18.04u l=18.04u
 
 * OP-AMP
 XMO1 o1 sum os vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; gm/ID 22 at 3 uA
@@ -188,10 +200,11 @@ XMO2 o2 vr os vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 XMOT os nref vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=2.04p as=2.04p pd=14u ps=14u ; three fingers of MNR, 6 uA
 XMO3 o1 o1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; gm/ID 12
 XMO4 o2 o1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMO5 det o2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=5.44p as=5.44p pd=37.4u ps=37.4u ; gm/ID 16, low saturation voltage for the det top
-XMO6 det nref vss vss sg13_lv_nmos w=12u l=2u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u ; six fingers of MNR, 12 uA
+XMO5 do o2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=5.44p as=5.44p pd=37.4u ps=37.4u ; gm/ID 16, low saturation voltage for the det top
+XMO6 do nref vss vss sg13_lv_nmos w=12u l=2u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u ; six fingers of MNR, 12 uA
 XRZ o2 oz vss rppd w=0.5u l=19.23u b=0 ; nulling resistor, above 1/gm of MO5
-XCM oz det cap_cmim w=25.8u l=25.8u ; GBW about 8 MHz
+XCM oz do cap_cmim w=29.09u l=29.09u ; GBW about 6 MHz
+XRO do det vss rppd w=1u l=1u b=0 ; loop probe point, 0.33 kOhm
 
 * WIRE LOADS
 XCW0 inp vss cparasitic c=10f
@@ -260,4 +273,6 @@ XCW62 o2 vss cparasitic c=3f
 XCW63 os vss cparasitic c=3f
 XCW64 oz vss cparasitic c=2f
 XCW65 det vss cparasitic c=10f
+XCW66 nt vss cparasitic c=20f
+XCW67 do vss cparasitic c=3f
 .ends logdet
