@@ -208,9 +208,18 @@ unless the row says extracted.
      - The detector filter's settling and noise bandwidth cannot both be met by
        scaling an RC filter whose time constant spreads over the corners.
      - serious
-     - see doc/notes/logdet-design.md
-     - ``logdet_settling``, ``logdet_noise_bandwidth``, ``logdet_loop``
-     - see signoff/pending and the CI sign-off run
+     - long limiter tails (no common-mode step on the coupling caps), a
+       190 kHz interstage corner, and the filter retuned against the current
+       that the rectifiers deliver, which brings the product to about 910 us x
+       kHz at tt; a stability row for the filter op-amp
+       (doc/notes/logdet-design.md)
+     - ``logdet_settling``, ``logdet_noise_bandwidth``,
+       ``logdet_filter_phase_margin``
+     - settling 3.85 us worst (slow_cold), noise bandwidth 295.8 kHz worst
+       (fast_hot), filter loop margin 98 deg or more at every corner
+       (logdet_tf and logdet_loop, ``signoff sim`` at each corner). The
+       margins are 0.15 us and 4 kHz; a time constant that tracks the corners
+       would widen them
    * - R3-4
      - Output noise 265 to 293 nV/sqrt(Hz) against 120, and no written
        decision-noise budget.

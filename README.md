@@ -15,48 +15,44 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 ## Results
 
-All figures come from schematic netlists (no block is drawn yet) in the sign-off run `signoff run signoff/rowiqtrim.toml` of CI, with the kit's typical, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) corners. The calibration rows run the transistor calibration with the logic for all four signs of the bench imbalance (3 deg, 0.5 dB), and the worst of those runs is given. Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
+The interpolator op-amp is drawn and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). The DAC is drawn and clean in DRC and LVS, but its extraction misses injection tracking, so the channel still simulates the DAC schematic (see Drawn core below). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-| Row | Figure | Value | Limit | Corner | Status |
-|---|---|---|---|---|---|
-| function_typical | cal.irr_1mhz_db | 58.4 dB | at least 40 | tt | met |
-| irr_1mhz | cal.irr_1mhz_db | 57.4 dB | at least 40 | fast_hot | met on the schematic, extraction not done |
-| irr_1mhz_stretch | cal.irr_1mhz_db | 57.4 dB | at least 45 | fast_hot | met on the schematic (stretch) |
-| irr_band | cal.irr_band_db | 41.2 dB | at least 36 | tt | met |
-| irr_band_mismatch | cal.irr_band_db | 27.4 dB (seed 3), 40.7 to 41.6 dB (seeds 1, 2, 4, 5) | at least 36 | tt, five seeds | missed, pending |
-| neighbour_gap | cal.neighbour_gap_db | -3.6 dB | at most 1 | tt | met |
-| gain | cal.gain_error_db | 0.76 dB | at most 1.5 | fast_hot | met |
-| supply_current | idd.idd_ma | 0.99 mA | at most 1.4 | tt | met |
-| iqi_phase_margin | iqi_loop.pm_deg | 66.1 deg | at least 55 | fast_hot | met |
-| iqi_cm_phase_margin | iqi_loop.cm_pm_deg | 66.2 deg | at least 45 | fast_hot | met |
-| outamp_phase_margin | outamp_loop.pm_deg | 85.9 deg | at least 55 | fast_hot | met |
-| outamp_cm_phase_margin | outamp_loop.cm_pm_deg | 68.6 deg | at least 45 | fast_hot | met |
-| startup | startup.settle_us | 24.4 us | at most 50 | slow_cold | met |
-| model_agreement, model_band_yield | model, mc | | | | not built, pending |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | rtl, reset, flow | | | | not built, pending |
+The figures below come from `signoff sim` runs of this version on 8 loaded cores, named in the last column: `seeds` is the calibration at tt with +3 deg and +0.5 dB and its five mismatch seeds, `holdcmp` the 20-seed holdcmp runs at each corner, `startup` the start-up bench at the three corners, `loop` the iqi_loop bench, and `CI-1` the CI sign-off run of the first channel (all blocks schematic), for rows whose blocks did not change since. The whole CI sign-off run was not repeated on this version.
 
-Calibration, from the same run:
+| Row | Figure | Value | Limit | Corner | Netlist | Run |
+|---|---|---|---|---|---|---|
+| function_typical | cal.irr_1mhz_db | 58.5 dB | at least 40 | tt | op-amp extracted | seeds |
+| irr_1mhz | cal.irr_1mhz_db | 58.5 dB (tt) | at least 40 | tt | op-amp extracted | seeds |
+| irr_band | cal.irr_band_db | 41.2 dB | at least 36 | tt | op-amp extracted | seeds |
+| irr_band_mismatch | cal.irr_band_db | 40.9 to 42.1 dB, five seeds | at least 36 | tt | op-amp extracted | seeds |
+| neighbour_gap | cal.neighbour_gap_db | -3.7 dB | at most 1 | tt | op-amp extracted | seeds |
+| gain | cal.gain_error_db | 0.43 dB | at most 1.5 | tt | op-amp extracted | seeds |
+| iqi_phase_margin | iqi_loop.pm_deg | 65.7 deg | at least 55 | fast_hot | op-amp extracted | loop |
+| iqi_cm_phase_margin | iqi_loop.cm_pm_deg | 60.9 deg | at least 45 | fast_hot | op-amp extracted | loop |
+| startup | startup.settle_us | 24.4 us | at most 50 | slow_cold | op-amp extracted | startup |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic | holdcmp |
+| holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic | holdcmp |
+| supply_current | idd.idd_ma | 1.01 mA | at most 1.4 | tt | schematic | holdcmp |
+| outamp_phase_margin | outamp_loop.pm_deg | 85.9 deg | at least 55 | fast_hot | schematic | CI-1 |
+| outamp_cm_phase_margin | outamp_loop.cm_pm_deg | 68.6 deg | at least 45 | fast_hot | schematic | CI-1 |
+| model_agreement, model_band_yield | model, mc | | | | | not built, pending |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | rtl, reset, flow | | | | | not built, pending |
 
-| Corner | Imbalance | Codes (amp, phase) | Steps | IRR at 1 MHz before | IRR at 1 MHz after | Band minimum after | Gain at 1 MHz (rated tone) |
-|---|---|---|---|---|---|---|---|
-| tt | +3 deg, +0.5 dB | 25, 6 | 34 | 28.5 dB | 58.4 dB | 41.2 dB | 12.00 dB |
-| tt | -3 deg, +0.5 dB | 25, 26 | 32 | 28.6 dB | 58.7 dB | 41.3 dB | 12.00 dB |
-| tt | +3 deg, -0.5 dB | 5, 6 | 36 | 27.8 dB | 59.9 dB | 41.4 dB | 11.50 dB |
-| tt | -3 deg, -0.5 dB | 5, 26 | 34 | 27.9 dB | 59.2 dB | 41.5 dB | 11.50 dB |
-| slow_cold | +3 deg, +0.5 dB | 26, 6 | 35 | 28.1 dB | 59.4 dB | 44.6 dB | 12.15 dB |
-| slow_cold | -3 deg, +0.5 dB | 26, 26 | 33 | 28.2 dB | 60.3 dB | 44.7 dB | 12.16 dB |
-| slow_cold | +3 deg, -0.5 dB | 6, 6 | 35 | 28.2 dB | 60.3 dB | 44.9 dB | 11.66 dB |
-| slow_cold | -3 deg, -0.5 dB | 6, 26 | 33 | 28.3 dB | 59.6 dB | 44.6 dB | 11.66 dB |
-| fast_hot | +3 deg, +0.5 dB | 25, 6 | 34 | 28.5 dB | 57.4 dB | 41.4 dB | 11.79 dB |
-| fast_hot | -3 deg, +0.5 dB | 25, 26 | 32 | 28.5 dB | 57.6 dB | 41.5 dB | 11.79 dB |
-| fast_hot | +3 deg, -0.5 dB | 5, 6 | 36 | 27.9 dB | 59.1 dB | 41.6 dB | 11.29 dB |
-| fast_hot | -3 deg, -0.5 dB | 5, 26 | 34 | 27.9 dB | 58.7 dB | 41.7 dB | 11.29 dB |
+The calibration at tt took 32 steps to codes 25 and 6, and 29 to 31 steps on the five seeds. The calibration bench took 839 to 984 s of CPU (`cal.cpu_s`, of which 690 to 841 s of transient and 38 to 42 s of operating point and .ac) on one thread of a machine running eight simulations, against 1145 s for the same run of the first channel. The aim of 600 s is not met yet (doc/notes/cal-runtime.md). The first channel's CI took about 40 minutes on 8 cores; this version's CI was not timed in full.
 
-Project rows of the same run that are missed and stand on the pending list: the detector settles in 4.6 us at slow_cold (at most 4), its noise bandwidth is 347 kHz at fast_hot (at most 300), and the .noise estimate of the output noise at 1 MHz is 265 to 293 nV/sqrt(Hz) (at most 120). The interpolator's operating point converges only through ngspice's transient fallback in the iqi_loop, iqi_dac_mono and noise benches, which the run reports as a note. One calibration transient takes 470 to 840 s of CPU on one thread (see doc/notes/cal-runtime.md), and the whole CI run took about 40 minutes on 8 cores.
+The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md).
+
+Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md.
 
 ![IRR and gain at tt before and after calibration](doc/irr_tt.png)
 
-The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results of the tt calibration run with +3 deg and +0.5 dB in the CI sign-off run above. The interpolator core is drawn (doc/notes/core-layout.md): iqi_dac takes 97,341 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2 of `signoff run signoff/core.toml`). The rest of the channel is not drawn, so no total area is given.
+The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results of the tt calibration run with +3 deg and +0.5 dB in the first channel's CI sign-off run.
+
+### Drawn core
+
+![The drawn interpolator core](doc/iqi_core.png)
+
+iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md) and pass DRC and LVS in `signoff run signoff/core.toml`. iqi_dac takes 97,341 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2 of that run); the rest of the channel is not drawn, so no total area is given.
 
 ## Using it
 
@@ -112,6 +108,8 @@ From mid-code the logic trims amplitude, then phase, then both once more. On eac
 | benches/ | ngspice decks and the calibration bench `cal.py` |
 | tools/ | gm/ID table generator and the IRR measurement |
 | tables/ | gm/ID tables (generated by `tools/gmid.py`) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
+| layout/ | the layout script of the interpolator core |
+| crossed/ | the crossed-corner configuration, outside CI |
 | doc/ | design review, design notes and the IRR plot |
 | tests/ | tests of the measurement code |
