@@ -21,6 +21,8 @@ TRACK = 0.3         # Metal3 track and Metal4 riser width
 PITCH = 0.6
 CLEAR = 0.5         # least distance between two drops in one channel
 MARGIN = 0.6
+APART = 12.0        # least distance between the risers of two nets kept apart
+PLATE = 120.0       # height of the poly plate on each own-path joint
 
 
 def snap(value):
@@ -123,6 +125,35 @@ def res_part(name, device, folded=False):
     return Part(cell, [("a", x, ya, -1), ("b", x, yb, 1)])
 
 
+def own_part(name, device, plate):
+    """An own-path resistor drawn as two segments side by side, with the input at the bottom of
+    the left one and the summing node at the bottom of the right one. Their top heads are joined
+    on Metal1 to a poly plate of the given height above them, whose capacitance to the substrate
+    lags the own path as the wiring of the ladders lags the injected path."""
+    cell = gdstk.Cell(name)
+    pitch = 3.4
+    for x in (0.0, pitch):
+        cell.add(gdstk.Reference(device, (x, 0.0)))
+    heads = sorted(boxes(device, METAL[1]), key=lambda box: box[1])
+    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = heads[0], heads[-1]
+    _, _, _, top = boxes(device, PSD)[-1]
+    pins = []
+    for terminal, x in (("in", 0.0), ("sum", pitch)):
+        via(cell, x + (ax0 + ax1) / 2, (ay0 + ay1) / 2, 1, 2)
+        pins.append((terminal, x + (ax0 + ax1) / 2, (ay0 + ay1) / 2, -1))
+    if plate:
+        low, left, right = top + 1.0, -0.2, pitch + 2.2
+        rect(cell, POLY, left, low, right, low + plate)
+        count = int((right - left - 0.6) / 0.36) + 1
+        start = (left + right) / 2 - (count - 1) * 0.18
+        for n in range(count):
+            square(cell, CONT, start + 0.36 * n, low + 0.3, 0.16)
+        rect(cell, METAL[1], bx0, by0, pitch + bx1, low + 0.5)
+        return Part(cell, pins, [(left - 3.0, right + 3.0, 0.0, low + plate)])
+    rect(cell, METAL[1], bx0, by0, pitch + bx1, by1)
+    return Part(cell, pins)
+
+
 def cap_part(name, device):
     """Both plates brought out below the bottom plate as via stacks down to Metal2, pins down."""
     cell = gdstk.Cell(name)
@@ -209,12 +240,33 @@ def left_edge(spans):
     return tracks, len(ends)
 
 
-def wire(name, rows, ports, labels=(), wells=()):
+def first_fit(spans, rank):
+    """Tracks for {net: (x0, x1)}, taken in order of rank: each net on the lowest free track."""
+    taken, tracks = [], {}
+    for net in sorted(spans, key=lambda net: (rank[net], spans[net][0], net)):
+        x0, x1 = spans[net]
+        n = 0
+        while n < len(taken) and any(not (b + 1.0 < x0 or x1 + 1.0 < a) for a, b in taken[n]):
+            n += 1
+        if n == len(taken):
+            taken.append([])
+        taken[n].append((x0, x1))
+        tracks[net] = n
+    return tracks, len(taken)
+
+
+def wire(name, rows, ports, labels=(), wells=(), sensitive=(), bands=(), apart=()):
     """Stack the rows with a channel below each and one above the last, and wire every net.
 
     A pin drops on Metal2 into the channel on its side and meets its net's Metal3 track there.
     A net that uses several channels gets a Metal4 riser through them. wells are n-well boxes
-    given as (row, x0, x1) that cover that row."""
+    given as (row, x0, x1) that cover that row.
+
+    sensitive nets take the tracks next to the row that holds their pins, one track apart, so
+    that their drops are short and cross no other track. The first of them in the list get the
+    tracks nearest the row. bands lists (nets, spaced) in order of distance from the sensitive
+    nets. apart lists groups of nets whose risers keep APART from every riser outside their
+    group and clear of the other groups' drops."""
     cell = gdstk.Cell(name)
     count = len(rows)
 
@@ -243,7 +295,28 @@ def wire(name, rows, ports, labels=(), wells=()):
     # RISERS
     risers, columns = {}, {}
     blocked = [(x0, x1, index) for index, row in enumerate(rows) for x0, x1, _, _ in row.obstacles]
-    for net in sorted(used, key=lambda net: (-len(used[net]), net)):
+
+    group = {net: n for n, nets in enumerate(apart) for net in nets}
+
+    def crowded(net, x, low, high):
+        """A riser of net at x from channel low to high comes too near a riser or drop it must avoid."""
+        for other, at in risers.items():
+            if group.get(other, -1) != group.get(net, -2) and (net in group or other in group):
+                if abs(x - at) < APART and not (max(used[other]) < low or high < min(used[other])):
+                    return True
+        for other in group if net in group else ():
+            if group[other] != group[net] and other in used:
+                for channel, xs in used[other].items():
+                    if low <= channel <= high and any(abs(x - at) < 1.5 for at in xs):   # not over a drop
+                        return True
+        return False
+
+    def spread(net):
+        xs = [x for found in used[net].values() for x in found]
+        return max(xs) - min(xs)
+
+    # Nets kept apart go first, the most compact first, so that each stays over its own pins.
+    for net in sorted(used, key=lambda net: (net not in group, spread(net) if net in group else 0, -len(used[net]), net)):
         channels = used[net]
         if len(channels) < 2:
             continue
@@ -257,20 +330,50 @@ def wire(name, rows, ports, labels=(), wells=()):
                 continue
             if any(x0 - 0.6 < x < x1 + 0.6 and low <= index < high for x0, x1, index in blocked):
                 continue
+            if crowded(net, x, low, high):
+                continue
             columns.setdefault(column, []).append((low, high))
             risers[net] = x
             break
 
     # TRACKS
+    # Slots of PITCH from the bottom of each channel: the sensitive nets of the row below, the
+    # other nets, the bands in turn and the sensitive nets of the row above. The middle runs the
+    # other way when the sensitive nets come from above. A spaced zone leaves a free slot
+    # between its tracks and next to its neighbours.
     tracks, heights = {}, {}
+    banded = {net: n + 1 for n, (nets, _) in enumerate(bands) for net in nets}
+    rank = {net: n for n, net in enumerate(sensitive)}
     for channel in range(count + 1):
-        spans = {}
+        zones = [{} for _ in range(len(bands) + 3)]
         for net, channels in used.items():
             if channel in channels:
                 xs = channels[channel] + ([risers[net]] if net in risers else [])
-                spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
-        tracks[channel], total = left_edge(spans)
-        heights[channel] = total * PITCH + 2 * MARGIN if total else 0.0
+                rows_in = {index for found_net, _, index, _ in drops[channel] if found_net == net}
+                zone = banded.get(net, 0) + 1
+                if net in sensitive and net not in risers and len(rows_in) == 1:
+                    zone = 0 if rows_in == {channel - 1} else len(zones) - 1
+                zones[zone][net] = (min(xs) - 0.3, max(xs) + 0.3)
+        spaced = [True, False, *[flag for _, flag in bands], True]
+        order = list(range(len(zones)))
+        if zones[-1] and not zones[0]:
+            order[1:-1] = reversed(order[1:-1])
+        tracks[channel], slot, last = {}, 0, None
+        for zone in order:
+            if zone in (0, len(zones) - 1):
+                found, total = first_fit(zones[zone], rank)
+            else:
+                found, total = left_edge(zones[zone])
+            if not total:
+                continue
+            step = 2 if spaced[zone] else 1
+            if last is not None and (spaced[zone] or spaced[last]):
+                slot += 1
+            for net, n in found.items():
+                n = total - 1 - n if zone == len(zones) - 1 else n
+                tracks[channel][net] = slot + step * n
+            slot, last = slot + step * (total - 1) + 1, zone
+        heights[channel] = slot * PITCH + 2 * MARGIN if slot else 0.0
 
     # STACK
     bases, channel_y, y = [], {}, 0.0
@@ -333,8 +436,9 @@ def wire(name, rows, ports, labels=(), wells=()):
 
 # IQI_DAC
 UNIT = 2.38         # array pitch, the switch's strip pitch, so that no drop meets another
-ORDER = ["A0", "A1", "L4A", "L4B", "S0", "L3A", "L3B", "S1", "L2A", "L2B", "S2",
+CHAIN = ["A0", "A1", "L4A", "L4B", "S0", "L3A", "L3B", "S1", "L2A", "L2B", "S2",
          "L1A", "L1B", "S3", "L0A", "L0B", "TA", "TB"]
+ORDER = ["L0B", "TB", "L0A", "TA", "S3", "L1A", "L1B", "L4B", "L4A", "A0", "A1", "S0", "L3B", "L3A", "S1", "S2", "L2A", "L2B"]
 
 
 def ladder(tag, source, positive, negative, bit):
@@ -357,7 +461,7 @@ def ladder(tag, source, positive, negative, bit):
 def sides(units, source_side):
     """Which head (+1 top, -1 bottom) each ladder net lands on, walking the ladder from its source."""
     side = {units["A0"][0]: source_side}
-    for name in ORDER:
+    for name in CHAIN:
         a, b = units[name]
         if a in side:
             side[b] = -side[a]
@@ -375,18 +479,26 @@ DACS = {
 }
 
 
-def switch_row(row, part, legs, x0, flip):
-    """Switch pairs beside their legs on the array's grid, with the substrate tie on the far side."""
+def switch_row(row, part, legs, x0, x1, flip):
+    """Switch pairs beside their legs on the array's grid, with the substrate tie on the far side.
+    A crowd of switches at the right end is pushed back left, so that the row ends with the array."""
     start = x0 + 0.25 + UNIT / 2 - 0.15
-    slot, drops = 0, []
+    slots, slot = [], 0
     for leg_x, pair in sorted(legs):
         slot = max(slot, round((leg_x - start) / UNIT) - 2)
-        for _, drain, gate, source in pair:
-            x = start + slot * UNIT
-            row.place(part, x, 0.0, {"d": drain, "g": gate, "s": source}, flip=flip)
-            drops.append(x + 6.7)
+        for switch in pair:
+            slots.append([slot, switch])
             slot += 3
-    end = start + slot * UNIT
+    limit = int((x1 - start) / UNIT) - 3
+    for item in reversed(slots):
+        item[0] = min(item[0], limit)
+        limit = item[0] - 3
+    drops = []
+    for slot, (_, drain, gate, source) in slots:
+        x = start + slot * UNIT
+        row.place(part, x, 0.0, {"d": drain, "g": gate, "s": source}, flip=flip)
+        drops.append(x + 6.7)
+    end = start + (slots[-1][0] + 3) * UNIT
     row.tap(x0, end, 12.8 if flip else -1.6, False, "vss", drops, side=-1 if flip else 1)
     return end
 
@@ -425,33 +537,69 @@ def dac_array(row, unit, shunt, ladders, shunt_length, x0):
 
 
 def draw_dac(parts):
-    rows = []
+    rows, depth = [], {}
     for array in ("amplitude", "phase"):
         bit, specs, shunt_length = DACS[array]
+        for spec in specs:
+            units, _ = ladder(*spec, bit)
+            for n, name in enumerate(CHAIN):
+                for net in units[name]:
+                    depth.setdefault(net, n)
+            for net in spec[1:]:
+                depth.pop(net, None)
         below, middle, above = Row(f"{array} bottom switches"), Row(f"{array} array"), Row(f"{array} top switches")
-        legs, _ = dac_array(middle, parts["unit"], parts[f"shunt_{array}"], [(spec, bit) for spec in specs], shunt_length, 0.0)
-        switch_row(below, parts["switch"], legs[-1], 0.0, False)
-        switch_row(above, parts["switch"], legs[1], 0.0, True)
+        legs, end = dac_array(middle, parts["unit"], parts[f"shunt_{array}"], [(spec, bit) for spec in specs], shunt_length, 0.0)
+        switch_row(below, parts["switch"], legs[-1], 0.0, end, False)
+        switch_row(above, parts["switch"], legs[1], 0.0, end, True)
         rows += [below, middle, above]
 
     # OWN PATH AND FEEDBACK
+    # The own-path resistors sit over the ladders' input units, so that the inputs rise straight
+    # down and no input runs along another in the top channel.
     outer = Row("own path and feedback")
-    x = 0.0
-    for kind, names in (("own", [("ip", "isn"), ("qp", "qsn"), ("qn", "qsp"), ("in", "isp")]),
-                        ("feedback", [("ion", "isn"), ("qon", "qsn"), ("qop", "qsp"), ("iop", "isp")])):
+    inputs = [pin[1] for row in rows for pin in row.pins if pin[0] in ("ip", "in", "qp", "qn")]
+    centre = sum(inputs) / len(inputs)
+
+    def group(kind, names, x):
         for nets in [("vss", "vss"), *names, ("vss", "vss")]:
             outer.place(parts[kind], x, 0.0, {"a": nets[1], "b": nets[0]})
             x += 3.4
-        x += 2.0
-    for top, bottom in [("ion", "isn"), ("qon", "qsn"), ("qop", "qsp"), ("iop", "isp")]:
+        return x
+
+    def own_group(names, x):
+        for nets in names:
+            part = parts["own_dummy"] if nets[0] == "vss" else parts["own"]
+            outer.place(part, x, 0.0, {"in": nets[0], "sum": nets[1]})
+            x += 6.8
+        return x
+
+    def cap(top, bottom, x):
         outer.place(parts["cap"], x + 0.6, 0.0, {"t": top, "b": bottom})
-        x += 26.0
+        x0, y0, x1, y1 = parts["cap"].box
+        outer.obstacles.append((x + x0 - 1.0, x + 2.2 + x1, y0, y1))   # no riser under or between plates
+        return x + 26.0
+
+    x = group("feedback", [("ion", "isn"), ("qon", "qsn"), ("qop", "qsp"), ("iop", "isp")], 0.0) + 2.0
+    x = cap("qon", "qsn", cap("ion", "isn", x))
+    # Dummies part the own paths, so that every joint has the same neighbours.
+    own = [("vss", "vss"), ("ip", "isn"), ("vss", "vss"), ("qp", "qsn"), ("vss", "vss"), ("qn", "qsp"),
+           ("vss", "vss"), ("in", "isp"), ("vss", "vss")]
+    x = own_group(own, max(x, centre - 6.8 * len(own) / 2)) + 2.0
+    cap("iop", "isp", cap("qop", "qsp", x))
     rows.append(outer)
 
     ports = ["ip", "in", "qp", "qn", "isp", "isn", "iop", "ion", "qsp", "qsn", "qop", "qon",
              *[f"a{k}t" for k in range(5)], *[f"a{k}b" for k in range(5)],
              *[f"p{k}t" for k in range(5)], *[f"p{k}b" for k in range(5)], "vss"]
-    return wire("iqi_dac", rows, ports)
+    # The ladder nodes are high-impedance, so they are wired first and shortest, the nearest the
+    # input first. No net of one path may couple into an input, summing node or output of the
+    # other, because a fraction of a fF there turns the phase of the small injected weight. So
+    # the two paths take their own bands with vss between them, and their risers keep apart.
+    inner = sorted(depth, key=lambda net: (depth[net], net))
+    bands = [(ports[12:32], False), (["ip", "in"], True), (["isp", "isn", "iop", "ion"], True), (["vss"], False),
+             (["qsp", "qsn", "qop", "qon"], True), (["qp", "qn"], True)]
+    apart = [["ip", "in"], ["qp", "qn"], ["isp", "isn", "iop", "ion"], ["qsp", "qsn", "qop", "qon"]]
+    return wire("iqi_dac", rows, ports, sensitive=inner, bands=bands, apart=apart)
 
 
 # IQI_OPAMP
@@ -616,7 +764,7 @@ SPECS = {
     "unit": ("rppd", {"w": "0.5u", "l": "98.2u", "b": "0"}),
     "shunt_phase": ("rppd", {"w": "0.5u", "l": "90.70u", "b": "0"}),
     "shunt_amplitude": ("rppd", {"w": "0.5u", "l": "99.33u", "b": "0"}),
-    "own": ("rppd", {"w": "2u", "l": "123.57u", "b": "0"}),
+    "own": ("rppd", {"w": "2u", "l": "61.785u", "b": "0"}),
     "feedback": ("rppd", {"w": "2u", "l": "196.01u", "b": "0"}),
     "switch": ("nmos", {"w": "22u", "l": "2u", "ng": "2"}),
     "cap": ("cmim", {"w": "23.09u", "l": "23.09u"}),
@@ -638,6 +786,8 @@ def main():
             parts[key] = cap_part(f"part_{key}", device)
         else:
             parts[key] = mos_part(f"part_{key}", device)
+    parts["own"] = own_part("part_own_pair", devices["own"], PLATE)
+    parts["own_dummy"] = own_part("part_own_dummy", devices["own"], 0.0)
     for name, draw in (("iqi_dac", draw_dac), ("iqi_opamp", draw_opamp)):
         top = draw(parts)
         library = gdstk.Library(name)
