@@ -52,7 +52,7 @@ The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results 
 
 ![The drawn interpolator core](doc/iqi_core.png)
 
-iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md) and pass DRC and LVS in `signoff run signoff/core.toml`. iqi_dac takes 97,341 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2 of that run); the rest of the channel is not drawn, so no total area is given.
+iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md). The first layout passed the whole `signoff run signoff/core.toml`. The DAC was then rewired to meet injection tracking, and the rewired DAC passed `signoff run signoff/core.toml --only drc` and the LVS match of `signoff extract`; the whole core run on it is left to CI. iqi_dac takes 111,838 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2 of that match); the rest of the channel is not drawn, so no total area is given.
 
 ## Using it
 

@@ -94,3 +94,7 @@ The Miller fault was run by `signoff run signoff/rowiqtrim.toml --only faults -j
 
 - The first DRC run of iqi_dac found off-grid shapes at the capacitor via stacks (placed at 0.3 and 0.7 of the plate) and Metal3 and Metal4 pads of those stacks under the 0.144 um2 minimum area, then one Metal3 track of a single drop below it. Every coordinate is now snapped to 5 nm, the stack pads are 0.4 um square and a track is at least 0.6 um long.
 - The loop bench read the probe resistance from the device in place (`r_dc` of xrop). The extracted netlist renumbers devices, so that name is gone. The bench now reads it from a copy of the same rppd (1/1 um) at vcm. On a scratch deck both gave 299.96 Ohm at fast_hot and 353.73 Ohm at slow_cold.
+
+## Rewired DAC
+
+The first DAC layout lagged the injected path behind the own path: on its extraction injection_tracking read 2.70 deg at tt and 3.05 deg at slow_cold against 1 deg (0.57 and 0.72 on the schematic), from wiring capacitance on the 50 kOhm ladder nets. The ladder nets now run on short, spaced tracks beside the array, the I and Q paths are kept apart, and the own path's remaining lag is matched by a plate over a split own-path resistor. On the rewired DAC's extraction iqi_dac_mono gives 0.58 deg at slow_cold and 0.35 deg at fast_hot. The rewired DAC passes the kit's DRC deck (`signoff run signoff/core.toml --only drc`) and the LVS match (`signoff extract`), at 190.6 x 586.8 um and 111,838 um2. The unit-open fault still fails the match (96 rppd in the layout against 100).
