@@ -17,7 +17,7 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 The interpolator op-amp is drawn and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). The DAC is drawn and clean in DRC and LVS, but its extraction misses injection tracking, so the channel still simulates the DAC schematic (see Drawn core below). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-The figures below come from `signoff sim` runs of this version on 8 loaded cores, named in the last column: `seeds` is the calibration at tt with +3 deg and +0.5 dB and its five mismatch seeds, `holdcmp` the 20-seed holdcmp runs at each corner, `startup` the start-up bench at the three corners, `loop` the iqi_loop bench, and `CI-1` the CI sign-off run of the first channel (all blocks schematic), for rows whose blocks did not change since. The whole CI sign-off run was not repeated on this version.
+The figures below come from `signoff sim` runs of this version on 8 loaded cores, named in the last column: `seeds` is the calibration at tt with +3 deg and +0.5 dB and its five mismatch seeds, `holdcmp` the 20-seed holdcmp runs at each corner, `startup` and `logdet` the start-up and detector benches at the three corners with the retuned detector, `loop` the iqi_loop bench, and `CI-1` the CI sign-off run of the first channel (all blocks schematic), for rows whose blocks did not change since. The whole CI sign-off run was not repeated on this version.
 
 | Row | Figure | Value | Limit | Corner | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,10 @@ The figures below come from `signoff sim` runs of this version on 8 loaded cores
 | gain | cal.gain_error_db | 0.43 dB | at most 1.5 | tt | op-amp extracted | seeds |
 | iqi_phase_margin | iqi_loop.pm_deg | 65.7 deg | at least 55 | fast_hot | op-amp extracted | loop |
 | iqi_cm_phase_margin | iqi_loop.cm_pm_deg | 60.9 deg | at least 45 | fast_hot | op-amp extracted | loop |
-| startup | startup.settle_us | 24.4 us | at most 50 | slow_cold | op-amp extracted | startup |
+| startup | startup.settle_us | 18.5 us | at most 50 | slow_cold | op-amp extracted | startup |
+| logdet_settling | logdet_tf.settle_us | 3.85 us | at most 4 | slow_cold | schematic | logdet |
+| logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic | logdet |
+| logdet_filter_phase_margin | logdet_loop.pm_deg | 98.1 deg | at least 55 | fast_hot | schematic | logdet |
 | holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic | holdcmp |
 | holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic | holdcmp |
 | supply_current | idd.idd_ma | 1.01 mA | at most 1.4 | tt | schematic | holdcmp |
@@ -38,7 +41,7 @@ The figures below come from `signoff sim` runs of this version on 8 loaded cores
 | model_agreement, model_band_yield | model, mc | | | | | not built, pending |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | rtl, reset, flow | | | | | not built, pending |
 
-The calibration at tt took 32 steps to codes 25 and 6, and 29 to 31 steps on the five seeds. The calibration bench took 839 to 984 s of CPU (`cal.cpu_s`, of which 690 to 841 s of transient and 38 to 42 s of operating point and .ac) on one thread of a machine running eight simulations, against 1145 s for the same run of the first channel. The aim of 600 s is not met yet (doc/notes/cal-runtime.md). The first channel's CI took about 40 minutes on 8 cores; this version's CI was not timed in full.
+The `seeds` run was made before the detector's output filter was retuned (doc/notes/logdet-design.md). With the retuned filter the calibration at fast_hot (+3 deg, +0.5 dB, op-amp extracted) gave 57.4 dB at 1 MHz, 41.4 dB across the band, a neighbour gap of -3.2 dB and a gain error of 0.37 dB in 32 steps (`signoff sim ... cal --corner fast_hot`). The calibration at tt took 32 steps to codes 25 and 6, and 29 to 31 steps on the five seeds. The calibration bench took 839 to 984 s of CPU (`cal.cpu_s`, of which 690 to 841 s of transient and 38 to 42 s of operating point and .ac) on one thread of a machine running eight simulations, against 1145 s for the same run of the first channel. The aim of 600 s is not met yet (doc/notes/cal-runtime.md). The first channel's CI took about 40 minutes on 8 cores; this version's CI was not timed in full.
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md).
 
