@@ -59,7 +59,7 @@ iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/n
 
 ## Using it
 
-Two commands on a fresh machine with the tools below. The first installs the Python packages, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 15 minutes on four cores). The second passes the tests and the whole sign-off run that CI makes (about 40 minutes on 8 cores).
+Two commands on a fresh machine with the tools below. The first installs the Python packages, draws the interpolator core, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 20 minutes on four cores, with nothing printed until the runs end; each run's logs are under build/signoff/rowiqtrim.sim.cal). The second passes the tests and the whole sign-off run that CI makes, the channel and the drawn core side by side (the first channel's took about 40 minutes on 8 cores; this version's has not been timed).
 
 ```
 make setup cal
