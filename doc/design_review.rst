@@ -188,7 +188,9 @@ unless the row says extracted.
      - decision threshold mean plus or minus three sigma within -0.25 to
        +0.26 mV at every corner; no wrong decision; loop margin 78.6 deg worst
        (holdcmp_tb and holdcmp_loop, ``signoff sim`` with 20 samples).
-       irr_band_mismatch: see the CI sign-off run
+       irr_band_mismatch met on all five seeds, 40.9 to 42.1 dB (``signoff
+       sim ... cal --samples 5`` at tt, op-amp extracted, before the detector
+       filter retune)
    * - R3-2
      - The interpolator's operating point needs source stepping or the
        transient fallback, and each neighbour code in the calibration bench took
@@ -237,7 +239,8 @@ unless the row says extracted.
        from a prepared extraction (fingers folded, rppd bodies held by 1 GOhm
        instead of 1e15 Ohm)
      - ``cal.cpu_s``, CI time
-     - see doc/notes/cal-runtime.md
+     - not met: cal.cpu_s 840 to 1010 s on a loaded machine against the 600 s
+       aim; the whole CI was not timed on this version
    * - R3-7
      - Once the op-amp is drawn, a fault patch on the schematic alone only
        changes the LVS reference.
