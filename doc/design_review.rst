@@ -190,7 +190,8 @@ unless the row says extracted.
        (holdcmp_tb and holdcmp_loop, ``signoff sim`` with 20 samples).
        irr_band_mismatch met on all five seeds, 40.9 to 42.1 dB (``signoff
        sim ... cal --samples 5`` at tt, op-amp extracted, before the detector
-       filter retune)
+       filter retune); 40.8 to 42.0 dB with the retuned filter (same run
+       repeated, read from its .ac results)
    * - R3-2
      - The interpolator's operating point needs source stepping or the
        transient fallback, and each neighbour code in the calibration bench took

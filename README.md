@@ -41,7 +41,7 @@ The figures below come from `signoff sim` runs of this version on 8 loaded cores
 | model_agreement, model_band_yield | model, mc | | | | | not built, pending |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | rtl, reset, flow | | | | | not built, pending |
 
-The `seeds` run was made before the detector's output filter was retuned (doc/notes/logdet-design.md). With the retuned filter the calibration at fast_hot (+3 deg, +0.5 dB, op-amp extracted) gave 57.4 dB at 1 MHz, 41.4 dB across the band, a neighbour gap of -3.2 dB and a gain error of 0.37 dB in 32 steps (`signoff sim ... cal --corner fast_hot`). The calibration at tt took 32 steps to codes 25 and 6, and 29 to 31 steps on the five seeds. The calibration bench took 839 to 984 s of CPU (`cal.cpu_s`, of which 690 to 841 s of transient and 38 to 42 s of operating point and .ac) on one thread of a machine running eight simulations, against 1145 s for the same run of the first channel. The aim of 600 s is not met yet (doc/notes/cal-runtime.md). The first channel's CI took about 40 minutes on 8 cores; this version's CI was not timed in full.
+The `seeds` run was made before the detector's output filter was retuned (doc/notes/logdet-design.md). With the retuned filter the same tt run and its five seeds calibrated to codes 25 and 6 or 7 again, with 58.5 dB at 1 MHz and 41.2 dB across the band at the nominal point and 40.8 to 42.0 dB across the band on the seeds (read by tools/irr.py from the .ac results of that run, whose tone runs had not finished when these figures were taken), and the calibration at fast_hot (+3 deg, +0.5 dB, op-amp extracted) gave 57.4 dB at 1 MHz, 41.4 dB across the band, a neighbour gap of -3.2 dB and a gain error of 0.37 dB in 32 steps (`signoff sim ... cal --corner fast_hot`). The calibration at tt took 32 steps to codes 25 and 6, and 29 to 31 steps on the five seeds. The calibration bench took 839 to 984 s of CPU (`cal.cpu_s`, of which 690 to 841 s of transient and 38 to 42 s of operating point and .ac) on one thread of a machine running eight simulations, against 1145 s for the same run of the first channel. The aim of 600 s is not met yet (doc/notes/cal-runtime.md). The first channel's CI took about 40 minutes on 8 cores; this version's CI was not timed in full.
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md).
 
