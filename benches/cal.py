@@ -27,6 +27,7 @@ TONE_PERIODS = 4
 OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
+OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 
 
@@ -169,11 +170,17 @@ def value(log: str, name: str) -> float:
     return float(found[-1])
 
 
-def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: float) -> dict:
+def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: float, nodesets: str) -> dict:
+    """The search in one transient, from the quiet operating point at mid-code.
+
+    chgtol=1e-16: with the default charge tolerance a 20 ns step after a quiet
+    stretch let the latched StrongARM of holdcmp jump to its other state while
+    holdcmp tracks, which turned right decisions into wrong ones at slow_cold
+    (doc/notes/cal-latch-jump.md)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     deck = folder / "cal_tran.sp"
-    deck.write_text(common + stimulus + logic_tran(library) + f"""
-.options method=trap reltol=1e-3
+    deck.write_text(common + stimulus + logic_tran(library) + nodesets + f"""
+.options method=trap reltol=1e-3 chgtol=1e-16
 .control
 save v(outp) v(outn) v(done) v(done_late) v(det) v(fell) v(a0) v(a1) v(a2) v(a3) v(a4) v(p0) v(p1) v(p2) v(p3) v(p4)
 stop when v(done_late) > {vdd / 2}
@@ -213,19 +220,22 @@ end
     }
 
 
-def operating_point(folder: Path, netlist: str) -> str:
-    """Nodesets from one operating point, so the many .ac runs need no source stepping.
+def operating_point(folder: Path, netlist: str, name: str) -> str:
+    """Nodesets from one operating point, so that later runs need no source stepping.
 
     The interpolator's operating point needs source stepping or the transient
-    fallback, 10 to 45 s a time; started from these nodesets every code
-    converges by plain Newton in a few seconds.  The code pins and the switch
-    drivers get no nodeset, because at a neighbour code it would hold the
-    switch gates at the calibrated code and send ngspice back to stepping."""
-    deck = folder / "cal_op.sp"
-    deck.write_text(netlist + ".control\nop\nprint all > op_nodes.txt\n.endc\n.end\n")
+    fallback, 10 to 45 s a time, and the fallback has stopped on 'timestep too
+    small' at slow_cold when the tone sources start away from mid-rail.  Started
+    from these nodesets every code and the transient's first point converge by
+    plain Newton in a few seconds.  The code pins and the switch drivers get no
+    nodeset, because at another code it would hold the switch gates at this
+    code and send ngspice back to stepping."""
+    deck = folder / f"{name}.sp"
+    nodes = f"{name}_nodes.txt"
+    deck.write_text(netlist + f".control\nop\nprint all > {nodes}\n.endc\n.end\n")
     ngspice(deck, folder)
     lines = []
-    for line in (folder / "op_nodes.txt").read_text().splitlines():
+    for line in (folder / nodes).read_text().splitlines():
         name, equals, number = line.partition("=")
         name = name.strip()
         if not equals or "#" in name or name.endswith(".dt") or name in ("vdd", "vss"):
@@ -243,8 +253,11 @@ def run_tone(folder: Path, netlist: str, nodesets: str, tone_sources: list, freq
     """One wanted tone at rated level, tried with each integration setting in turn.
 
     logdet's limiters switch within a nanosecond or two under a rated tone, and
-    trap or gear alone sometimes stop on 'timestep too small' there.  The
-    circuit is the same in every try; only the integration changes."""
+    trap or gear alone sometimes stop on 'timestep too small' there.  With a step
+    limit of 1/50 of the period most runs stopped so; in trial runs 1/100
+    finished 9 of 10 and 1/200 the three 0.5 MHz runs, among them the one that
+    1/100 did not finish (doc/notes/cal-runtime.md).  The circuit
+    is the same in every try; only the integration changes."""
     stop = TONE_SETTLE_S + TONE_PERIODS / frequency
     period = 1 / frequency
     control = ["set wr_singlescale", "set wr_vecnames"]
@@ -252,8 +265,8 @@ def run_tone(folder: Path, netlist: str, nodesets: str, tone_sources: list, freq
         control.append(f"alter @{source}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
                        f"{phase:.6f} ]")
     failures = []
-    for method, step in (("trap", period / 50), ("gear", period / 50), ("gear", 2e-9)):
-        deck = folder / f"cal_tone_{int(frequency)}_{method}_{step * 1e9:.0f}ns.sp"
+    for method, step in (("trap", period / 100), ("trap", period / 200), ("gear", 2e-9)):
+        deck = folder / f"cal_tone_{int(frequency)}_{method}_{step * 1e9:g}ns.sp"
         deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100\n" + nodesets
                         + ".control\n" + "\n".join(control)
                         + f"\ntran {step:.6g} {stop:.6g} 0 {step:.6g}"
@@ -297,9 +310,9 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
             control.append(set_sequence(i_phasor, q_phasor))
             control.append(f"ac {sweep}")
             control.append(f"wrdata ac_{amp}_{phase}_{label}.txt v(outp)-v(outn)")
-    options = "\n.options method=trap reltol=1e-3 itl4=100\n"
+    options = OP_OPTIONS
     netlist = common + stimulus_w + logic_fixed(*calibrated) + options
-    nodesets = operating_point(folder, netlist)
+    nodesets = operating_point(folder, netlist, "cal_op")
     deck = folder / "cal_ac.sp"
     deck.write_text(netlist + nodesets + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     log = ngspice(deck, folder)
@@ -337,8 +350,11 @@ def main() -> int:
     common = circuit(setting("HEADER"), setting("NETLIST"))
     start_deg = tone_phase_deg(imbalance_deg, imbalance_db)
 
+    # The transient starts from the quiet operating point at the codes that reset sets.
+    quiet = sources(imbalance_db, imbalance_deg, True, 0.0, TONE_HZ, 0.0)
+    start = operating_point(folder, common + quiet + logic_fixed(MID_CODE, MID_CODE) + OP_OPTIONS, "cal_start")
     image_tone = sources(imbalance_db, imbalance_deg, True, INPUT_PEAK, TONE_HZ, start_deg)
-    cal = calibrate(folder, common, image_tone, library, float(setting("VDD")))
+    cal = calibrate(folder, common, image_tone, library, float(setting("VDD")), start)
     calibrated = (cal["amp_code"], cal["phase_code"])
 
     codes = [calibrated] + irr.neighbour_codes(calibrated, 2 ** CODE_BITS - 1)

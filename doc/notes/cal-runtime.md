@@ -26,6 +26,16 @@ We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 d
 - **Reset release.** det is within 0.5 mV of its level 20 us after the tone starts at tt, so the logic now starts at 30 us instead of 46 us, two steps earlier. The clock and the tone keep their phase.
 - **The extracted core.** Magic leaves the body of every rppd as a net of its own, held to ground by 1e15 Ohm, 182 nets in the core. That conductance lies below ngspice's pivot threshold: with it the first 6 us of the transient took 211 s, 157 s of them in matrix factorisation, against 34 s on the schematic. The channel now simulates a prepared extraction (tools/prepare_extracted.py) that holds those nets by 1 GOhm, far above their impedance at 1 MHz, keeps every capacitor of 0.01 fF or more, and folds the per-finger transistors back into multi-finger devices (121 to 31 in the op-amp, 160 to 80 in the DAC). The same 6 us then took 53 s. Without folding it took 80 s.
 
+- **Tone runs.** Each wanted tone ran first with trap at a step limit of 1/50 of its period, then gear at 1/50, then gear at 2 ns. In the clean-clone CI run below, the first two stopped on 'timestep too small' in most runs, and the tones took 59 to 396 s of a bench's CPU. We reran ten of those tone decks (0.5, 1 and 2 MHz at each corner) from the CI run's folders, circuit unchanged: at 1/100 of the period nine finished, in 22 to 53 s each, and at 1/200 the three 0.5 MHz decks finished, among them the one that 1/100 did not, in 25 to 29 s. With `trtol=1` at 1/50 two of ten did not finish. The bench now tries trap at 1/100, then trap at 1/200, then gear at 2 ns.
+
+## What was added
+
+- **chgtol.** The calibration transient runs with `chgtol=1e-16`, because the default let the latched StrongARM jump state at slow_cold (doc/notes/cal-latch-jump.md). At slow_cold its four runs took 759 to 981 s of transient CPU, with five simulations on the machine, against 603 to 681 s in the CI run without it.
+- **The extracted DAC.** At tt with +3 deg and +0.5 dB, with chgtol and both blocks of the core extracted, the transient took 1126 s for 30 steps, with five simulations on the machine, against 675 s for 32 steps in the CI run (op-amp extracted, no chgtol, eight simulations).
+- **The first operating point.** The transient now starts from nodesets of the quiet channel (doc/notes/iqi-operating-point.md); that operating point runs once, before the transient, in place of the stepping at its first point.
+
 ## Figures
 
-The first channel's bench at tt took 1145 s of CPU on a loaded machine: 765 s of transient, 259 s of operating point and .ac, 121 s of tones. The figures of the present bench are those of the CI sign-off run in the README.
+The clean-clone CI run of the version before these changes (op-amp extracted, DAC schematic; `.ci/run` with an empty HOME on 8 cores, the channel's and the core's sign-off side by side) took 54 minutes and 378 CPU minutes (user and system time of all processes). Its calibration benches took 702 to 1103 s of CPU each: 569 to 795 s of transient for 26 to 36 steps (21 to 23 s a step), 23 to 53 s of operating point and .ac, and the tones the rest.
+
+The figures of the present bench are those of the README.

@@ -10,9 +10,11 @@ The picture is made by `klayout -zz -r layout/render.py` from the built GDS.
 
 | Cell | Size | Area (CELL.area_um2) |
 |---|---|---|
-| iqi_dac | 184.2 x 528.6 um | 97,341 um2 |
+| iqi_dac | 190.6 x 586.8 um | 111,838 um2 |
 | iqi_opamp | 106.3 x 138.5 um | 14,726 um2 |
-| core, DAC and two op-amps | | 126,793 um2 |
+| core, DAC and two op-amps | | 141,290 um2 |
+
+The figures are those of the rewired DAC (last section); the first DAC took 184.2 x 528.6 um.
 
 iqi_dac is a stack of rows. From the bottom: the amplitude DAC's lower switches, its resistor array and its upper switches, then the same three rows for the phase DAC, and on top the own-path and feedback resistors beside the four 0.8 pF capacitors. A routing channel runs below every row and above the last one.
 
@@ -47,14 +49,14 @@ A substrate tie runs along every NMOS row and switch row, tied to vss by drops b
 
 ## Sign-off
 
-All figures in this section come from the extracted layout, in the run `signoff run signoff/core.toml -j 1` (SIGNOFF PASS, 20.5 minutes on one core), with capacitance extracted and no wire resistance.
+All figures in this section come from the extracted layout of the rewired DAC, in the `signoff run signoff/core.toml -j 2` of a clean-clone CI run (SIGNOFF PASS), with capacitance extracted and no wire resistance. The first layout passed the same run on one core in 20.5 minutes.
 
 | Check | iqi_dac | iqi_opamp |
 |---|---|---|
 | drc (kit's KLayout deck, no density) | no violation | no violation |
 | lvs | 240 devices, 33 ports match | 40 devices, 8 ports match |
-| pex, wiring capacitance | 4874 fF | 757 fF |
-| area | 97,341 um2 | 14,726 um2 |
+| pex, wiring capacitance | 4912 fF | 757 fF |
+| area | 111,838 um2 | 14,726 um2 |
 
 The configuration holds one row on each block. The op-amp's row is its loaded gain-bandwidth from benches/iqi_opamp.sp, an op-amp alone. The DAC's row is the amplitude step across the 15/16 carry from benches/iqi_dac_carry.sp, which runs the two 6 us windows of iqi_dac_mono around that carry and nothing else, because the whole iqi_dac_mono transient ran for more than 20 CPU minutes at slow_cold on the extracted core without finishing. The project configuration still runs iqi_dac_mono for its carry rows, now on the extracted core.
 
@@ -64,22 +66,23 @@ The configuration holds one row on each block. The op-amp's row is its loaded ga
 | iqi_opamp.a0_db | 70.4 | 71.7 | 68.7 |
 | iqi_opamp.opamp_current_ua | 199.5 | 181.5 | 214.9 |
 | iqi_opamp.swing_vpp_diff | 1.66 | 1.55 | 1.74 |
-| iqi_dac_carry.amp_step_15_16_db (row, at least 0.025) | | 0.0471 | 0.0472 |
+| iqi_dac_carry.amp_step_15_16_db (row, at least 0.025) | | 0.0464 | 0.0467 |
 
-The schematic gave 97.0, 97.4 and 92.7 MHz and a 15/16 step of 0.0464 and 0.0465 dB. The gain-bandwidth is a little higher because the extracted loads are smaller than the 10 fF estimates that were removed.
+The schematic gave 97.0, 97.4 and 92.7 MHz and a 15/16 step of 0.0464 and 0.0465 dB; the first DAC layout gave 0.0471 and 0.0472 dB. The gain-bandwidth is a little higher because the extracted loads are smaller than the 10 fF estimates that were removed.
 
 ## Locked rows on the extracted core
 
-The project configuration now gives both blocks their layout, so every locked row simulates the extracted op-amps and DAC (the polyphase filter and the switch drivers stay schematics). The loop bench was run at two corners with `signoff sim signoff/rowiqtrim.toml iqi_loop --corner CORNER`:
+The project configuration gives both blocks their layout, so every row of the channel simulates the extracted op-amps and DAC (the polyphase filter, the switch drivers and the other blocks stay schematics). The first DAC layout missed injection tracking on its extraction, so for a while only the op-amp was extracted there (Rewired DAC, below). With the rewired DAC in, the benches that hold the DAC were run with `signoff sim signoff/rowiqtrim.toml BENCH --corner tt,slow_cold,fast_hot`:
 
-| Figure | slow_cold | fast_hot | fast_hot, schematic |
+| Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| pm_deg, I and Q (at least 55) | 80.0, 80.4 | 64.9, 65.2 | 66.1 |
-| cm_pm_deg, I and Q (at least 45) | 68.8, 68.8 | 58.7, 58.7 | 66.2 |
-| ugf_mhz | 7.32 | 7.15 | 7.40 |
-| cm_ugf_mhz | 8.88 | 10.9 | 11.0 |
+| iqi_loop.pm_deg, I and Q (at least 55) | 73.8, 73.9 | 81.6, 81.7 | 66.2, 66.3 |
+| iqi_loop.cm_pm_deg, I and Q (at least 45) | 66.3, 66.3 | 70.3, 70.3 | 60.9, 60.9 |
+| iqi_dac_mono.inj_track_deg (at most 1) | 0.45 | 0.58 | 0.35 |
+| iqi_dac_mono.amp_step_15_16_db (at least 0.025) | 0.0449 | 0.0458 | 0.0467 |
+| iqi_dac_mono.phase_step_15_16_deg (at least 0.156) | 0.291 | 0.289 | 0.290 |
 
-The common-mode margin at fast_hot is 7.5 deg lower than on the schematic. At slow_cold the operating point still comes from ngspice's transient fallback (see iqi-operating-point.md), and the two runs took 7.5 and 10 minutes of CPU. The calibration bench was not run on the extracted core.
+Runs on the first DAC layout gave common-mode margins of 68.8 deg at slow_cold and 58.7 deg at fast_hot, against 66.2 deg on the schematic at fast_hot. The calibration figures on the extracted core are those of the README.
 
 ## Planted faults
 

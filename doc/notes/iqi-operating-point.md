@@ -70,6 +70,8 @@ The runs below are scratch copies of the bench's .ac deck at each corner, built 
 | 0, 0 | direct, 2.4 s | direct, 2.8 s | direct, 2.2 s | direct, 2.9 s | direct, 2.4 s | direct, 2.7 s |
 | 31, 31 | source stepping, 25.6 s | direct, 2.7 s | transient, 31.6 s | direct, 2.2 s | gmin stepping, 10.2 s | direct, 3.0 s |
 
+The calibration transient had no nodesets, so its first point went through the same stepping and, at slow_cold, the transient fallback, which in one CI run stopped on 'timestep too small' with NaN on every node (doc/notes/cal-latch-jump.md). The bench now solves the quiet channel at mid-code first and starts the transient from its nodesets, again without the code nodes.
+
 The same holds for the interpolator alone: from nodesets at 16/16 without the code nodes, codes 17/16, 16/15, 0/0, 31/31 and 0/31 converge by plain Newton in 1 to 2 s at all three corners. The first operating point of the bench still needs source stepping or the transient fallback, so the nodesets stay, without the code nodes.
 
 ## Code pins in the .ac testbenches
