@@ -191,7 +191,13 @@ unless the row says extracted.
        irr_band_mismatch met on all five seeds, 40.9 to 42.1 dB (``signoff
        sim ... cal --samples 5`` at tt, op-amp extracted, before the detector
        filter retune); 40.8 to 42.0 dB with the retuned filter (same run
-       repeated, read from its .ac results)
+       repeated, read from its .ac results). In the CI sign-off run that
+       followed, two decisions at slow_cold (-0.5 dB, -3 deg) read wrong and
+       the run ended at 38.6 dB: the latched StrongARM jumped state in one
+       time step after its decision, a failure of the integration
+       (doc/notes/cal-latch-jump.md). The calibration transient now runs with
+       chgtol=1e-16, and the same case calibrated to 60.2 dB on the extracted
+       core (``signoff sim ... cal --corner slow_cold,fast_hot``)
    * - R3-2
      - The interpolator's operating point needs source stepping or the
        transient fallback, and each neighbour code in the calibration bench took
@@ -206,7 +212,12 @@ unless the row says extracted.
      - ``cal`` (neighbour operating points), iqi benches
      - not mended in the circuit: the fallback note stays at slow_cold. From
        the filtered nodesets every neighbour code and both code ends converge by
-       plain Newton in 2 to 3 s at every corner (scratch copies of the .ac deck)
+       plain Newton in 2 to 3 s at every corner (scratch copies of the .ac deck).
+       In a later CI run the calibration transient's first point failed at
+       slow_cold (+3 deg, -0.5 dB) with NaN on every node, through the same
+       fallback. The transient now starts from nodesets of the quiet channel
+       at mid-code, and its first point converged by plain Newton in all
+       thirteen calibration runs at slow_cold, fast_hot and tt that followed
    * - R3-3
      - The detector filter's settling and noise bandwidth cannot both be met by
        scaling an RC filter whose time constant spreads over the corners.
@@ -241,7 +252,12 @@ unless the row says extracted.
        instead of 1e15 Ohm)
      - ``cal.cpu_s``, CI time
      - not met: cal.cpu_s 840 to 1010 s on a loaded machine against the 600 s
-       aim; the whole CI was not timed on this version
+       aim before the DAC extraction went in. With the extracted DAC, chgtol
+       against the latch jump (R3-1) and the tones at finer steps
+       (doc/notes/cal-runtime.md), the clean-clone CI run took 71 minutes and
+       490 CPU minutes on 8 cores, against the 60-minute aim, and cal.cpu_s was
+       1077 to 1604 s (tones 86 to 185 s, down from 59 to 396 s). By CPU time
+       CI fits its 120-minute limit on 5 cores; not tried
    * - R3-7
      - Once the op-amp is drawn, a fault patch on the schematic alone only
        changes the LVS reference.

@@ -15,51 +15,56 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 ## Results
 
-The interpolator op-amp is drawn and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). The DAC is drawn and clean in DRC and LVS, but its extraction misses injection tracking, so the channel still simulates the DAC schematic (see Drawn core below). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
+The interpolator core (iqi_opamp and iqi_dac) is drawn, and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-The figures below come from `signoff sim` runs of this version on 8 loaded cores, named in the last column: `seeds` is the calibration at tt with +3 deg and +0.5 dB and its five mismatch seeds, `holdcmp` the 20-seed holdcmp runs at each corner, `startup` and `logdet` the start-up and detector benches at the three corners with the retuned detector, `loop` the iqi_loop bench, and `CI-1` the CI sign-off run of the first channel (all blocks schematic), for rows whose blocks did not change since. The whole CI sign-off run was not repeated on this version.
+Every figure below comes from one clean-clone CI run of this version (`.ci/run` with an empty HOME on 8 cores, 71 minutes, verdict SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt.
 
-| Row | Figure | Value | Limit | Corner | Netlist | Run |
-|---|---|---|---|---|---|---|
-| function_typical | cal.irr_1mhz_db | 58.5 dB | at least 40 | tt | op-amp extracted | seeds |
-| irr_1mhz | cal.irr_1mhz_db | 58.5 dB (tt) | at least 40 | tt | op-amp extracted | seeds |
-| irr_band | cal.irr_band_db | 41.2 dB | at least 36 | tt | op-amp extracted | seeds |
-| irr_band_mismatch | cal.irr_band_db | 40.9 to 42.1 dB, five seeds | at least 36 | tt | op-amp extracted | seeds |
-| neighbour_gap | cal.neighbour_gap_db | -3.7 dB | at most 1 | tt | op-amp extracted | seeds |
-| gain | cal.gain_error_db | 0.43 dB | at most 1.5 | tt | op-amp extracted | seeds |
-| iqi_phase_margin | iqi_loop.pm_deg | 65.7 deg | at least 55 | fast_hot | op-amp extracted | loop |
-| iqi_cm_phase_margin | iqi_loop.cm_pm_deg | 60.9 deg | at least 45 | fast_hot | op-amp extracted | loop |
-| startup | startup.settle_us | 18.5 us | at most 50 | slow_cold | op-amp extracted | startup |
-| logdet_settling | logdet_tf.settle_us | 3.85 us | at most 4 | slow_cold | schematic | logdet |
-| logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic | logdet |
-| logdet_filter_phase_margin | logdet_loop.pm_deg | 98.1 deg | at least 55 | fast_hot | schematic | logdet |
-| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic | holdcmp |
-| holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic | holdcmp |
-| supply_current | idd.idd_ma | 1.01 mA | at most 1.4 | tt | schematic | holdcmp |
-| outamp_phase_margin | outamp_loop.pm_deg | 85.9 deg | at least 55 | fast_hot | schematic | CI-1 |
-| outamp_cm_phase_margin | outamp_loop.cm_pm_deg | 68.6 deg | at least 45 | fast_hot | schematic | CI-1 |
-| model_agreement, model_band_yield | model, mc | | | | | not built, pending |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | rtl, reset, flow | | | | | not built, pending |
+| Row | Figure | Worst | Limit | Where | Netlist |
+|---|---|---|---|---|---|
+| function_typical | cal.irr_1mhz_db | 58.2 dB | at least 40 | tt, +0.5 dB -3 deg | core extracted |
+| irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 | fast_hot, +0.5 dB -3 deg | core extracted |
+| irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 | tt, -0.5 dB -3 deg | core extracted |
+| irr_band_mismatch | cal.irr_band_db | 40.6 dB (40.6 to 43.4) | at least 36 | tt, seed 5 | core extracted |
+| neighbour_gap | cal.neighbour_gap_db | -2.9 dB | at most 1 | tt | core extracted |
+| gain | cal.gain_error_db | 0.78 dB | at most 1.5 | fast_hot, -0.5 dB | core extracted |
+| supply_current | idd.idd_ma | 1.01 mA | at most 1.4 | tt | core extracted |
+| iqi_phase_margin | iqi_loop.pm_deg | 66.2 deg | at least 55 | fast_hot | core extracted |
+| iqi_cm_phase_margin | iqi_loop.cm_pm_deg | 60.9 deg | at least 45 | fast_hot | core extracted |
+| injection_tracking | iqi_dac_mono.inj_track_deg | 0.58 deg | at most 1 | slow_cold | core extracted |
+| startup | startup.settle_us | 18.4 us | at most 50 | slow_cold | core extracted |
+| outamp_phase_margin | outamp_loop.pm_deg | 85.9 deg | at least 55 | fast_hot | schematic |
+| outamp_cm_phase_margin | outamp_loop.cm_pm_deg | 68.6 deg | at least 45 | fast_hot | schematic |
+| ppf_rejection | ppf_ac.ppf_rej_min_db | 45.0 dB | at least 44 | slow_cold | schematic |
+| logdet_settling | logdet_tf.settle_us | 3.85 us | at most 4 | slow_cold | schematic |
+| logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic |
+| logdet_filter_phase_margin | logdet_loop.pm_deg | 98.1 deg | at least 55 | fast_hot | schematic |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic |
+| holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic |
+| output_noise | noise.out_noise_nv | 292.8 nV/sqrt(Hz) | at most 120 | fast_hot | missed, pending |
+| model_agreement, model_band_yield | model, mc | | | | not built, pending |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | rtl, reset, flow | | | | not built, pending |
 
-The `seeds` run was made before the detector's output filter was retuned (doc/notes/logdet-design.md). With the retuned filter the same tt run and its five seeds calibrated to codes 25 and 6 or 7 again, with 58.5 dB at 1 MHz and 41.2 dB across the band at the nominal point and 40.8 to 42.0 dB across the band on the seeds (read by tools/irr.py from the .ac results of that run, whose tone runs had not finished when these figures were taken), and the calibration at fast_hot (+3 deg, +0.5 dB, op-amp extracted) gave 57.4 dB at 1 MHz, 41.4 dB across the band, a neighbour gap of -3.2 dB and a gain error of 0.37 dB in 32 steps (`signoff sim ... cal --corner fast_hot`). The calibration at tt took 32 steps to codes 25 and 6, and 29 to 31 steps on the five seeds. The calibration bench took 839 to 984 s of CPU (`cal.cpu_s`, of which 690 to 841 s of transient and 38 to 42 s of operating point and .ac) on one thread of a machine running eight simulations, against 1145 s for the same run of the first channel. The aim of 600 s is not met yet (doc/notes/cal-runtime.md). The first channel's CI took about 40 minutes on 8 cores; this version's CI was not timed in full.
+The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 26 for -3 deg), in 26 to 36 steps from mid-code.
 
-The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md).
+The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
+
+Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 1077 to 1604 s of CPU on one thread (`cal.cpu_s`; 928 to 1365 s of transient, 36 to 84 s of operating point and .ac, 86 to 185 s of tones), against an aim of 600 s, and the whole CI took 71 minutes and 490 CPU minutes on 8 cores, against an aim of 60 minutes. Both aims are missed. By CPU time alone, 490 CPU minutes fit CI's 120-minute limit on 5 cores; that count was not tried.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md.
 
 ![IRR and gain at tt before and after calibration](doc/irr_tt.png)
 
-The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results of the tt calibration run with +3 deg and +0.5 dB in the first channel's CI sign-off run.
+The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results of the tt calibration run with +3 deg and +0.5 dB in the first channel's CI sign-off run (all blocks schematic).
 
 ### Drawn core
 
 ![The drawn interpolator core](doc/iqi_core.png)
 
-iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md). The first layout passed the whole `signoff run signoff/core.toml`. The DAC was then rewired to meet injection tracking, and the rewired DAC passed `signoff run signoff/core.toml --only drc` and the LVS match of `signoff extract`; the whole core run on it is left to CI. iqi_dac takes 111,838 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2 of that match); the rest of the channel is not drawn, so no total area is given.
+iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md). In the CI run above, `signoff run signoff/core.toml` passed DRC (the kit's KLayout deck, no density or antenna rules), LVS, extraction, its two rows and its planted fault. iqi_dac takes 111,838 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2), 141,290 um2 for the core; the rest of the channel is not drawn, so no total area is given.
 
 ## Using it
 
-Two commands on a fresh machine with the tools below. The first installs the Python packages, draws the interpolator core, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 20 minutes on four cores, with nothing printed until the runs end; each run's logs are under build/signoff/rowiqtrim.sim.cal). The second passes the tests and the whole sign-off run that CI makes, the channel and the drawn core side by side (the first channel's took about 40 minutes on 8 cores; this version's has not been timed).
+Two commands on a fresh machine with the tools below. The first installs the Python packages, draws the interpolator core, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 20 to 30 minutes on four cores, with nothing printed until the runs end; each run's logs are under build/signoff/rowiqtrim.sim.cal). The second passes the tests and the whole sign-off run that CI makes, the channel and the drawn core side by side (71 minutes on 8 cores in the CI run above).
 
 ```
 make setup cal

@@ -10,7 +10,7 @@ At the falling clock edge of the second one (220.0 us) the StrongARM decided rig
 
 Replayed on holdcmp alone, from the channel's det waveform between 180 and 226 us, the decisions were right with the bench's settings of holdcmp_tb and with those of the channel's transient. The jump needs the step pattern of the whole channel.
 
-Fix: the calibration transient runs with `chgtol=1e-16`. The same case then ended at codes 6 and 26. The four calibrations at slow_cold took 773 to 900 s of transient CPU with it on a machine running five simulations, against 603 to 681 s in the CI run on eight loaded cores without it.
+Fix: the calibration transient runs with `chgtol=1e-16`. The same case then ended at codes 6 and 26. The four calibrations at slow_cold took 759 to 981 s of transient CPU with it, on a machine running five to ten simulations, against 603 to 681 s in the CI run on eight loaded cores without it. With the extracted DAC as well, the clean-clone CI run that followed calibrated all twelve corner cases and five seeds (README).
 
 ## No first operating point with -0.5 dB and +3 deg
 

@@ -30,12 +30,14 @@ We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 d
 
 ## What was added
 
-- **chgtol.** The calibration transient runs with `chgtol=1e-16`, because the default let the latched StrongARM jump state at slow_cold (doc/notes/cal-latch-jump.md). At slow_cold its four runs took 759 to 981 s of transient CPU, with five simulations on the machine, against 603 to 681 s in the CI run without it.
-- **The extracted DAC.** At tt with +3 deg and +0.5 dB, with chgtol and both blocks of the core extracted, the transient took 1126 s for 30 steps, with five simulations on the machine, against 675 s for 32 steps in the CI run (op-amp extracted, no chgtol, eight simulations).
+- **chgtol.** The calibration transient runs with `chgtol=1e-16`, because the default let the latched StrongARM jump state at slow_cold (doc/notes/cal-latch-jump.md). At slow_cold its four runs took 759 to 981 s of transient CPU, with five to ten simulations on the machine, against 603 to 681 s in the CI run without it.
+- **The extracted DAC.** At tt with +3 deg and +0.5 dB, with chgtol and both blocks of the core extracted, the transient took 1126 s for 30 steps, with five to ten simulations on the machine, against 675 s for 32 steps in the CI run (op-amp extracted, no chgtol, eight simulations).
 - **The first operating point.** The transient now starts from nodesets of the quiet channel (doc/notes/iqi-operating-point.md); that operating point runs once, before the transient, in place of the stepping at its first point.
 
 ## Figures
 
 The clean-clone CI run of the version before these changes (op-amp extracted, DAC schematic; `.ci/run` with an empty HOME on 8 cores, the channel's and the core's sign-off side by side) took 54 minutes and 378 CPU minutes (user and system time of all processes). Its calibration benches took 702 to 1103 s of CPU each: 569 to 795 s of transient for 26 to 36 steps (21 to 23 s a step), 23 to 53 s of operating point and .ac, and the tones the rest.
 
-The figures of the present bench are those of the README.
+The clean-clone CI run of the present version (core extracted, chgtol, tones at 1/100 and 1/200 of the period, transient from the quiet operating point) took 71 minutes and 490 CPU minutes (487.8 user, 1.9 system). Its seventeen calibration benches took 1077 to 1604 s of CPU each: 928 to 1365 s of transient for 26 to 36 steps (30 to 42 s a step, the transient time over its steps, with the quiet operating point before it included), 36 to 84 s of operating point and .ac, and 86 to 185 s of tones. Neither aim is met: 600 s a calibration bench and 60 minutes for CI. By CPU time alone CI would fit its 120-minute limit on 5 cores (490 / 120 = 4.1); no run with fewer cores was made.
+
+The transient is now the whole of the gap. A step costs 1.4 to 1.8 times what it cost before the DAC extraction and chgtol went in; how that splits between them was not measured on one loaded machine. The cuts left are in "Where the transient spends its time" above: the 20 ns step limit, the limiter edges and xtrtol.
