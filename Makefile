@@ -52,13 +52,17 @@ cal: logic extracted
 # passives, one folder a bench, so a single bench can be rerun with CROSSED_BENCHES=name.
 CROSSED_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf,fs,ss_passives_bcs,ff_passives_wcs
 CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_loop holdcmp_tb startup
+# The benches run side by side, one simulation each at a time.
 crossed: logic extracted
+	rm -rf build/crossed && mkdir -p build/crossed
+	pids=""; \
 	for bench in $(CROSSED_BENCHES); do \
 		samples=0; [ $$bench = holdcmp_tb ] && samples=2; \
 		signoff sim crossed/rowiqtrim_crossed.toml $$bench --corner $(CROSSED_CORNERS) \
-			--samples $$samples -j 3 --out build/crossed/$$bench > build/crossed-$$bench.log 2>&1; \
-		tail -1 build/crossed-$$bench.log; \
-	done
+			--samples $$samples -j 1 --out build/crossed/$$bench > build/crossed-$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	for bench in $(CROSSED_BENCHES); do tail -1 build/crossed-$$bench.log; done
 	$(PYTHON) tools/crossed_table.py doc/crossed-corners.md $(CROSSED_CORNERS) build/crossed/*/spec
 
 # SIGN-OFF

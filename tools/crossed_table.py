@@ -2,6 +2,7 @@
 """Writes the crossed-corner table from a signoff sim run's table.md and values.csv."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -16,15 +17,16 @@ def main(runs: list, out: Path, corners: list) -> int:
             found = list(csv.DictReader(handle))
         if found and ("row" not in found[0] or "where" not in found[0]):
             raise SystemExit(f"{run / 'values.csv'}: garbled")
-        rows += found
+        rows += [(run, entry) for entry in found]
     if not rows:
         raise SystemExit("no values in any run")
     table = "\n".join(tables)
 
     # ONE COLUMN A CORNER
     values = {}
-    for entry in rows:
-        corner = entry["where"].split()[0].split("_sample")[0]
+    for run, entry in rows:
+        # 'fs', 'fs_sample_2' or, for a statistic over samples, 'fs, 3sigma of 2 samples'
+        corner = re.split(r"[\s,]+", (entry["where"] or "").strip())[0].split("_sample")[0]
         if corner not in corners:
             raise SystemExit(f"{run / 'values.csv'}: unknown corner in {entry['where']!r}")
         values.setdefault(entry["row"], {}).setdefault(corner, []).append(entry["value"])

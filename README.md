@@ -50,7 +50,7 @@ The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on 
 
 Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 1077 to 1604 s of CPU on one thread (`cal.cpu_s`; 928 to 1365 s of transient, 36 to 84 s of operating point and .ac, 86 to 185 s of tones), against an aim of 600 s, and the whole CI took 71 minutes and 490 CPU minutes on 8 cores, against an aim of 60 minutes. Both aims are missed. By CPU time alone, 490 CPU minutes fit CI's 120-minute limit on 5 cores; that count was not tried.
 
-Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md.
+Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
 ![IRR and gain at tt before and after calibration](doc/irr_tt.png)
 

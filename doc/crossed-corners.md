@@ -8,41 +8,57 @@ each figure with its row's limit.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Phase margin of the holdcmp preamplifier in unity gain while tracking | at least 60 | 77.658 | deg | ss_passives_bcs | 77.658 | 85.926 | met on the schematic |
-| Amplitude DAC step across the 7/8 carry, 50 mV signal | at least 0.025 | 0.048111 | dB | ss_passives_bcs | 0.048111 | 0.051284 | met on the schematic |
-| Amplitude DAC step across the 15/16 carry, 50 mV signal | at least 0.025 | 0.045029 | dB | sf | 0.045029 | 0.048613 | met on the schematic |
-| Amplitude DAC step across the 23/24 carry, 50 mV signal | at least 0.025 | 0.048082 | dB | ss_passives_bcs | 0.048082 | 0.049884 | met on the schematic |
-| Phase DAC step across the 7/8 carry, 50 mV signal | at least 0.156 | 0.29812 | deg | ff_hot_low | 0.29812 | 0.30651 | met on the schematic |
-| Phase DAC step across the 15/16 carry, 50 mV signal | at least 0.156 | 0.28164 | deg | ss_hot_low | 0.28164 | 0.29963 | met on the schematic |
-| Phase DAC step across the 23/24 carry, 50 mV signal | at least 0.156 | 0.29779 | deg | ss_hot_low | 0.29779 | 0.3059 | met on the schematic |
-| Phase of the injected weight against the own path, 0.5 to 2 MHz | at most 1 | 3.0583 | deg | ss_hot_low | 2.4059 | 3.0583 | missed on the schematic |
-| Phase margin of each interpolator op-amp, differential loop, loaded by the polyphase filter | at least 55 | 65.59 | deg | ff_hot_low | 65.59 | 76.528 | met on the schematic |
-| Phase margin of each interpolator op-amp's common-mode loop | at least 45 | 60.104 | deg | ff_hot_low | 60.104 | 70.32 | met on the schematic |
+| Det step at which hold and compare changes its decision, comparator offset included, mean and 3 sigma of 20 seeds; replaces the hold-path-only error row | at least -1.5, at most 1.5 | -0.44864 | mV | ss_hot_low, 3sigma of 2 samples | -0.44864 | 0.21427 | met on the schematic |
+| Wrong decisions for steps of 3 mV and more, every seed | at most 0 | 0 |  | ss_hot_low sample 1 | 0 | 0 | met on the schematic |
+| Rising clock edges at which fell is not settled, every seed | at most 0 | 0 |  | ss_hot_low sample 1 | 0 | 0 | met on the schematic |
+| Amplitude DAC step across the 7/8 carry, 50 mV signal | at least 0.025 | 0.046161 | dB | ff_hot_low | 0.046161 | 0.049811 | met on the schematic |
+| Amplitude DAC step across the 15/16 carry, 50 mV signal | at least 0.025 | 0.044125 | dB | ss_hot_low | 0.044125 | 0.046991 | met on the schematic |
+| Amplitude DAC step across the 23/24 carry, 50 mV signal | at least 0.025 | 0.045789 | dB | ss_hot_low | 0.045789 | 0.050743 | met on the schematic |
+| Phase DAC step across the 7/8 carry, 50 mV signal | at least 0.156 | 0.30045 | deg | ss_passives_bcs | 0.30045 | 0.30767 | met on the schematic |
+| Phase DAC step across the 15/16 carry, 50 mV signal | at least 0.156 | 0.28166 | deg | ss_hot_low | 0.28166 | 0.29855 | met on the schematic |
+| Phase DAC step across the 23/24 carry, 50 mV signal | at least 0.156 | 0.2991 | deg | ss_passives_bcs | 0.2991 | 0.30648 | met on the schematic |
+| Phase of the injected weight against the own path, 0.5 to 2 MHz | at most 1 | 0.49889 | deg | ff_passives_wcs | 0.35845 | 0.49889 | met on the schematic |
+| Phase margin of each interpolator op-amp, differential loop, loaded by the polyphase filter | at least 55 | 66.115 | deg | ff_hot_low | 66.115 | 76.882 | met on the schematic |
+| Phase margin of each interpolator op-amp's common-mode loop | at least 45 | 60.099 | deg | ff_hot_low | 60.099 | 70.289 | met on the schematic |
 | Open-loop DC gain of the interpolator op-amp | at least 60 | 66.231 | dB | ss_hot_low | 66.231 | 73.254 | met |
 | Gain-bandwidth of the interpolator op-amp, loaded | at least 15 | 81.345 | MHz | ss_hot_low | 81.345 | 126.26 | met |
-| Phase margin of the output amplifier, differential loop, loaded by the ADC input model and detector | at least 55 | 84.814 | deg | ff_cold_high | 84.814 | 91.665 | met on the schematic |
-| Phase margin of the output amplifier's common-mode loop | at least 45 | 67.009 | deg | ff_cold_high | 67.009 | 73.797 | met on the schematic |
-| Gain-bandwidth of the output amplifier, loaded | at least 40 | 68.608 | MHz | ss_hot_low | 68.608 | 110.26 | met on the schematic |
+| Detector slope at 1 MHz | at least 15 | 14.122 | mV/dB | ff_cold_high | 14.122 | 18.444 | missed on the schematic |
+| Detector log-linearity error, 0.3 to 50 mV peak | at most 1 | 1.732 | dB | ss_hot_low | 0.19532 | 1.732 | missed on the schematic |
+| 2 MHz ripple on det | at most 2 | 0.9996 | mV | ss_passives_bcs | 0.4674 | 0.9996 | met on the schematic |
+| Settling of det to 1 mV after an amplitude step | at most 4 | 4.55 | us | ff_passives_wcs | 2.65 | 4.55 | missed on the schematic |
+| Noise bandwidth of the detector output | at most 300 | 305.01 | kHz | ss_passives_bcs | 199.11 | 305.01 | missed on the schematic |
+| Phase margin of the output amplifier, differential loop, loaded by the ADC input model and detector | at least 55 | 84.812 | deg | ff_cold_high | 84.812 | 91.664 | met on the schematic |
+| Phase margin of the output amplifier's common-mode loop | at least 45 | 67.007 | deg | ff_cold_high | 67.007 | 73.796 | met on the schematic |
+| Gain-bandwidth of the output amplifier, loaded | at least 40 | 68.61 | MHz | ss_hot_low | 68.61 | 110.26 | met on the schematic |
 | Band-minimum image rejection of the filter with its followers, 0.5 to 2 MHz | at least 44 | 42.94 | dB | ff_passives_wcs | 42.94 | 45.668 | missed on the schematic |
-| Time from the supply ramp to every block at its operating point | at most 50 | 25.678 | us | ff_passives_wcs | 9.7283 | 25.678 | met on the schematic |
+| Time from the supply ramp to every block at its operating point | at most 50 | 20.146 | us | ff_passives_wcs | 9.5326 | 20.146 | met on the schematic |
 
 ## By corner
 
 | Row | ss_hot_low | ff_cold_high | ff_hot_low | sf | fs | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
 | holdcmp_phase_margin | 85.9256 | 81.5537 | 82.5891 | 81.6946 | 80.3803 | 77.6576 | 84.1295 |
-| dac_amp_carry_7_8 | 0.0484142 | 0.0512837 | 0.0489594 | 0.0499487 | 0.0503999 | 0.0481109 | 0.0482521 |
-| dac_amp_carry_15_16 | 0.045047 | 0.0482827 | 0.0463945 | 0.0450291 | 0.0486129 | 0.0467429 | 0.0466498 |
-| dac_amp_carry_23_24 | 0.0487944 | 0.0498838 | 0.0483429 | 0.0484155 | 0.0486444 | 0.0480817 | 0.0493972 |
-| dac_phase_carry_7_8 | 0.298812 | 0.306515 | 0.298118 | 0.302112 | 0.303881 | 0.299727 | 0.304717 |
-| dac_phase_carry_15_16 | 0.281645 | 0.299628 | 0.283294 | 0.290978 | 0.292975 | 0.284066 | 0.293408 |
-| dac_phase_carry_23_24 | 0.297795 | 0.305905 | 0.299379 | 0.302913 | 0.303453 | 0.298847 | 0.303663 |
-| injection_tracking | 3.0583 | 2.42876 | 2.40595 | 2.697 | 2.70826 | 2.43387 | 3.03104 |
-| iqi_phase_margin | 76.5279, 76.1648 | 69.8824, 69.5548 | 65.9225, 65.5904 | 73.6507, 73.2906 | 73.4889, 73.1404 | 70.3785, 70.0129 | 76.1607, 75.8129 |
-| iqi_cm_phase_margin | 69.4855, 69.4602 | 61.9342, 61.9006 | 60.1383, 60.1041 | 66.2198, 66.1919 | 66.4431, 66.4145 | 61.1226, 61.0883 | 70.3201, 70.2959 |
+| holdcmp_decision_error | -0.4486424930210224, 0.21426799302102234 | -0.07410376073623884, 0.05847876073623884 | -0.29452072323700773, 0.1695202232370077 | -0.10914502147247768, 0.15602002147247768 | -0.14039502147247768, 0.12477002147247768 | -0.06818689110435824, 0.13068689110435824 | -0.15602002147247768, 0.10914502147247768 |
+| holdcmp_wrong_decisions | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 |
+| holdcmp_fell_stable | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 |
+| dac_amp_carry_7_8 | 0.0463467 | 0.0486958 | 0.0461611 | 0.0498105 | 0.0492641 | 0.0483079 | 0.0488319 |
+| dac_amp_carry_15_16 | 0.0441248 | 0.04627 | 0.0469908 | 0.0462736 | 0.0464781 | 0.0451642 | 0.0454867 |
+| dac_amp_carry_23_24 | 0.0457886 | 0.0484998 | 0.045828 | 0.0507427 | 0.0493358 | 0.0500893 | 0.0489144 |
+| dac_phase_carry_7_8 | 0.301364 | 0.307675 | 0.30216 | 0.301871 | 0.305457 | 0.300447 | 0.303297 |
+| dac_phase_carry_15_16 | 0.281659 | 0.298548 | 0.282881 | 0.287971 | 0.292002 | 0.282335 | 0.292537 |
+| dac_phase_carry_23_24 | 0.300696 | 0.306479 | 0.300455 | 0.299988 | 0.303051 | 0.2991 | 0.30218 |
+| injection_tracking | 0.49238 | 0.446153 | 0.358449 | 0.444571 | 0.462593 | 0.436022 | 0.498891 |
+| iqi_phase_margin | 76.7766, 76.8823 | 70.0519, 70.1458 | 66.1154, 66.2058 | 73.8764, 73.9789 | 73.6982, 73.7959 | 70.5855, 70.686 | 76.3917, 76.4925 |
+| iqi_cm_phase_margin | 69.4459, 69.4132 | 61.9204, 61.8964 | 60.1227, 60.0985 | 66.1886, 66.1587 | 66.4167, 66.389 | 61.099, 61.0677 | 70.2894, 70.2619 |
 | iqi_opamp_gain | 66.2305 | 73.2543 | 67.3736 | 70.5417 | 70.4671 | 70.7747 | 69.7656 |
 | iqi_opamp_gbw | 81.345 | 126.259 | 93.5887 | 100.876 | 104.287 | 113.271 | 89.4696 |
-| outamp_phase_margin | 91.6654 | 84.8141 | 86.136 | 87.9148 | 88.7492 | 85.0764 | 91.1255 |
-| outamp_cm_phase_margin | 73.797 | 67.0086 | 69.6682 | 70.3086 | 70.6574 | 69.3953 | 71.6029 |
-| outamp_gbw | 68.6078 | 110.258 | 78.7048 | 88.2459 | 87.084 | 103.724 | 73.7726 |
+| logdet_slope | 18.1579 | 14.122 | 15.752 | 16.174 | 16.2061 | 14.193 | 18.4438 |
+| logdet_linearity | 1.73204 | 0.195318 | 1.47478 | 0.598075 | 0.549557 | 1.32692 | 0.322941 |
+| logdet_ripple | 0.47505 | 0.96905 | 0.9937 | 0.60695 | 0.6124 | 0.9996 | 0.4674 |
+| logdet_settling | 3.85 | 2.65 | 3.6 | 3.75 | 3.75 | 3.55 | 4.55 |
+| logdet_noise_bandwidth | 199.25 | 304.936 | 295.967 | 244.522 | 244.647 | 305.013 | 199.11 |
+| outamp_phase_margin | 91.6639 | 84.8118 | 86.134 | 87.913 | 88.7472 | 85.0746 | 91.1236 |
+| outamp_cm_phase_margin | 73.796 | 67.0074 | 69.6668 | 70.3074 | 70.6563 | 69.3943 | 71.6015 |
+| outamp_gbw | 68.6096 | 110.262 | 78.7077 | 88.2477 | 87.0876 | 103.726 | 73.7758 |
 | ppf_rejection | 42.9398 | 45.6676 | 45.406 | 45.06 | 45.06 | 45.6676 | 42.9397 |
-| startup | 12.2257 | 20.8454 | 9.72828 | 20.9139 | 21.6098 | 15.1002 | 25.6781 |
+| startup | 9.53262 | 16.1265 | 9.85285 | 16.3652 | 16.7748 | 12.1665 | 20.1463 |
