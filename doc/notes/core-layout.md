@@ -89,9 +89,9 @@ Runs on the first DAC layout gave common-mode margins of 68.8 deg at slow_cold a
 | Fault | Patch | Build | Caught by | Run |
 |---|---|---|---|---|
 | A DAC unit left unconnected | tests/faults/dac_unit_open.patch | make layout | lvs: 96 rppd in the layout against 100 | `signoff run signoff/core.toml -j 1` |
-| Miller capacitors at a third, in the schematic and the layout script | tests/faults/miller_third.patch | make layout | iqi_cm_phase_margin | the fault's own run, below |
+| Miller capacitors at a third, in the schematic and the layout script | tests/faults/miller_third.patch | make extracted | iqi_cm_phase_margin | the clean-clone CI run of the README; the fault's own run, below |
 
-The Miller fault was run by `signoff run signoff/rowiqtrim.toml --only faults -j 1`. In the patched copy the extracted op-amp matched its schematic (both capacitors 16.33 um square) and iqi_cm_phase_margin failed. cm_pm_deg was 5.6 and 5.7 deg at tt and -23.4 and -23.6 deg at fast_hot, while pm_deg stayed at 68.9 to 69.3 and 60.7 to 61.1 deg. At slow_cold the transient operating point left both op-amps off their working point (loop gain -34 dB at 1 kHz), so the loop never crossed 0 dB and that run gave no value. The comparison run that the command starts next holds every row of the configuration, the calibration bench included, so it was stopped before it finished. The clean loop figures are those of the table above, and the whole sign-off run makes the comparison.
+In the clean-clone CI run of the README, with both blocks extracted, the Miller fault was caught by iqi_cm_phase_margin at 2.87 deg (fast_hot). Before that, with the first DAC layout, it was run by `signoff run signoff/rowiqtrim.toml --only faults -j 1`. In the patched copy the extracted op-amp matched its schematic (both capacitors 16.33 um square) and iqi_cm_phase_margin failed. cm_pm_deg was 5.6 and 5.7 deg at tt and -23.4 and -23.6 deg at fast_hot, while pm_deg stayed at 68.9 to 69.3 and 60.7 to 61.1 deg. At slow_cold the transient operating point left both op-amps off their working point (loop gain -34 dB at 1 kHz), so the loop never crossed 0 dB and that run gave no value. The comparison run that the command starts next holds every row of the configuration, the calibration bench included, so it was stopped before it finished. The clean loop figures are those of the table above, and the whole sign-off run makes the comparison.
 
 ## Problems met
 
