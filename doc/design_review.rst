@@ -254,10 +254,11 @@ unless the row says extracted.
      - not met: cal.cpu_s 840 to 1010 s on a loaded machine against the 600 s
        aim before the DAC extraction went in. With the extracted DAC, chgtol
        against the latch jump (R3-1) and the tones at finer steps
-       (doc/notes/cal-runtime.md), the clean-clone CI run took 71 minutes and
-       490 CPU minutes on 8 cores, against the 60-minute aim, and cal.cpu_s was
-       1077 to 1604 s (tones 86 to 185 s, down from 59 to 396 s). By CPU time
-       CI fits its 120-minute limit on 5 cores; not tried
+       (doc/notes/cal-runtime.md), two clean-clone CI runs took 71 and 57
+       minutes and 490 and 406 CPU minutes on 8 cores, against the 60-minute
+       aim, and cal.cpu_s was 1077 to 1604 s and 865 to 1215 s (tones 72 to
+       200 s, down from 59 to 396 s). By CPU time CI fits its 120-minute limit
+       on 4 to 5 cores; not tried
    * - R3-7
      - Once the op-amp is drawn, a fault patch on the schematic alone only
        changes the LVS reference.

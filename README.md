@@ -48,7 +48,7 @@ The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-ampl
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 1077 to 1604 s of CPU on one thread (`cal.cpu_s`; 928 to 1365 s of transient, 36 to 84 s of operating point and .ac, 86 to 185 s of tones), against an aim of 600 s, and the whole CI took 71 minutes and 490 CPU minutes on 8 cores, against an aim of 60 minutes. Both aims are missed. By CPU time alone, 490 CPU minutes fit CI's 120-minute limit on 5 cores; that count was not tried.
+Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 1077 to 1604 s of CPU on one thread (`cal.cpu_s`; 928 to 1365 s of transient, 36 to 84 s of operating point and .ac, 86 to 185 s of tones), and the whole CI took 71 minutes and 490 CPU minutes on 8 cores. A second clean-clone CI run of the same circuits and benches, on the commit after the crossed-corner table, gave the same figures in 57 minutes and 406 CPU minutes, with `cal.cpu_s` at 865 to 1215 s. The aim of 600 s a calibration bench is missed; the aim of 60 minutes for CI was met in one of the two runs. By CPU time alone CI fits its 120-minute limit on 4 to 5 cores; no run with fewer cores was made.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
@@ -64,7 +64,7 @@ iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/n
 
 ## Using it
 
-Two commands on a fresh machine with the tools below. The first installs the Python packages, draws the interpolator core, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 20 to 30 minutes on four cores, with nothing printed until the runs end; each run's logs are under build/signoff/rowiqtrim.sim.cal). The second passes the tests and the whole sign-off run that CI makes, the channel and the drawn core side by side (71 minutes on 8 cores in the CI run above).
+Two commands on a fresh machine with the tools below. The first installs the Python packages, draws the interpolator core, then runs the calibration at typical for all four imbalance signs and prints the codes and figures (about 20 to 30 minutes on four cores, with nothing printed until the runs end; each run's logs are under build/signoff/rowiqtrim.sim.cal). The second passes the tests and the whole sign-off run that CI makes, the channel and the drawn core side by side (57 and 71 minutes on 8 cores in the two CI runs above).
 
 ```
 make setup cal
