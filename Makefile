@@ -54,7 +54,7 @@ CROSSED_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf,fs,ss_passives_bcs,ff_p
 CROSSED_BENCHES := iqi_opamp iqi_loop iqi_dac_mono ppf_ac outamp_loop logdet_tf holdcmp_loop holdcmp_tb startup
 # The benches run side by side, one simulation each at a time.
 crossed: logic extracted
-	rm -rf build/crossed && mkdir -p build/crossed
+	mkdir -p build/crossed
 	pids=""; \
 	for bench in $(CROSSED_BENCHES); do \
 		samples=0; [ $$bench = holdcmp_tb ] && samples=2; \
