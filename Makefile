@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all setup logic layout extracted lint tables test cal crossed signoff check clean
+.PHONY: all setup logic model layout extracted lint tables test cal crossed signoff check clean
 
-all: logic
+all: logic model
 
 # PYTHON PACKAGES
 setup:
@@ -21,6 +21,26 @@ $(LOGIC): $(RTL)
 
 logic: $(LOGIC)
 
+# CHANNEL MODEL
+# vlnggen names its library after a .v source; with SystemVerilog sources alone the
+# name is not the wrapper's, so the one library it builds is copied.
+MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+MODEL_LOGIC := build/model/iqcal_model.so
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+
+$(MODEL_LOGIC): rtl/iqcal_model.sv rtl/iqcal.sv
+	rm -rf build/model/logic && mkdir -p build/model/logic
+	cd build/model/logic && ngspice vlnggen ../../../rtl/iqcal_model.sv ../../../rtl/iqcal.sv > vlnggen.log 2>&1 \
+		|| { tail -30 vlnggen.log; exit 1; }
+	libraries=$$(find build/model/logic -maxdepth 1 -name '*.so'); \
+	test $$(echo $$libraries | wc -w) -eq 1 || { tail -30 build/model/logic/vlnggen.log; exit 1; }; \
+	cp $$(find build/model/logic -maxdepth 1 -name '*.so') $@
+
+model: $(MODEL_OSDI) $(MODEL_LOGIC)
+
 # INTERPOLATOR CORE LAYOUT
 layout:
 	$(PYTHON) layout/core.py
@@ -34,6 +54,7 @@ extracted: layout
 
 lint:
 	verilator --lint-only -Wall rtl/iqcal_cosim.v rtl/iqcal.sv
+	verilator --lint-only -Wall rtl/iqcal_model.sv rtl/iqcal.sv
 
 # SIZING TABLES
 tables:

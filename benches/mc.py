@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Yield bench: 200 model chips, each calibrated from mid-code at its own imbalance."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import cal  # noqa: E402
+import irr  # noqa: E402
+import model  # noqa: E402
+import model_blocks  # noqa: E402
+
+SEEDS = 200
+DRAW_SEED = 8072              # fixed draw of chips and imbalances, the same at every corner
+MISMATCH_SAMPLES = 6          # transistor .ac samples of the chain under the kit's mismatch
+IMBALANCE_DB = 0.7            # drawn evenly within +-, beyond the bench's 0.5 dB, inside the DAC's 0.75
+IMBALANCE_DEG = 4.5           # likewise beyond 3 deg, inside the DAC's 4.7
+# The StrongARM's offset reaches the decision divided by the preamplifier's gain, which the
+# holdcmp offset-storage note gives as 82 to 90 mV/mV; the least of them is used.
+PREAMP_GAIN = 82.0
+STRONGARM_PAIR = ("4u", "0.5u", 10e-6)
+DETECTOR_PAIR = ("2.5u", "0.5u", 8.6e-6)
+
+
+def percentile(values, fraction: float) -> float:
+    """Nearest-rank percentile; fails on an empty or non-finite set."""
+    values = np.sort(np.asarray(values, float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise model.ModelError("no finite values to take a percentile of")
+    rank = max(1, math.ceil(fraction * values.size))
+    return float(values[rank - 1])
+
+
+def main() -> int:
+    folder = Path(cal.setting("DIR"))
+    header = Path(cal.setting("HEADER"))
+    netlist = Path(cal.setting("NETLIST"))
+    vdd = float(cal.setting("VDD"))
+    model.check_build()
+    cal.write_spiceinit(folder)
+
+    # BLOCK SIMULATIONS
+    nodesets, nominal, mid = model_blocks.channel_parameters(folder, header, netlist)
+    deviations = model_blocks.mismatch_deviations(folder, header, netlist, nodesets, mid, MISMATCH_SAMPLES)
+    law = model_blocks.logdet_parameters(folder, header, netlist)
+    threshold = model_blocks.holdcmp_threshold(folder, header, netlist)
+    noise_density = model_blocks.output_noise(folder, header, netlist)
+    mismatch = folder / "model_mismatch_units.spice"
+    mismatch.write_text(model_blocks.mismatch_header(header.read_text(), 1))
+    unit_sigma = model_blocks.unit_sigma(folder, mismatch)
+    comparator_sigma = model_blocks.pair_sigma(folder, mismatch, *STRONGARM_PAIR, name="model_strongarm") / PREAMP_GAIN
+    detector_sigma = model_blocks.pair_sigma(folder, mismatch, *DETECTOR_PAIR, name="model_detector")
+    # In-phase noise at the detector input over its noise bandwidth (.noise estimate)
+    noise_rms = noise_density * math.sqrt(2 * law["nbw_hz"])
+    blocks_cpu_s = cal.child_cpu_s()
+    print(f"mc: block simulations done, {blocks_cpu_s:.0f} s of CPU", file=sys.stderr, flush=True)
+
+    # CHIPS
+    runs = folder / "model"
+    runs.mkdir(exist_ok=True)
+    model.write_spiceinit(runs)
+    rng = np.random.default_rng(DRAW_SEED)
+    control = []
+    imbalances = []
+    for seed in range(SEEDS):
+        parameters = model.draw_seed(rng, nominal, deviations, unit_sigma)
+        imbalance = (rng.uniform(-IMBALANCE_DB, IMBALANCE_DB), rng.uniform(-IMBALANCE_DEG, IMBALANCE_DEG))
+        imbalances.append(imbalance)
+        offset = comparator_sigma * rng.standard_normal()
+        seed_law = dict(law, floor_v=math.hypot(law["floor_v"], detector_sigma * rng.standard_normal()))
+        wanted = irr.quadrature_phasors(*imbalance, False)
+        image = irr.quadrature_phasors(*imbalance, True)
+        (runs / f"seed_{seed}_cal.cir").write_text(
+            model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold, noise_rms))
+        (runs / f"seed_{seed}_band.cir").write_text(model.band_netlist(seed, parameters, vdd, wanted, image))
+        control += model.seed_control(seed, f"seed_{seed}_cal.cir", f"seed_{seed}_band.cir", vdd)
+    log = model.run_control(runs, "mc", control)
+
+    found = model.results(log)
+    missing = [seed for seed in range(SEEDS) if str(seed) not in found]
+    if missing:
+        raise model.ModelError(f"{len(missing)} seeds reported nothing, the first {missing[0]}")
+    band, one_mhz, ends, unfinished = [], [], 0, 0
+    top = 2 ** model.CODE_BITS - 1
+    with open(folder / "mc_seeds.csv", "w") as table:
+        table.write("seed,imb_db,imb_deg,amp_code,phase_code,steps,irr_1mhz_db,irr_band_db\n")
+        for seed in range(SEEDS):
+            values = found[str(seed)][0]
+            amp, phase = int(float(values["amp_code"])), int(float(values["phase_code"]))
+            unfinished += float(values["finished"]) < 0.5
+            ends += amp in (0, top) or phase in (0, top)
+            band.append(float(values["irr_band_db"]))
+            one_mhz.append(float(values["irr_1mhz_db"]))
+            table.write(f"{seed},{imbalances[seed][0]:.4f},{imbalances[seed][1]:.4f},{amp},{phase},"
+                        f"{values['steps']},{one_mhz[-1]:.3f},{band[-1]:.3f}\n")
+
+    figures = {
+        "irr_band_p1_db": percentile(band, 0.01),
+        "irr_band_median_db": float(np.median(band)),
+        "irr_1mhz_p1_db": percentile(one_mhz, 0.01),
+        "code_end_seeds": ends,
+        "unfinished_seeds": unfinished,
+        "seeds": SEEDS,
+        "noise_rms_uv": noise_rms * 1e6,
+        "comparator_sigma_uv": comparator_sigma * 1e6,
+        "blocks_cpu_s": blocks_cpu_s,
+        "cpu_s": cal.child_cpu_s(),
+    }
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (cal.BenchError, irr.MeasurementError, model.ModelError, model_blocks.BlockError) as error:
+        print(f"mc: {error}", file=sys.stderr)
+        sys.exit(1)
