@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all setup logic layout extracted lint tables test cal crossed signoff check clean
+.PHONY: all setup logic layout extracted lint tables test cal flow crossed signoff check clean
 
 all: logic
 
@@ -46,6 +46,10 @@ test: lint
 # CALIBRATION AT TYPICAL
 cal: logic extracted
 	signoff sim $(CONFIG) cal --corner tt --samples 0
+
+# LOGIC THROUGH THE STOCK FLOW
+flow:
+	$(PYTHON) tools/flow.py
 
 # CROSSED CORNERS
 # Outside CI: each block's shortest bench at the crossings of process, supply, temperature and

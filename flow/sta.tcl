@@ -1,0 +1,10 @@
+read_liberty $::env(STA_LIBERTY)
+read_verilog $::env(STA_NETLIST)
+link_design $::env(STA_DESIGN)
+read_sdc $::env(STA_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(STA_SPEF)
+
+report_parasitic_annotation
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
