@@ -4,7 +4,7 @@
 module logdet_phasor(out_re, out_im, noise, det);
   input out_re, out_im, noise;
   output det;
-  electrical out_re, out_im, noise, det, filtered;
+  electrical out_re, out_im, noise, det, first, second;
 
   parameter real det_at_1v = 1.0;            // det for 1 V peak on the log line
   parameter real slope = 0.015;              // V/dB
@@ -25,11 +25,12 @@ module logdet_phasor(out_re, out_im, noise, det);
     // The ripple is sampled at the same point of the clock each step, so it turns with the image's phase.
     target = target + ripple*cos(2.0*atan2(V(out_im), V(out_re) + 1e-30));
 
-    // In-phase noise at the input, in dB of the residual
-    target = target + slope*20.0/ln(10.0)*V(noise)/effective;
-
     // OUTPUT FILTER, TWO POLES
-    I(filtered) <+ V(filtered) - target + tau*ddt(V(filtered));
-    I(det) <+ V(det) - V(filtered) + tau*ddt(V(det));
+    I(first) <+ V(first) - target + tau*ddt(V(first));
+    I(second) <+ V(second) - V(first) + tau*ddt(V(second));
+
+    // The noise input is the in-phase noise at the detector's input over the filter's
+    // noise bandwidth, so it is added after the filter, in dB of the residual.
+    V(det) <+ V(second) + slope*20.0/ln(10.0)*V(noise)/effective;
   end
 endmodule
