@@ -1,0 +1,250 @@
+# rowiqtrim datasheet
+
+rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for a Bluetooth Low Energy receiver, built in IHP SG13G2 with sg13_lv devices. The mixer's I and Q outputs pass a complementary I/Q interpolator, which trims their amplitude and phase with two 5-bit codes, then a four-section RC-CR polyphase filter and a 12 dB output amplifier that drives the ADC. At start-up the front end applies a tone at the image frequency. A log detector reads the residual image, a hold-and-compare stage tells whether it fell since the last code step, and the calibration logic iqcal walks the codes to the minimum. In the transistor runs calibration took the image rejection from 27 to 29 dB to 55 dB or more at the 1 MHz IF and to 40.6 dB or more across the 0.5 to 2 MHz band.
+
+## Block diagram
+
+```
+ I ──┐  ┌────────────────────────┐ Io ┌────────────┐ I' ┌─────────┐ outp/outn ──> ADC
+     ├─>│ iqi: 2 x iqi_opamp     │───>│ ppf        │───>│ outamp  │──┬──>
+ Q ──┘  │      iqi_dac (2 DACs)  │ Qo │ 4 sections │ Q' │ 12 dB   │  │
+        └──────▲─────────────────┘───>│ 4 followers│──> unloaded  │  v
+               │ a4..a0, p4..p0       └────────────┘    └─────────┘ logdet ──> det
+        ┌──────┴──────┐   fell   ┌─────────┐                        │
+        │ iqcal (SV)  │<─────────│ holdcmp │<───────────────────────┘
+        └──────▲──────┘          └────▲────┘
+               └──── clk 125 kHz ─────┘        ibias 10 uA into bias, mirrored to every block
+```
+
+The analog channel is the SPICE subcircuit `rowiqtrim` (circuits/rowiqtrim.spice). iqcal is SystemVerilog and sits beside it. It reads fell and drives the code pins through the kit's sg13g2_inv_1 inverters inside iqi.
+
+## Ports
+
+rowiqtrim, in the order of the subcircuit:
+
+| Port | Direction | Use |
+|---|---|---|
+| ip, in | input | mixer I, common mode vdd/2, 100 mV peak differential |
+| qp, qn | input | mixer Q, same levels |
+| outp, outn | output | to the ADC, common mode vdd/2, 400 mV peak differential |
+| ibias | input | 10 uA reference into an NMOS diode |
+| clk | input | 125 kHz step clock of holdcmp, 50% duty |
+| det | output | detector output, for test |
+| fell | output | image fell at the last decision, latched at the falling clk edge, to iqcal |
+| a0 to a4 | input | amplitude code from iqcal, a0 the LSB, logic levels |
+| p0 to p4 | input | phase code from iqcal, p0 the LSB, logic levels |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground, shared with iqcal |
+
+iqcal (rtl/iqcal.sv):
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | the same step clock |
+| rst_n | input | low holds both codes at 16 (zero correction), rising starts the calibration |
+| fell | input | from rowiqtrim |
+| amp_code[4:0] | output | to a4..a0 |
+| phase_code[4:0] | output | to p4..p0 |
+| done | output | high once the codes are frozen |
+
+By design the amplitude code spans -0.8 to +0.75 dB of I/Q ratio in 0.05 dB steps and the phase code -5.0 to +4.7 deg in 0.3125 deg steps.
+
+## Operating conditions
+
+The testbenches of the whole channel (calibration, supply current, start-up and noise) drive and load it as below.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.2 V, 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Corners | tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors, capacitors and HBT wcs), fast_hot (ff, 1.32 V, 85 C, bcs) |
+| Input level | 100 mV peak differential per path, common mode vdd/2 |
+| Source impedance | 2 kOhm rppd in series and 0.5 pF cap_cmim to vss on each input (mixer output model) |
+| Load | 500 Ohm rppd in series with 1 pF cap_cmim to vss on each output (ADC input model), and logdet |
+| Clock | 125 kHz, 50% duty, 2 ns edges |
+| Bias current | 10 uA into ibias |
+| Calibration stimulus | image tone at 1 MHz, with I/Q imbalance of +-3 deg and +-0.5 dB in all four sign combinations |
+| Reset release | 30 us after the tone starts (calibration testbench) |
+
+## Where the figures come from
+
+All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The logic's flow figures come from a run of the flow bench alone, and the model's figures will come from the final sign-off run (both below).
+
+## Supply current
+
+With the detector, the comparator and the switch drivers running during calibration, the channel draws 1.01 mA at tt against the specification's 1.4 mA (idd testbench, core extracted). iqcal's own current is not in this figure, because the logic runs as a Verilator model in the testbench.
+
+Each block's current comes from the start-up testbench, where every block has its own supply source. It is the mean from 145 to 150 us after the supply ramp, at mid-code with the clock stopped (core extracted, the other blocks schematic):
+
+| Block | tt (uA) | slow_cold (uA) | fast_hot (uA) |
+|---|---|---|---|
+| bias | 34.3 | 31.5 | 37.4 |
+| iqi_opamp, each of two | 213.6 | 181.9 | 242.2 |
+| ppf | 64.0 | 57.3 | 69.7 |
+| outamp | 239.3 | 210.5 | 265.2 |
+| logdet | 195.1 | 143.6 | 263.8 |
+| holdcmp | 35.0 | 32.5 | 37.1 |
+| Sum | 995 | 839 | 1158 |
+
+## Area
+
+Only the interpolator core is drawn. Its area is sign-off's CELL.area_um2 from `signoff run signoff/core.toml` in the clean-clone CI run of commit 1a07366 (57 minutes, SIGNOFF PASS for the drawn core). The layout has not changed since.
+
+Every other block is an estimate from its devices. `tools/device_area.py` sums W x L of every rppd, rhigh, cap_cmim and MOS device in circuits/*.spice, and takes the switch drivers' size from the kit's standard-cell LEF. We then add an allowance for spacing and wiring, taken from the drawn core:
+
+- MIM capacitors count 1.2 times their W x L. The kit's cap_cmim cell with its via tabs takes 937.5 um2 for the 800 um2 Miller capacitor of the drawn op-amp.
+- Resistors, transistors and standard cells count 8.9 times their W x L. That is the ratio of the drawn core once its capacitors are counted at 1.2. It is 8.2 for the DAC alone and 13.9 for the op-amp alone, so a block of many small transistors (outamp, logdet) can come out larger than its estimate.
+
+```
+python3 tools/device_area.py circuits/*.spice --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+    --allowance 8.9 --capacitor-allowance 1.2 --cell bias --cell ppf --cell outamp --cell logdet --cell holdcmp
+```
+
+| Block | Device area (um2) | Area (um2) | Source |
+|---|---|---|---|
+| iqi_dac | 15,470 | 111,838 | drawn, 190.6 x 586.8 um |
+| iqi_opamp, two | 5,043 | 29,452 | drawn, 106.3 x 138.5 um each |
+| switch drivers, 20 sg13g2_inv_1 | 109 | 969 | estimate |
+| bias | 1,913 | 3,697 | estimate |
+| ppf | 64,249 | 156,237 | estimate |
+| outamp | 4,692 | 40,248 | estimate |
+| logdet | 38,383 | 116,351 | estimate |
+| holdcmp | 5,929 | 8,683 | estimate |
+| iqcal | 3,630 of cells | 20,449 | flow die, 143 x 143 um at 30% utilisation |
+| Total | | 487,924 | 141,290 drawn, the rest estimated |
+
+The total leaves out the routes between blocks. The filter's devices alone take 0.064 mm2, so the 0.08 mm2 that the architecture gives the filter (rowiqtrim architecture, Blocks) holds only if its resistors and capacitors are placed at no more than 1.25 times their area. The estimate is about twice that budget.
+
+## Results
+
+### Image rejection and calibration
+
+Each calibration run starts from mid-code (16, 16) and runs the transistor trim search in one transient, with iqcal under Verilator through ngspice's d_cosim. The testbench then runs .ac at mid-code, at the frozen codes and at their eight neighbours. IRR before calibration is the .ac at mid-code. The calibration time is the number of steps from rst_n rising to done, times the 8 us step.
+
+| Corner | Imbalance | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) | Gain error (dB) | Tone gain, 1 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 30 | 240 | 58.9 | 41.5 | 0.42 | 12.00 |
+| tt | -3 deg, +0.5 dB | 28.6 | 27.3 | 25, 26 | 26 | 208 | 58.2 | 41.4 | 0.42 | 12.00 |
+| tt | +3 deg, -0.5 dB | 27.8 | 27.8 | 5, 6 | 36 | 288 | 58.7 | 41.4 | 0.52 | 11.49 |
+| tt | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 34 | 272 | 59.2 | 41.4 | 0.52 | 11.49 |
+| slow_cold | +3 deg, +0.5 dB | 28.1 | 27.2 | 26, 6 | 33 | 264 | 59.3 | 44.5 | 0.43 | 12.15 |
+| slow_cold | -3 deg, +0.5 dB | 28.2 | 27.3 | 26, 26 | 27 | 216 | 59.6 | 44.7 | 0.43 | 12.15 |
+| slow_cold | +3 deg, -0.5 dB | 28.2 | 27.3 | 6, 6 | 35 | 280 | 58.7 | 44.6 | 0.36 | 11.65 |
+| slow_cold | -3 deg, -0.5 dB | 28.3 | 27.4 | 6, 26 | 33 | 264 | 60.2 | 44.8 | 0.36 | 11.65 |
+| fast_hot | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 32 | 256 | 57.9 | 41.7 | 0.36 | 11.78 |
+| fast_hot | -3 deg, +0.5 dB | 28.5 | 27.3 | 25, 26 | 26 | 208 | 57.2 | 41.6 | 0.36 | 11.78 |
+| fast_hot | +3 deg, -0.5 dB | 27.9 | 27.8 | 5, 6 | 36 | 288 | 58.1 | 41.6 | 0.78 | 11.28 |
+| fast_hot | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 36 | 288 | 58.5 | 41.6 | 0.78 | 11.28 |
+
+The image-rejection formula gives 28.2 dB for 3 deg and 0.5 dB, which the mid-code figures at 1 MHz match within 0.6 dB. The search ended within a code of the same pair for each sign at every corner, in 26 to 36 steps (208 to 288 us). Gain error is the larger departure from 12 dB of the .ac gain across the band and of the gain for a wanted tone at the rated level at 0.5, 1 and 2 MHz.
+
+Five fixed mismatch seeds at tt, each calibrated from mid-code at +3 deg and +0.5 dB and judged at its own codes:
+
+| Seed | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 28.7 | 27.3 | 25, 6 | 32 | 256 | 58.4 | 42.1 |
+| 2 | 28.6 | 27.3 | 25, 7 | 29 | 232 | 58.6 | 41.2 |
+| 3 | 28.8 | 27.5 | 25, 7 | 31 | 248 | 63.0 | 42.1 |
+| 4 | 28.8 | 27.4 | 25, 6 | 30 | 240 | 57.1 | 43.4 |
+| 5 | 28.5 | 27.2 | 25, 7 | 29 | 232 | 55.5 | 40.6 |
+
+| Row | Figure | Worst (range) | Limit | Where |
+|---|---|---|---|---|
+| function_typical | cal.irr_1mhz_db | 58.2 dB | at least 40 (spec) | tt, -3 deg, +0.5 dB |
+| irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 (spec) | fast_hot, -3 deg, +0.5 dB |
+| irr_1mhz_stretch | cal.irr_1mhz_db | 57.2 dB | at least 45 (spec, stretch) | fast_hot, -3 deg, +0.5 dB |
+| irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 (spec) | tt, -3 deg, -0.5 dB |
+| irr_band_mismatch | cal.irr_band_db | 40.6 dB (40.6 to 43.4) | at least 36 (spec) | tt, seed 5 |
+| neighbour_gap | cal.neighbour_gap_db | -2.9 dB (-4.1 to -2.9) | at most 1 (spec) | tt, -3 deg, +0.5 dB |
+| gain | cal.gain_error_db | 0.78 dB (0.36 to 0.78) | at most 1.5 (spec) | fast_hot, +3 deg, -0.5 dB |
+
+neighbour_gap is held at tt for the nominal runs only. On seed 5 one neighbouring code gave 0.4 dB more IRR at 1 MHz than the calibrated code.
+
+![IRR and gain before and after calibration at the three corners](irr_corners.png)
+
+The plot shows the .ac results at mid-code (dashed) and at the calibrated codes (solid) of the twelve nominal calibration runs, from the build folder of the CI run of commit 1a07366, core extracted. The dotted and dash-dotted lines are the 36 and 40 dB limits, and the grey band is 12 dB within 1.5 dB. It is made by `tools/plot_irr.py` (needs matplotlib):
+
+```
+cal=build/signoff/rowiqtrim/spec/cal
+python3 tools/plot_irr.py --out doc/irr_corners.png \
+    --corner tt $cal/tt_imb_db_{0.5,-0.5}_imb_deg_{3,-3} \
+    --corner slow_cold $cal/slow_cold_imb_db_{0.5,-0.5}_imb_deg_{3,-3} \
+    --corner fast_hot $cal/fast_hot_imb_db_{0.5,-0.5}_imb_deg_{3,-3}
+```
+
+### Stability and start-up
+
+| Row | Figure | tt | slow_cold | fast_hot | Limit | Netlist |
+|---|---|---|---|---|---|---|
+| iqi_phase_margin | iqi_loop.pm_deg, I and Q | 73.8, 73.9 | 81.6, 81.7 | 66.2, 66.3 | at least 55 deg (spec) | core extracted |
+| iqi_cm_phase_margin | iqi_loop.cm_pm_deg, I and Q | 66.3, 66.3 | 70.3, 70.3 | 60.9, 60.9 | at least 45 deg (spec) | core extracted |
+| outamp_phase_margin | outamp_loop.pm_deg | 88.3 | 90.7 | 85.9 | at least 55 deg (spec) | schematic |
+| outamp_cm_phase_margin | outamp_loop.cm_pm_deg | 70.5 | 72.6 | 68.6 | at least 45 deg (spec) | schematic |
+| logdet_filter_phase_margin | logdet_loop.pm_deg, least of three det levels | 100.2 | 100.9 | 98.1 | at least 55 deg | schematic |
+| holdcmp_phase_margin | holdcmp_loop.pm_deg | 80.9 | 78.6 | 83.2 | at least 60 deg | schematic |
+| startup | startup.settle_us | 16.6 | 18.4 | 13.1 | at most 50 us (spec) | core extracted |
+
+In the start-up testbench the supply rises from 0 V over 1 to 6 us with every node at 0 V. The figure is the time after which the outputs of the interpolator, the filter and the output amplifier, det and vcm stay within 5 mV of their final values. It is printed only when every block's current ends within 20% of its operating point.
+
+### Block figures
+
+| Row | Figure | Worst | Limit | Where | Netlist |
+|---|---|---|---|---|---|
+| iqi_opamp_gain | iqi_opamp.a0_db | 68.7 dB | at least 60 | fast_hot | op-amp extracted |
+| iqi_opamp_gbw | iqi_opamp.gbw_mhz | 98.0 MHz | at least 15 | fast_hot | op-amp extracted |
+| dac_amp_carry_7_8, 15_16, 23_24 | iqi_dac_mono.amp_step_*_db | 0.046 dB | at least 0.025 | slow_cold, fast_hot | core extracted |
+| dac_phase_carry_7_8, 15_16, 23_24 | iqi_dac_mono.phase_step_*_deg | 0.289 deg | at least 0.156 | slow_cold, fast_hot | core extracted |
+| injection_tracking | iqi_dac_mono.inj_track_deg | 0.58 deg | at most 1 | slow_cold | core extracted |
+| ppf_rejection | ppf_ac.ppf_rej_min_db | 45.0 dB | at least 44 | slow_cold | schematic |
+| outamp_gbw | outamp_loop.gbw_mhz | 81.6 MHz | at least 40 | fast_hot | schematic |
+| logdet_slope | logdet_tf.slope_mv_db | 15.8 mV/dB | at least 15 | fast_hot | schematic |
+| logdet_linearity | logdet_tf.lin_err_db | 0.82 dB | at most 1 | slow_cold | schematic |
+| logdet_ripple | logdet_tf.ripple_mv | 0.96 mV | at most 2 | fast_hot | schematic |
+| logdet_settling | logdet_tf.settle_us | 3.85 us | at most 4 | slow_cold | schematic |
+| logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic |
+| logdet_dc_rejection | logdet_dc.dc_shift_db | 0 dB | at most 0.1 | every corner | schematic |
+| logdet_overload | logdet_overload.overload_ok | 1 | at least 1 | every corner | schematic |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV | within 1.5 | mean and 3 sigma of 20 seeds, every corner | schematic |
+| holdcmp_wrong_decisions | holdcmp_tb.wrong_decisions | 0 | at most 0 | 20 seeds, every corner | schematic |
+| holdcmp_fell_stable | holdcmp_tb.fell_unstable | 0 | at most 0 | 20 seeds, every corner | schematic |
+
+The drawn core's own configuration passed DRC (the kit's KLayout deck, without density and antenna rules), LVS and extraction in the same CI run, with the op-amp's loaded gain-bandwidth at 93.8 MHz or more and the amplitude DAC's 15/16 carry at 0.0464 dB or more.
+
+### Missed and estimated
+
+- **Output noise is missed.** The .noise estimate at 1 MHz and mid-code is 278.6, 265.3 and 292.8 nV/sqrt(Hz) at tt, slow_cold and fast_hot (core extracted) against 120. The row stands on the pending list. Three attempts with lower resistor levels reached 208 nV/sqrt(Hz) at best, and the interpolator op-amps' own noise must come down as well (Output noise of the filter and amplifier, section Three attempts on the whole channel).
+- **Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the calibration runs above see no noise. At the present output noise the noise on det at the end of the first amplitude pass is about three times its share of the decision budget at tt. The phase pass tolerates a first pass up to four codes off (Decision budget of the trim search). The model's seeds carry det noise sized from .noise.
+- **Area is an estimate** for every block but the drawn core (above).
+- **Supply current** leaves out iqcal's own current.
+- **Operating point.** The interpolator's operating point converges only by source stepping or ngspice's transient fallback at slow_cold. Sign-off noted the fallback in the iqi_loop, startup, iqi_dac_mono and noise testbenches. The calibration transient starts from nodesets of the quiet channel.
+- **Crossed corners** are outside CI. In their last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows were missed at some crossings (Crossed corners, and Rows missed at the crossed corners).
+
+### Model figures
+
+This section is a placeholder. The channel model and the 200-seed run have not yet run in a sign-off run, so the cells below stay empty until the final sign-off run fills them, with the run that made them.
+
+| Row | Figure | Worst | Limit | Where | Netlist |
+|---|---|---|---|---|---|
+| model_agreement | model.irr_gap_db | | at most 3 dB (spec) | | |
+| model_same_code | model.same_code_gap_db | | at most 1 dB | | |
+| model_nine_codes | model.nine_code_gap_db | | at most 1 dB | | |
+| model_band_yield | mc.irr_band_p1_db | | at least 36 dB (spec) | | |
+
+The distribution of band-minimum IRR over the 200 model seeds at each corner will be drawn by `tools/plot_yield.py` (needs matplotlib) from the mc bench's mc_seeds.csv, with the 36 dB limit and the first percentile marked. The first percentile is taken by nearest rank, as the mc bench takes it, which is the second lowest of 200 seeds.
+
+### Calibration logic in the stock flow
+
+iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from `signoff sim signoff/rowiqtrim.toml flow --corner tt`, outside the CI runs above.
+
+| Row | Figure | Worst | Limit | Where |
+|---|---|---|---|---|
+| logic_route | flow.route_violations | 0 | at most 0 (spec) | detailed-routing DRC and antenna check |
+| logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 (spec) | slow, code outputs |
+| logic_hold | flow.hold_slack_ns | 0.131 ns | at least 0 (spec) | fast, register to register |
+
+The SDC gives the outside 300 ns at each port, so the setup figure is nearly the whole output budget. The logic takes 3,630 um2 of cells (25 registers) in a 143 by 143 um die at 30% utilisation. In the CI runs above the self-checking logic bench and the Icarus reset test (logic_bench, logic_reset) had no bench yet, so they have no figures here.
+
+## Drawn core
+
+![The drawn interpolator core: iqi_dac on the left, iqi_opamp on the right](iqi_core.png)
+
+iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells, with common-centroid R-2R arrays (Interpolator core layout). The picture is made by `klayout -zz -r layout/render.py` from the built GDS.
