@@ -231,6 +231,10 @@ This section is a placeholder. The channel model and the 200-seed run have not y
 
 The distribution of band-minimum IRR over the 200 model seeds at each corner will be drawn by `tools/plot_yield.py` (needs matplotlib) from the mc bench's mc_seeds.csv, with the 36 dB limit and the first percentile marked. The first percentile is taken by nearest rank, as the mc bench takes it, which is the second lowest of 200 seeds.
 
+```
+python3 tools/plot_yield.py build/signoff/rowiqtrim/spec/mc/tt/mc_seeds.csv --out doc/yield_tt.png
+```
+
 ### Calibration logic in the stock flow
 
 iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from `signoff sim signoff/rowiqtrim.toml flow --corner tt`, outside the CI runs above.
