@@ -259,6 +259,32 @@ unless the row says extracted.
        aim, and cal.cpu_s was 1077 to 1604 s and 865 to 1215 s (tones 72 to
        200 s, down from 59 to 396 s). By CPU time CI fits its 120-minute limit
        on 4 to 5 cores; not tried
+   * - R3-6
+     - Agreement judged on the model's own codes passes a model whose search
+       stops a code off, or whose compare sign is inverted.
+     - serious
+     - the ``model`` bench runs its own transistor calibration at each corner
+       and compares calibrated IRR with calibrated IRR, and prints both pairs
+       of codes; the model's IRR at the transistors' codes and their eight
+       neighbours is held within 1 dB of the transistors' .ac
+     - ``model_agreement``, ``model_same_code``, ``model_nine_codes``
+     - at tt both searches ended at (25, 6), 58.94 dB from the model against
+       58.87 dB from the transistors (gap 0.07 dB); the nine codes agree within
+       0.12 dB (``signoff sim`` of the model bench, core extracted)
+   * - R3-9
+     - 200 seeds at 2 s each overrun the bench's budget, a per-seed comparator
+       offset cannot be a Verilator parameter, and the filter fault reaches the
+       yield row only if mc simulates the patched filter itself.
+     - serious
+     - one ngspice session runs the 200 chips, each a sourced netlist with its
+       own parameters; offset and pedestal reach the wrapper as quantised
+       inputs; mc makes its own block simulations on the netlists it is given
+     - ``mc_cpu_time``, ``model_band_yield``, fault ``filter_capacitors``
+     - mc took 261 to 293 s of CPU a corner, 194 to 226 s of it block
+       simulations (``signoff sim`` at the three corners); the yield row is
+       missed (27.0 to 28.8 dB, doc/notes/model-yield-noise.md). On a copy with
+       the filter fault the first percentile at tt fell from 28.8 to 19.2 dB and
+       the median from 39.0 to 26.0 dB, with 27 chips at a code end
    * - R3-7
      - Once the op-amp is drawn, a fault patch on the schematic alone only
        changes the LVS reference.
