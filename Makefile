@@ -93,7 +93,7 @@ crossed: logic extracted
 # SIGN-OFF
 # The drawn core's configuration runs beside the channel's, because its DRC takes one core
 # for most of its run; its log is printed when both are done.
-signoff: logic extracted
+signoff: logic model extracted
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
