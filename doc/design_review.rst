@@ -268,9 +268,10 @@ unless the row says extracted.
        of codes; the model's IRR at the transistors' codes and their eight
        neighbours is held within 1 dB of the transistors' .ac
      - ``model_agreement``, ``model_same_code``, ``model_nine_codes``
-     - at tt both searches ended at (25, 6), 58.94 dB from the model against
-       58.87 dB from the transistors (gap 0.07 dB); the nine codes agree within
-       0.12 dB (``signoff sim`` of the model bench, core extracted)
+     - at every corner both searches ended at the same codes ((25, 6) at tt
+       and fast_hot, (26, 6) at slow_cold); calibrated IRR gaps 0.07, 0.17 and
+       0.02 dB, the nine codes within 0.17 dB (``signoff sim`` of the model
+       bench at the three corners, core extracted)
    * - R3-9
      - 200 seeds at 2 s each overrun the bench's budget, a per-seed comparator
        offset cannot be a Verilator parameter, and the filter fault reaches the
