@@ -18,8 +18,7 @@ module iqcal #(
     START,        // probe +1 from the best code
     FIRST_UP,     // judge the +1 probe
     RETURN,       // back at the best code, probe -1 next
-    FIRST_DOWN,   // judge the -1 probe
-    RUN,          // keep stepping while the image falls
+    RUN,          // judge the last step, keep stepping while the image falls
     FINISHED
   } state_t;
 
@@ -70,7 +69,7 @@ module iqcal #(
           end else if (code != '0) begin
             set_code(code - 1'b1);
             down  <= 1'b1;
-            state <= FIRST_DOWN;
+            state <= RUN;
           end else begin
             end_axis(code);
           end
@@ -96,13 +95,13 @@ module iqcal #(
           if (best != '0) begin
             set_code(best - 1'b1);
             down  <= 1'b1;
-            state <= FIRST_DOWN;
+            state <= RUN;
           end else begin
             end_axis(best);
           end
         end
 
-        FIRST_DOWN, RUN: begin
+        RUN: begin
           if (!fell) begin
             end_axis(best);
           end else if (down ? code == '0 : code == TOP) begin
