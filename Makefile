@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iqcal_cosim.so
 RTL := rtl/iqcal.sv rtl/iqcal_cosim.v
 
-.PHONY: all setup logic layout extracted lint tables test cal crossed signoff check clean
+.PHONY: all setup logic layout extracted lint rtl reset tables test cal crossed signoff check clean
 
 all: logic
 
@@ -34,6 +34,13 @@ extracted: layout
 
 lint:
 	verilator --lint-only -Wall rtl/iqcal_cosim.v rtl/iqcal.sv
+
+# LOGIC BENCHES IN ICARUS VERILOG
+rtl:
+	$(PYTHON) benches/rtl.py
+
+reset:
+	$(PYTHON) benches/reset.py
 
 # SIZING TABLES
 tables:
