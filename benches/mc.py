@@ -77,18 +77,22 @@ def main() -> int:
         image = irr.quadrature_phasors(*imbalance, True)
         (runs / f"seed_{seed}_cal.cir").write_text(
             model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold, noise_rms))
+        (runs / f"quiet_{seed}_cal.cir").write_text(
+            model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold, 0.0))
         (runs / f"seed_{seed}_band.cir").write_text(model.band_netlist(seed, parameters, vdd, wanted, image))
         control += model.seed_control(seed, f"seed_{seed}_cal.cir", f"seed_{seed}_band.cir", vdd)
+        # The same chip without det noise, which parts the noise's cost from the rest
+        control += model.seed_control(seed, f"quiet_{seed}_cal.cir", f"seed_{seed}_band.cir", vdd, "quiet")
     log = model.run_control(runs, "mc", control)
 
     found = model.results(log)
-    missing = [seed for seed in range(SEEDS) if str(seed) not in found]
+    missing = [seed for seed in range(SEEDS) for tag in ("", "quiet") if f"{tag}{seed}" not in found]
     if missing:
-        raise model.ModelError(f"{len(missing)} seeds reported nothing, the first {missing[0]}")
-    band, one_mhz, ends, unfinished = [], [], 0, 0
+        raise model.ModelError(f"{len(missing)} runs reported nothing, the first of chip {missing[0]}")
+    band, one_mhz, quiet_band, ends, unfinished = [], [], [], 0, 0
     top = 2 ** model.CODE_BITS - 1
     with open(folder / "mc_seeds.csv", "w") as table:
-        table.write("seed,imb_db,imb_deg,amp_code,phase_code,steps,irr_1mhz_db,irr_band_db\n")
+        table.write("seed,imb_db,imb_deg,amp_code,phase_code,steps,irr_1mhz_db,irr_band_db,quiet_irr_band_db\n")
         for seed in range(SEEDS):
             values = found[str(seed)][0]
             amp, phase = int(float(values["amp_code"])), int(float(values["phase_code"]))
@@ -96,13 +100,15 @@ def main() -> int:
             ends += amp in (0, top) or phase in (0, top)
             band.append(float(values["irr_band_db"]))
             one_mhz.append(float(values["irr_1mhz_db"]))
+            quiet_band.append(float(found[f"quiet{seed}"][0]["irr_band_db"]))
             table.write(f"{seed},{imbalances[seed][0]:.4f},{imbalances[seed][1]:.4f},{amp},{phase},"
-                        f"{values['steps']},{one_mhz[-1]:.3f},{band[-1]:.3f}\n")
+                        f"{values['steps']},{one_mhz[-1]:.3f},{band[-1]:.3f},{quiet_band[-1]:.3f}\n")
 
     figures = {
         "irr_band_p1_db": percentile(band, 0.01),
         "irr_band_median_db": float(np.median(band)),
         "irr_1mhz_p1_db": percentile(one_mhz, 0.01),
+        "quiet_irr_band_p1_db": percentile(quiet_band, 0.01),
         "code_end_seeds": ends,
         "unfinished_seeds": unfinished,
         "seeds": SEEDS,

@@ -9,13 +9,13 @@ import irr  # noqa: E402
 import plot_irr  # noqa: E402
 import plot_yield  # noqa: E402
 
-HEADER = "seed,imb_db,imb_deg,amp_code,phase_code,steps,irr_1mhz_db,irr_band_db\n"
+HEADER = "seed,imb_db,imb_deg,amp_code,phase_code,steps,irr_1mhz_db,irr_band_db,quiet_irr_band_db\n"
 
 
 def seeds_table(folder, band_values, header=HEADER):
     lines = [header]
     for seed, value in enumerate(band_values):
-        lines.append(f"{seed},0.3000,-2.1000,24,7,31,55.000,{value}\n")
+        lines.append(f"{seed},0.3000,-2.1000,24,7,31,55.000,{value},39.000\n")
     path = folder / "mc_seeds.csv"
     path.write_text("".join(lines))
     return path

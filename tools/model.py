@@ -161,7 +161,7 @@ def band_control(tag: str) -> list:
     return lines
 
 
-def seed_control(seed: int, cal_file: str, band_file: str, vdd: float) -> list:
+def seed_control(seed: int, cal_file: str, band_file: str, vdd: float, tag: str = "") -> list:
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     half = vdd / 2
     amp = " + ".join(f"{1 << bit}*(v(ca{bit})[last] gt {half:.6g})" for bit in range(CODE_BITS))
@@ -176,7 +176,7 @@ def seed_control(seed: int, cal_file: str, band_file: str, vdd: float) -> list:
     lines += [f'set {name}_value = "$&{name}"' for name in ("amp", "phase", "finished", "steps")]
     lines += ["remcirc", f"source {band_file}"]
     lines += [f"alter v{prefix}{bit} dc = ${prefix}{bit}_level" for prefix in ("ca", "cp") for bit in range(CODE_BITS)]
-    lines += band_control(f"seed {seed}: amp_code = $amp_value phase_code = $phase_value "
+    lines += band_control(f"seed {tag}{seed}: amp_code = $amp_value phase_code = $phase_value "
                           f"finished = $finished_value steps = $steps_value")
     lines += ["remcirc", "destroy all"]
     return lines

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("seed", "imb_db", "imb_deg", "amp_code", "phase_code", "steps", "irr_1mhz_db", "irr_band_db")
+COLUMNS = ("seed", "imb_db", "imb_deg", "amp_code", "phase_code", "steps", "irr_1mhz_db", "irr_band_db",
+           "quiet_irr_band_db")
 LIMIT_DB = 36.0
 
 
