@@ -152,7 +152,10 @@ Second review
      - fit each path's gain and lag at 0.5, 1 and 2 MHz and draw I/Q op-amp
        gain and lag mismatch with sigmas from transistor .ac runs
      - model and 200-seed benches
-     - not built yet (pending, with this rule)
+     - built: the model takes each path's gain and lag, and the I/Q split,
+       at 16 frequencies from 0.5 to 2 MHz from transistor .ac of the
+       extracted core, and each chip draws the mid-code chain's mismatch from
+       six transistor .ac samples under the kit's mismatch (``mc``)
 
 Third review
 ------------
