@@ -27,6 +27,11 @@ def test_band_column_is_read(tmp_path):
     assert values.tolist() == [41.2, 38.5, 44.0]
 
 
+def test_quiet_column_is_read(tmp_path):
+    values = plot_yield.read_seeds(seeds_table(tmp_path, [41.2, 38.5]), "quiet_irr_band_db")
+    assert values.tolist() == [39.0, 39.0]
+
+
 def test_first_percentile_of_200_is_the_second_lowest():
     values = 30.0 + np.arange(200) * 0.1
     assert plot_yield.first_percentile(values) == pytest.approx(30.1)

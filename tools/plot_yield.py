@@ -18,8 +18,8 @@ class YieldError(ValueError):
     pass
 
 
-def read_seeds(path: Path) -> np.ndarray:
-    """irr_band_db of every seed in mc_seeds.csv."""
+def read_seeds(path: Path, column: str = "irr_band_db") -> np.ndarray:
+    """One figure of every seed in mc_seeds.csv, irr_band_db unless told."""
     path = Path(path)
     if not path.is_file():
         raise YieldError(f"{path}: no such table")
@@ -34,11 +34,11 @@ def read_seeds(path: Path) -> np.ndarray:
                 raise YieldError(f"{where}: {len(row)} fields")
             try:
                 seed = int(row["seed"])
-                value = float(row["irr_band_db"])
+                value = float(row[column])
             except ValueError:
-                raise YieldError(f"{where}: not a seed and a figure: {row['seed']!r}, {row['irr_band_db']!r}")
+                raise YieldError(f"{where}: not a seed and a figure: {row['seed']!r}, {row[column]!r}")
             if not math.isfinite(value):
-                raise YieldError(f"{where}: irr_band_db is {value}")
+                raise YieldError(f"{where}: {column} is {value}")
             if seed in seeds:
                 raise YieldError(f"{where}: seed {seed} twice")
             seeds.add(seed)
@@ -56,7 +56,7 @@ def first_percentile(values) -> float:
     return float(ordered[max(1, math.ceil(0.01 * ordered.size)) - 1])
 
 
-def plot(values: np.ndarray, out: Path, title: str) -> None:
+def plot(values: np.ndarray, out: Path, title: str, quiet: np.ndarray | None = None) -> None:
     # Imported here, because CI installs no matplotlib and the tests import this module.
     import matplotlib
     matplotlib.use("Agg")
@@ -64,9 +64,14 @@ def plot(values: np.ndarray, out: Path, title: str) -> None:
 
     p1 = first_percentile(values)
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
-    low = math.floor(min(values.min(), LIMIT_DB) - 1)
-    high = math.ceil(values.max() + 1)
-    axis.hist(values, bins=np.arange(low, high + 0.5, 0.5), color="C0", edgecolor="white", linewidth=0.4)
+    every = values if quiet is None else np.concatenate([values, quiet])
+    low = math.floor(min(every.min(), LIMIT_DB) - 1)
+    high = math.ceil(every.max() + 1)
+    bins = np.arange(low, high + 0.5, 0.5)
+    axis.hist(values, bins=bins, color="C0", edgecolor="white", linewidth=0.4, label="with det noise")
+    if quiet is not None:
+        axis.hist(quiet, bins=bins, histtype="step", color="C2", linewidth=1.2,
+                  label=f"without det noise, first percentile {first_percentile(quiet):.1f} dB")
     axis.axvline(LIMIT_DB, color="C3", linewidth=1.2, label=f"limit {LIMIT_DB:g} dB")
     axis.axvline(p1, color="k", linestyle="--", linewidth=1, label=f"first percentile {p1:.1f} dB")
     axis.set_xlabel("band-minimum IRR, 0.5 to 2 MHz (dB)", fontsize=9)
@@ -87,7 +92,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         values = read_seeds(args.table)
-        plot(values, args.out, args.title)
+        quiet = read_seeds(args.table, "quiet_irr_band_db")
+        plot(values, args.out, args.title, quiet)
     except YieldError as error:
         print(f"plot_yield: {error}", file=sys.stderr)
         return 1
