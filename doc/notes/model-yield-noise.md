@@ -21,3 +21,7 @@ Each was run on the mc bench's own netlists of tt, the same 200 chips, with the 
 | reference | output noise at the specification's 120 nV/sqrt(Hz) | 36.4 dB | 41.7 dB |
 
 None meets 36 dB. Only the output noise at its own limit does, so the yield row stays pending with the output_noise row, and the circuit work that lowers the output noise is what will close both. Attempt 1 also breaks the detector's 4 us settling row.
+
+## Yield without noise
+
+The mc bench calibrates each chip a second time without det noise, in the same session, and the project row model_band_yield_quiet holds its first percentile to the same 36 dB. At tt it gave 39.5 dB (`signoff sim`, mc bench). The planted filter fault is judged on this row, because model_band_yield already misses without it. On a patched copy at tt the first percentile with noise fell from 28.8 to 19.2 dB, and without noise from 39.8 to 24.0 dB (scratch rerun of the patched copy's chips without noise).
