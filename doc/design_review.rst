@@ -260,8 +260,10 @@ unless the row says extracted.
        (doc/notes/cal-runtime.md), two clean-clone CI runs took 71 and 57
        minutes and 490 and 406 CPU minutes on 8 cores, against the 60-minute
        aim, and cal.cpu_s was 1077 to 1604 s and 865 to 1215 s (tones 72 to
-       200 s, down from 59 to 396 s). By CPU time CI fits its 120-minute limit
-       on 4 to 5 cores; not tried
+       200 s, down from 59 to 396 s). With the model and logic benches the
+       CI run of commit ce45488 took 79 minutes and 545 CPU minutes, cal.cpu_s
+       994 to 1304 s. By CPU time CI fits its 120-minute limit on 5 cores; not
+       tried
    * - R3-6
      - Agreement judged on the model's own codes passes a model whose search
        stops a code off, or whose compare sign is inverted.
@@ -273,8 +275,8 @@ unless the row says extracted.
      - ``model_agreement``, ``model_same_code``, ``model_nine_codes``
      - at every corner both searches ended at the same codes ((25, 6) at tt
        and fast_hot, (26, 6) at slow_cold); calibrated IRR gaps 0.07, 0.17 and
-       0.02 dB, the nine codes within 0.17 dB (``signoff sim`` of the model
-       bench at the three corners, core extracted)
+       0.02 dB, the nine codes within 0.17 dB (CI run of commit ce45488,
+       model against the core extracted)
    * - R3-9
      - 200 seeds at 2 s each overrun the bench's budget, a per-seed comparator
        offset cannot be a Verilator parameter, and the filter fault reaches the
@@ -284,11 +286,12 @@ unless the row says extracted.
        own parameters; offset and pedestal reach the wrapper as quantised
        inputs; mc makes its own block simulations on the netlists it is given
      - ``mc_cpu_time``, ``model_band_yield``, fault ``filter_capacitors``
-     - mc took 261 to 293 s of CPU a corner, 194 to 226 s of it block
-       simulations (``signoff sim`` at the three corners); the yield row is
-       missed (27.0 to 28.8 dB, doc/notes/model-yield-noise.md). On a copy with
-       the filter fault the first percentile at tt fell from 28.8 to 19.2 dB and
-       the median from 39.0 to 26.0 dB, with 27 chips at a code end
+     - in the CI run of commit ce45488 mc took 337 to 368 s of CPU a corner,
+       each chip calibrated with and without det noise, 222 to 244 s of it block
+       simulations; the yield row is missed (27.0 to 28.8 dB with noise, 39.5
+       to 41.4 dB without, doc/notes/model-yield-noise.md). In the fault copy
+       the first percentile fell to 18.7 to 20.3 dB with noise and 21.6 to
+       26.0 dB without, and the fault was caught by model_band_yield_quiet
    * - R3-7
      - Once the op-amp is drawn, a fault patch on the schematic alone only
        changes the LVS reference.

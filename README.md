@@ -17,7 +17,7 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 The interpolator core (iqi_opamp and iqi_dac) is drawn, and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-Every figure below comes from one clean-clone CI run of this version (`.ci/run` with an empty HOME on 8 cores, 71 minutes, verdict SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt.
+Every figure below comes from one clean-clone CI run of commit ce45488 (`.ci/run` with an empty HOME on 8 cores, 79 minutes, verdict SIGNOFF OPEN for the channel, with only the two pending rows open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt. Every transistor figure of that run equals, to the printed digit, those of the two earlier clean-clone runs (commits 2e1242a and 1a07366), made before the model and the logic benches went in. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
 
 | Row | Figure | Worst | Limit | Where | Netlist |
 |---|---|---|---|---|---|
@@ -41,17 +41,25 @@ Every figure below comes from one clean-clone CI run of this version (`.ci/run` 
 | holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic |
 | holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic |
 | output_noise | noise.out_noise_nv | 292.8 nV/sqrt(Hz) | at most 120 | fast_hot | missed, pending |
-| model_agreement, model_band_yield | model, mc | | | | not built, pending |
-| logic_bench, logic_reset | rtl, reset | | | | below, outside that run |
-| logic_route, logic_setup, logic_hold | flow | | | | below, outside that run |
+| model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 | slow_cold | model and core extracted |
+| model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 | slow_cold | model and core extracted |
+| model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 | slow_cold | model and core extracted |
+| model_band_yield | mc.irr_band_p1_db | 27.0 dB (27.0 to 28.8) | at least 36 | fast_hot | model, missed, pending |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 39.5 dB (39.5 to 41.4) | at least 36 | tt | model |
+| mc_cpu_time | mc.cpu_s | 368 s | at most 600 | slow_cold | model |
+| logic_bench | rtl.failures | 0 | at most 0 | no corner | RTL, Icarus |
+| logic_reset | reset.unknown_outputs | 0 | at most 0 | no corner | RTL, Icarus |
+| logic_route | flow.route_violations | 0 | at most 0 | no corner | stock flow |
+| logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 | slow | stock flow |
+| logic_hold | flow.hold_slack_ns | 0.130 ns | at least 0 | fast | stock flow |
 
-The logic rows logic_bench and logic_reset were added after that run and are met in `signoff sim`. The self-checking testbench of iqcal (2236 cases, 16217 checks) gives `rtl.failures` = 0, and the Icarus reset test gives `reset.unknown_outputs` = 0. With the planted fault search_no_reverse, 8656 checks fail. The state FIRST_DOWN was folded into RUN after that run as well, and the tt calibration rerun with it gave the same codes, steps and figures for all four signs.
+In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The yield row misses on det noise sized from the output noise (doc/notes/model-yield-noise.md): the same 200 chips without that noise give 39.5 to 41.4 dB, and the chips with noise stop early. The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors, whose model figures fell from 27.0 to 28.8 dB to 18.7 to 20.3 dB with noise and from 39.5 to 41.4 dB to 21.6 to 26.0 dB without, by model_band_yield_quiet. The logic's self-checking testbench runs 2236 cases and 16217 checks. FIRST_DOWN was folded into RUN, and the calibrations at every corner ended at the same codes and figures as before.
 
 The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 26 for -3 deg), in 26 to 36 steps from mid-code.
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 1077 to 1604 s of CPU on one thread (`cal.cpu_s`; 928 to 1365 s of transient, 36 to 84 s of operating point and .ac, 86 to 185 s of tones), and the whole CI took 71 minutes and 490 CPU minutes on 8 cores. A second clean-clone CI run of the same circuits and benches, on the commit after the crossed-corner table, gave the same figures in 57 minutes and 406 CPU minutes, with `cal.cpu_s` at 865 to 1215 s. The aim of 600 s a calibration bench is missed; the aim of 60 minutes for CI was met in one of the two runs. By CPU time alone CI fits its 120-minute limit on 4 to 5 cores; no run with fewer cores was made.
+Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 994 to 1304 s of CPU on one thread (`cal.cpu_s`), each model bench 1178 to 1322 s (its transistor calibration included) and each 200-seed model bench 337 to 368 s, and the whole CI took 79 minutes and 545 CPU minutes on 8 cores. The two earlier runs, without the model and logic benches, took 71 and 57 minutes (490 and 406 CPU minutes). The aim of 600 s a calibration bench is missed, and so is the aim of 60 minutes for CI. By CPU time alone CI fits its 120-minute limit on 5 cores; no run with fewer cores was made.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
@@ -67,9 +75,9 @@ The plot is made by `tools/plot_irr.py` (needs matplotlib) from the .ac results 
 |---|---|---|---|---|
 | logic_route | flow.route_violations | 0 | at most 0 | detailed-routing DRC and antenna check |
 | logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 | slow, code outputs |
-| logic_hold | flow.hold_slack_ns | 0.131 ns | at least 0 | fast, register to register |
+| logic_hold | flow.hold_slack_ns | 0.130 ns | at least 0 | fast, register to register |
 
-The SDC gives the outside 300 ns at each port. The codes must settle within 300 ns of the rising edge, so the setup figure is nearly the whole output budget. fell changes on the falling edge and has 300 ns from it. The logic takes 3,630 um2 of cells (25 registers) in a 143 by 143 um die at 30% utilisation. The figures come from `signoff sim signoff/rowiqtrim.toml flow --corner tt`, which took 130 s of wall time and 155 s of CPU time with the flow held to two threads.
+The SDC gives the outside 300 ns at each port. The codes must settle within 300 ns of the rising edge, so the setup figure is nearly the whole output budget. fell changes on the falling edge and has 300 ns from it. The logic takes 3,630 um2 of cells (25 registers) in a 143 by 143 um die at 30% utilisation. The figures are those of the CI run above. Alone, `signoff sim signoff/rowiqtrim.toml flow --corner tt` took 130 s of wall time and 155 s of CPU time with the flow held to two threads.
 
 ### Drawn core
 
@@ -86,7 +94,7 @@ make setup cal
 make check
 ```
 
-Both commands print nothing while the simulations run, and `make check` runs the longest. CI took 57 and 71 minutes on 8 cores in the two clean-clone runs above, which were made before the model benches went in. The model benches add one transistor calibration and one 200-seed model run at each corner.
+Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 79 minutes on 8 cores in the clean-clone run above.
 
 Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, 684 to 1365 s of CPU after it starts in the two CI runs.
 
@@ -152,7 +160,11 @@ det, offset and pedestal reach `iqcal_model` (rtl/iqcal_model.sv) through d_cosi
 Every parameter comes from simulations that the bench makes at its corner on the netlists it is given, with the core extracted (tools/model_blocks.py): the channel's .ac from I alone and from Q alone at code 0, at each single code bit and at mid-code; the detector's law, ripple, settling and noise bandwidth from the `logdet_tf` deck; holdcmp's decision threshold from the `holdcmp_tb` deck; the output noise from the `noise` deck. The yield bench adds mismatch: six transistor .ac samples of the chain at mid-code under the kit's mismatch, whose covariance each chip draws from; every unit resistor of the DAC ladders at the kit's sigma (one operating point of 64 units); and comparator and detector offsets from the kit's sigma of their input pairs. Det noise is the output noise density (.noise) times the square root of twice the detector's noise bandwidth, an estimate.
 
 - `model` runs the model's calibration and the transistors' own at the bench's +3 deg and +0.5 dB, and compares their calibrated IRR at 1 MHz (`model.irr_gap_db`), with both pairs of codes. It then holds the model's IRR at the transistors' codes and their eight neighbours to the transistors' .ac.
-- `mc` calibrates 200 model chips in one ngspice session, each from mid-code at its own imbalance (within 0.7 dB and 4.5 deg) with its own mismatch and noise, and prints the first percentile of band-minimum IRR at the calibrated codes and the number of chips whose search ended at a code end. It writes each chip to mc_seeds.csv; `tools/plot_yield.py` draws them.
+- `mc` calibrates 200 model chips in one ngspice session, each from mid-code at its own imbalance (within 0.7 dB and 4.5 deg) with its own mismatch and noise, and prints the first percentile of band-minimum IRR at the calibrated codes and the number of chips whose search ended at a code end. Each chip is calibrated a second time without det noise, which parts the noise's cost from the rest. It writes each chip to mc_seeds.csv; `tools/plot_yield.py` draws them.
+
+![Band-minimum IRR of the 200 model chips at fast_hot](doc/yield_fast_hot.png)
+
+The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in the CI run of ce45488.
 
 ## Layout of the repository
 

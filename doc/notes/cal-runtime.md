@@ -41,3 +41,5 @@ The clean-clone CI run of the version before these changes (op-amp extracted, DA
 The clean-clone CI run of the present version (core extracted, chgtol, tones at 1/100 and 1/200 of the period, transient from the quiet operating point) took 71 minutes and 490 CPU minutes (487.8 user, 1.9 system). Its seventeen calibration benches took 1077 to 1604 s of CPU each: 928 to 1365 s of transient for 26 to 36 steps (30 to 42 s a step, the transient time over its steps, with the quiet operating point before it included), 36 to 84 s of operating point and .ac, and 86 to 185 s of tones. A second clean-clone CI run of the same circuits and benches gave the same figures in 57 minutes and 406 CPU minutes, with the calibration benches at 865 to 1215 s of CPU (684 to 1054 s of transient, 72 to 200 s of tones): CPU seconds spread by about a quarter between runs on this machine. The aim of 600 s a calibration bench is met in neither run; the aim of 60 minutes for CI in one. By CPU time alone CI would fit its 120-minute limit on 4 to 5 cores (406 / 120 = 3.4, 490 / 120 = 4.1); no run with fewer cores was made.
 
 The transient is now the whole of the gap. A step costs 1.4 to 1.8 times what it cost before the DAC extraction and chgtol went in; how that splits between them was not measured on one loaded machine. The cuts left are in "Where the transient spends its time" above: the 20 ns step limit, the limiter edges and xtrtol.
+
+With the model benches (one transistor calibration and one 200-seed model run at each corner, and the filter fault rerunning the 200-seed bench at each corner) and the logic benches, the clean-clone CI run of commit ce45488 took 79 minutes and 545 CPU minutes (user time) on 8 cores, with the same calibration figures. Its seventeen calibration benches took 994 to 1304 s of CPU each, the three model benches 1178 to 1322 s and the three 200-seed benches 337 to 368 s. By CPU time alone that CI would fit its 120-minute limit on 5 cores; no run with fewer cores was made.
