@@ -169,8 +169,12 @@ def seed_control(seed: int, cal_file: str, band_file: str, vdd: float, tag: str 
     lines = [f"setseed {seed + 1}", f"source {cal_file}", f"tran 100n {stop:.6g} 0 500n",
              "let last = length(time) - 1", f"let amp = {amp}", f"let phase = {phase}",
              f"let finished = v(done)[last] gt {half:.6g}",
+             "let steps = 0",
+             # A search still running at the stop has no done edge to measure.
+             "if finished",
              f"meas tran done_time when v(done)={half:.6g} rise=1",
-             f"let steps = finished*floor((done_time - {RESET_RELEASE_S:.6g})/{STEP_S:.6g} + 0.5)"]
+             f"let steps = floor((done_time - {RESET_RELEASE_S:.6g})/{STEP_S:.6g} + 0.5)",
+             "end"]
     lines += code_bits_control(vdd)
     # Vectors go with the plot, so the search's results are kept as variables.
     lines += [f'set {name}_value = "$&{name}"' for name in ("amp", "phase", "finished", "steps")]
