@@ -275,8 +275,8 @@ unless the row says extracted.
      - ``model_agreement``, ``model_same_code``, ``model_nine_codes``
      - at every corner both searches ended at the same codes ((25, 6) at tt
        and fast_hot, (26, 6) at slow_cold); calibrated IRR gaps 0.07, 0.17 and
-       0.02 dB, the nine codes within 0.17 dB (CI run of commit ce45488,
-       model against the core extracted)
+       0.02 dB, the nine codes within 0.17 dB (CI runs of commits ce45488
+       and 743f2cc, model against the core extracted)
    * - R3-9
      - 200 seeds at 2 s each overrun the bench's budget, a per-seed comparator
        offset cannot be a Verilator parameter, and the filter fault reaches the
@@ -286,11 +286,11 @@ unless the row says extracted.
        own parameters; offset and pedestal reach the wrapper as quantised
        inputs; mc makes its own block simulations on the netlists it is given
      - ``mc_cpu_time``, ``model_band_yield``, fault ``filter_capacitors``
-     - in the CI run of commit ce45488 mc took 337 to 368 s of CPU a corner,
-       each chip calibrated with and without det noise, 222 to 244 s of it block
-       simulations; the yield row is missed (27.0 to 28.8 dB with noise, 39.5
+     - in the CI run of commit 743f2cc mc took 354 to 384 s of CPU a corner,
+       each chip calibrated with and without det noise, 237 to 261 s of it block
+       simulations; the yield row is missed (27.0 to 28.5 dB with noise, 39.5
        to 41.4 dB without, doc/notes/model-yield-noise.md). In the fault copy
-       the first percentile fell to 18.7 to 20.3 dB with noise and 21.6 to
+       the first percentile fell to 18.7 to 20.3 dB with noise and 21.7 to
        26.0 dB without, and the fault was caught by model_band_yield_quiet
    * - R3-7
      - Once the op-amp is drawn, a fault patch on the schematic alone only

@@ -67,7 +67,7 @@ The testbenches of the whole channel (calibration, supply current, start-up and 
 
 ## Where the figures come from
 
-All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from a later clean-clone CI run, of commit ce45488, which gave the same transistor figures (both below).
+All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from a later clean-clone CI run, of commit 743f2cc, which gave the same transistor figures (both below).
 
 ## Supply current
 
@@ -213,7 +213,7 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 
 - **Output noise is missed.** The .noise estimate at 1 MHz and mid-code is 278.6, 265.3 and 292.8 nV/sqrt(Hz) at tt, slow_cold and fast_hot (core extracted) against 120. The row stands on the pending list. Three attempts with lower resistor levels reached 208 nV/sqrt(Hz) at best, and the interpolator op-amps' own noise must come down as well (Output noise of the filter and amplifier, section Three attempts on the whole channel).
 - **Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the calibration runs above see no noise. At the present output noise the noise on det at the end of the first amplitude pass is about three times its share of the decision budget at tt. The phase pass tolerates a first pass up to four codes off (Decision budget of the trim search). The model's seeds carry det noise sized from .noise.
-- **The model's yield is missed.** The first percentile of band-minimum IRR over 200 model chips is 27.0 to 28.8 dB against 36 with det noise from the present output noise, and 39.5 to 41.4 dB without it (Model figures, below). The row stands on the pending list with the output noise.
+- **The model's yield is missed.** The first percentile of band-minimum IRR over 200 model chips is 27.0 to 28.5 dB against 36 with det noise from the present output noise, and 39.5 to 41.4 dB without it (Model figures, below). The row stands on the pending list with the output noise.
 - **Area is an estimate** for every block but the drawn core (above).
 - **Supply current** leaves out iqcal's own current.
 - **Operating point.** The interpolator's operating point converges only by source stepping or ngspice's transient fallback at slow_cold. Sign-off noted the fallback in the iqi_loop, startup, iqi_dac_mono and noise testbenches. The calibration transient starts from nodesets of the quiet channel.
@@ -221,14 +221,14 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 
 ### Model figures
 
-The model figures come from the clean-clone CI run of commit ce45488 (79 minutes, 545 CPU minutes on 8 cores), whose transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB; the yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch and with det noise sized from .noise (an estimate).
+The model figures come from the clean-clone CI run of commit 743f2cc (78 minutes, 561 CPU minutes on 8 cores), whose transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB; the yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch and with det noise sized from .noise (an estimate).
 
 | Row | Figure | Worst | Limit | Where | Source |
 |---|---|---|---|---|---|
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 dB (spec) | slow_cold | model against core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 dB | slow_cold | model against core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 dB | slow_cold | model against core extracted |
-| model_band_yield | mc.irr_band_p1_db | 27.0 dB (27.0 to 28.8) | at least 36 dB (spec) | fast_hot | model, missed |
+| model_band_yield | mc.irr_band_p1_db | 27.0 dB (27.0 to 28.5) | at least 36 dB (spec) | fast_hot | model, missed |
 | model_band_yield_quiet | mc.quiet_irr_band_p1_db | 39.5 dB (39.5 to 41.4) | at least 36 dB | tt | model |
 
 | Corner | Model codes | Transistor codes | Model IRR at 1 MHz | Transistor IRR at 1 MHz |
@@ -239,15 +239,15 @@ The model figures come from the clean-clone CI run of commit ce45488 (79 minutes
 
 | Corner | First percentile with noise | Median with noise | First percentile without noise | Chips at a code end |
 |---|---|---|---|---|
-| tt | 28.8 dB | 39.0 dB | 39.5 dB | 0 |
-| slow_cold | 28.5 dB | 39.6 dB | 41.4 dB | 1 |
+| tt | 27.5 dB | 39.0 dB | 39.5 dB | 0 |
+| slow_cold | 28.5 dB | 39.7 dB | 41.4 dB | 1 |
 | fast_hot | 27.0 dB | 36.7 dB | 40.0 dB | 0 |
 
-The yield row is missed. Without det noise the same chips meet it at every corner, and with the output noise at the specification's 120 nV/sqrt(Hz) the chips of tt give 36.4 dB (Model yield and detector noise). The first percentile is taken by nearest rank, the second lowest of 200 chips.
+The yield row is missed. Without det noise the same chips meet it at every corner, and with the output noise at the specification's 120 nV/sqrt(Hz) the chips of tt give 36.4 dB (Model yield and detector noise). The first percentile is taken by nearest rank, the second lowest of 200 chips. The noisy chips are not exactly repeatable: in the CI run of ce45488, with the same decks, two of the 600 ended at other codes and tt's first percentile was 28.8 dB (Model: a chip that decides differently from run to run).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 
-The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in that run:
+The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in the CI run of ce45488, which wrote the same table at fast_hot as that of 743f2cc:
 
 ```
 python3 tools/plot_yield.py build/signoff/rowiqtrim/spec/mc/fast_hot/mc_seeds.csv --out doc/yield_fast_hot.png
@@ -255,7 +255,7 @@ python3 tools/plot_yield.py build/signoff/rowiqtrim/spec/mc/fast_hot/mc_seeds.cs
 
 ### Calibration logic in the stock flow
 
-iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from the CI run of commit ce45488.
+iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from the CI run of commit 743f2cc.
 
 | Row | Figure | Worst | Limit | Where |
 |---|---|---|---|---|

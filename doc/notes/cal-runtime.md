@@ -43,3 +43,5 @@ The clean-clone CI run of the present version (core extracted, chgtol, tones at 
 The transient is now the whole of the gap. A step costs 1.4 to 1.8 times what it cost before the DAC extraction and chgtol went in; how that splits between them was not measured on one loaded machine. The cuts left are in "Where the transient spends its time" above: the 20 ns step limit, the limiter edges and xtrtol.
 
 With the model benches (one transistor calibration and one 200-seed model run at each corner, and the filter fault rerunning the 200-seed bench at each corner) and the logic benches, the clean-clone CI run of commit ce45488 took 79 minutes and 545 CPU minutes (user time) on 8 cores, with the same calibration figures. Its seventeen calibration benches took 994 to 1304 s of CPU each, the three model benches 1178 to 1322 s and the three 200-seed benches 337 to 368 s. By CPU time alone that CI would fit its 120-minute limit on 5 cores; no run with fewer cores was made.
+
+The clean-clone CI run of commit 743f2cc, with the same benches, took 78 minutes and 561 CPU minutes: calibration benches 948 to 1367 s, model benches 1298 to 1329 s and 200-seed benches 354 to 384 s of CPU each.

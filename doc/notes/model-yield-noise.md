@@ -24,4 +24,4 @@ None meets 36 dB. Only the output noise at its own limit does, so the yield row 
 
 ## Yield without noise
 
-The mc bench calibrates each chip a second time without det noise, in the same session, and the project row model_band_yield_quiet holds its first percentile to the same 36 dB. In the CI run of commit ce45488 the chips gave 27.0 to 28.8 dB with noise and 39.5 to 41.4 dB without it over the three corners. The planted filter fault is judged on the quiet row, because model_band_yield misses without it. In that run's fault copy the first percentile fell to 18.7 to 20.3 dB with noise and to 21.6 to 26.0 dB without it, and 8 to 56 chips ended at a code end.
+The mc bench calibrates each chip a second time without det noise, in the same session, and the project row model_band_yield_quiet holds its first percentile to the same 36 dB. In the CI runs of commits ce45488 and 743f2cc the chips gave 27.0 to 28.8 dB with noise (doc/notes/model-repeatability.md) and 39.5 to 41.4 dB without it over the three corners. The planted filter fault is judged on the quiet row, because model_band_yield misses without it. In the fault copies of both runs the first percentile fell to 18.7 to 20.3 dB with noise and to 21.6 to 26.0 dB without it, and 8 to 56 chips ended at a code end.
