@@ -6,7 +6,7 @@ The two clean-clone CI runs of commits ce45488 and 743f2cc wrote the same 200-ch
 
 ## What was found
 
-Rerunning the second run's own tt deck (mc.sp and its netlists, unchanged) gave chip 90 at (10, 16) again, with 4129 time points against 4121 in the CI run, and so did chip 90 run alone three times and after chip 89. The same deck therefore does not always give the same transient. The change in the control lines comes after each transient and is not the cause. The noise of a chip is one independent value a step, and its decisions near the minimum are close to the comparator's threshold, so a small difference in the time points can turn one decision and then the rest of the search. Where the run-to-run difference enters ngspice (the d_cosim library, the trrandom source or the time-step control under a loaded machine) was not found.
+Rerunning the second run's own tt deck (mc.sp and its netlists and libraries, unchanged) gave chip 90 at (10, 16) again, with 4129 time points against 4121 in the CI run. Seven such reruns, six of them side by side on a loaded machine, printed the same 400 result lines to the digit, and so did chip 90 run alone three times and after chip 89. The same deck therefore does not always give the same transient. The change in the control lines comes after each transient and is not the cause. The noise of a chip is one independent value a step, and its decisions near the minimum are close to the comparator's threshold, so a small difference in the time points can turn one decision and then the rest of the search. Where the difference enters (the d_cosim library, the trrandom source, or memory that ngspice reads before it is written) was not found, and the reruns outside CI did not show it again.
 
 ## Effect
 
