@@ -135,6 +135,18 @@ Cdone done_late 0 14.4p
 """
 
 
+def code_alters(amp: int, phase: int, vdd: float) -> list:
+    """alter lines that move the frozen code sources to another code pair."""
+    return [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}"
+            for prefix, code in (("a", amp), ("p", phase)) for bit in range(CODE_BITS)]
+
+
+def sequence_alters(i_phasor: complex, q_phasor: complex) -> list:
+    """alter lines that turn the mixer sources' AC phases to one sequence."""
+    return [f"alter @vs{name}{side}[acphase] = {side_phase_deg(phasor, side):.6f}"
+            for name, phasor in (("i", i_phasor), ("q", q_phasor)) for side in ("p", "n")]
+
+
 def logic_fixed(amp: int, phase: int) -> str:
     lines = ["* FROZEN CODES", "Vclk clk 0 0"]
     for prefix, code in (("a", amp), ("p", phase)):
@@ -285,29 +297,16 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     imbalance_db, imbalance_deg = imbalance
     wanted_i, wanted_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, False)
     image_i, image_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, True)
-
-    def set_sequence(i_phasor, q_phasor):
-        return "\n".join(
-            f"alter @vs{name}{side}[acphase] = {side_phase_deg(phasor, side):.6f}"
-            for name, phasor in (("i", i_phasor), ("q", q_phasor)) for side in ("p", "n"))
-
-    def set_codes(amp, phase):
-        lines = []
-        for prefix, code in (("a", amp), ("p", phase)):
-            for bit in range(CODE_BITS):
-                lines.append(f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        return "\n".join(lines)
-
     vdd = float(os.environ["SIGNOFF_VDD"])
     control = ["set wr_singlescale", "set wr_vecnames"]
-    control.append(set_codes(*calibrated))
+    control += code_alters(*calibrated, vdd)
     control += ["op", "let offset = v(outp) - v(outn)", 'echo "offset = $&offset"']
     for amp, phase in codes:
-        control.append(set_codes(amp, phase))
+        control += code_alters(amp, phase, vdd)
         # Neighbours are judged at 1 MHz alone, so they get a short sweep around it.
         sweep = BAND_SWEEP if (amp, phase) in (calibrated, (MID_CODE, MID_CODE)) else NEIGHBOUR_SWEEP
         for label, (i_phasor, q_phasor) in (("wanted", (wanted_i, wanted_q)), ("image", (image_i, image_q))):
-            control.append(set_sequence(i_phasor, q_phasor))
+            control += sequence_alters(i_phasor, q_phasor)
             control.append(f"ac {sweep}")
             control.append(f"wrdata ac_{amp}_{phase}_{label}.txt v(outp)-v(outn)")
     options = OP_OPTIONS
@@ -339,6 +338,16 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     return {"offset": value(log, "offset"), "responses": responses, "tones": tones, "ac_cpu_s": ac_cpu_s}
 
 
+def search(folder: Path, common: str, imbalance_db: float, imbalance_deg: float, library: Path,
+           vdd: float) -> dict:
+    """The trim search at one imbalance, from the quiet operating point at the codes that reset sets."""
+    quiet = sources(imbalance_db, imbalance_deg, True, 0.0, TONE_HZ, 0.0)
+    start = operating_point(folder, common + quiet + logic_fixed(MID_CODE, MID_CODE) + OP_OPTIONS, "cal_start")
+    image_tone = sources(imbalance_db, imbalance_deg, True, INPUT_PEAK, TONE_HZ,
+                         tone_phase_deg(imbalance_deg, imbalance_db))
+    return calibrate(folder, common, image_tone, library, vdd, start)
+
+
 def main() -> int:
     folder = Path(setting("DIR"))
     imbalance_deg = float(setting("IMB_DEG"))
@@ -348,13 +357,7 @@ def main() -> int:
         raise BenchError(f"{library} is missing; run make logic")
     write_spiceinit(folder)
     common = circuit(setting("HEADER"), setting("NETLIST"))
-    start_deg = tone_phase_deg(imbalance_deg, imbalance_db)
-
-    # The transient starts from the quiet operating point at the codes that reset sets.
-    quiet = sources(imbalance_db, imbalance_deg, True, 0.0, TONE_HZ, 0.0)
-    start = operating_point(folder, common + quiet + logic_fixed(MID_CODE, MID_CODE) + OP_OPTIONS, "cal_start")
-    image_tone = sources(imbalance_db, imbalance_deg, True, INPUT_PEAK, TONE_HZ, start_deg)
-    cal = calibrate(folder, common, image_tone, library, float(setting("VDD")), start)
+    cal = search(folder, common, imbalance_db, imbalance_deg, library, float(setting("VDD")))
     calibrated = (cal["amp_code"], cal["phase_code"])
 
     codes = [calibrated] + irr.neighbour_codes(calibrated, 2 ** CODE_BITS - 1)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block simulations, the model's calibration and the transistors' own, compared."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -23,12 +22,7 @@ def transistor_calibration(folder: Path, header: str, netlist: str) -> tuple:
     if not library.is_file():
         raise cal.BenchError(f"{library} is missing; run make logic")
     common = cal.circuit(header, netlist)
-    quiet = cal.sources(IMBALANCE_DB, IMBALANCE_DEG, True, 0.0, cal.TONE_HZ, 0.0)
-    start = cal.operating_point(folder, common + quiet + cal.logic_fixed(cal.MID_CODE, cal.MID_CODE)
-                                + cal.OP_OPTIONS, "cal_start")
-    image_tone = cal.sources(IMBALANCE_DB, IMBALANCE_DEG, True, cal.INPUT_PEAK, cal.TONE_HZ,
-                                       cal.tone_phase_deg(IMBALANCE_DEG, IMBALANCE_DB))
-    search = cal.calibrate(folder, common, image_tone, library, float(cal.setting("VDD")), start)
+    search = cal.search(folder, common, IMBALANCE_DB, IMBALANCE_DEG, library, float(cal.setting("VDD")))
     codes = (search["amp_code"], search["phase_code"])
     neighbours = [codes] + irr.neighbour_codes(codes, 2 ** cal.CODE_BITS - 1)
     irr_1mhz = ac_irr(folder, common, neighbours)
@@ -42,12 +36,9 @@ def ac_irr(folder: Path, common: str, codes: list) -> dict:
     image_i, image_q = irr.quadrature_phasors(IMBALANCE_DB, IMBALANCE_DEG, True)
     control = ["set wr_singlescale", "set wr_vecnames"]
     for amp, phase in codes:
-        for prefix, code in (("a", amp), ("p", phase)):
-            for bit in range(cal.CODE_BITS):
-                control.append(f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        control += cal.code_alters(amp, phase, vdd)
         for label, (i_phasor, q_phasor) in (("wanted", (wanted_i, wanted_q)), ("image", (image_i, image_q))):
-            control += [f"alter @vs{name}{side}[acphase] = {cal.side_phase_deg(phasor, side):.6f}"
-                        for name, phasor in (("i", i_phasor), ("q", q_phasor)) for side in ("p", "n")]
+            control += cal.sequence_alters(i_phasor, q_phasor)
             control.append(f"ac {cal.NEIGHBOUR_SWEEP}")
             control.append(f"wrdata model_ac_{amp}_{phase}_{label}.txt v(outp)-v(outn)")
     stimulus = cal.sources(IMBALANCE_DB, IMBALANCE_DEG, False, 0.0, cal.TONE_HZ, 0.0)
@@ -111,7 +102,7 @@ def main() -> int:
     if set(at_codes) != set(code_list):
         raise model.ModelError("the model did not report every code pair")
     gaps = {pair: abs(at_codes[pair] - transistor_irr[pair]) for pair in code_list}
-    for (amp, phase), gap in gaps.items():
+    for amp, phase in code_list:
         print(f"model: codes {amp} {phase}: model {at_codes[(amp, phase)]:.2f} dB, transistors "
               f"{transistor_irr[(amp, phase)]:.2f} dB", file=sys.stderr)
 

@@ -88,10 +88,8 @@ def chain_ac(folder: Path, header: Path, netlist: Path, settings: list, name: st
     control = ["set wr_singlescale", "set wr_vecnames"]
     drives = {"i": ("vsip", "vsin"), "q": ("vsqp", "vsqn")}
     for amp, phase in settings:
-        for prefix, code in (("a", amp), ("p", phase)):
-            for bit in range(CODE_BITS):
-                control.append(f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        for drive, (positive, negative) in drives.items():
+        control += cal.code_alters(amp, phase, vdd)
+        for drive in drives:
             for other, (other_p, other_n) in drives.items():
                 magnitude = 0.5 if other == drive else 0.0
                 control += [f"alter @{other_p}[acmag] = {magnitude}", f"alter @{other_p}[acphase] = 0",
@@ -164,8 +162,9 @@ def mid_code_deviation(nominal: dict, sample: dict) -> dict:
 def law_fit(levels_mv, det_mv) -> dict:
     """det = det_at_1v + slope dB(A) with a floor and a top, fitted on 0.3 to 50 mV.
 
-    The floor is the input at which the lowest level reads on the line; the top
-    likewise from the highest.  Both are clipped to sensible ranges."""
+    The floor is the input at which the lowest level reads on the line, and the top
+    likewise from the highest; where a level reads on the line or beyond it, the
+    floor stays at 1 uV and the top at 10 V, out of the way."""
     levels = np.asarray(levels_mv, float) * 1e-3
     det = np.asarray(det_mv, float) * 1e-3
     if levels.shape != det.shape or levels.size < 4 or not np.all(np.isfinite(det)):
