@@ -125,11 +125,7 @@ module iqcal_tb;
   endfunction
 
   // RESET
-  task automatic begin_search;
-    @(negedge clk);
-    #(STEP_NS / 4);
-    rst_n = 1'b0;
-    scramble = 1'b0;
+  task automatic release_reset;
     @(negedge clk);
     #(STEP_NS / 4);
     rst_n = 1'b1;
@@ -137,6 +133,14 @@ module iqcal_tb;
     trace_amp[0] = amp_code;
     trace_phase[0] = phase_code;
     trace_fell[0] = 1'b0;
+  endtask
+
+  task automatic begin_search;
+    @(negedge clk);
+    #(STEP_NS / 4);
+    rst_n = 1'b0;
+    scramble = 1'b0;
+    release_reset();
   endtask
 
   // Reset asserted between edges must bring both codes to mid-code at once and hold them.
@@ -151,13 +155,7 @@ module iqcal_tb;
     at_mid &= amp_code == MID && phase_code == MID && done == 1'b0;
     check(at_mid, $sformatf("reset at clock %0d left amp %0d phase %0d done %b", count, amp_code,
                             phase_code, done));
-    @(negedge clk);
-    #(STEP_NS / 4);
-    rst_n = 1'b1;
-    count = 0;
-    trace_amp[0] = amp_code;
-    trace_phase[0] = phase_code;
-    trace_fell[0] = 1'b0;
+    release_reset();
   endtask
 
   // SEARCH ANALYSIS
