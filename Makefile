@@ -68,7 +68,7 @@ tables:
 	$(PYTHON) tools/gmid.py --out tables
 
 # TESTS
-test: lint
+test: lint model
 	$(PYTHON) -m pytest -q tests
 
 # CALIBRATION AT TYPICAL

@@ -17,14 +17,15 @@ import model_blocks  # noqa: E402
 
 SEEDS = 200
 DRAW_SEED = 8072              # fixed draw of chips and imbalances, the same at every corner
+NOISE_SEED = 5211             # det noise of each chip, drawn apart from the chips themselves
 MISMATCH_SAMPLES = 6          # transistor .ac samples of the chain under the kit's mismatch
+LAW_SAMPLES = 20              # detector laws fitted under the kit's mismatch
 IMBALANCE_DB = 0.7            # drawn evenly within +-, beyond the bench's 0.5 dB, inside the DAC's 0.75
 IMBALANCE_DEG = 4.5           # likewise beyond 3 deg, inside the DAC's 4.7
 # The StrongARM's offset reaches the decision divided by the preamplifier's gain, which the
 # holdcmp offset-storage note gives as 82 to 90 mV/mV; the least of them is used.
 PREAMP_GAIN = 82.0
 STRONGARM_PAIR = ("4u", "0.5u", 10e-6)
-DETECTOR_PAIR = ("2.5u", "0.5u", 8.6e-6)
 
 
 def percentile(values, fraction: float) -> float:
@@ -48,14 +49,14 @@ def main() -> int:
     nodesets, nominal, mid = model_blocks.channel_parameters(folder, header, netlist)
     deviations = model_blocks.mismatch_deviations(folder, header, netlist, nodesets, mid, MISMATCH_SAMPLES)
     law = model_blocks.logdet_parameters(folder, header, netlist)
+    laws = model_blocks.logdet_mismatch_laws(folder, header, netlist, LAW_SAMPLES)
     threshold = model_blocks.holdcmp_threshold(folder, header, netlist)
     noise_density = model_blocks.output_noise(folder, header, netlist)
     mismatch = folder / "model_mismatch_units.spice"
     mismatch.write_text(model_blocks.mismatch_header(header.read_text(), 1))
     unit_sigma = model_blocks.unit_sigma(folder, mismatch)
     comparator_sigma = model_blocks.pair_sigma(folder, mismatch, *STRONGARM_PAIR, name="model_strongarm") / PREAMP_GAIN
-    detector_sigma = model_blocks.pair_sigma(folder, mismatch, *DETECTOR_PAIR, name="model_detector")
-    # In-phase noise at the detector input over its noise bandwidth (.noise estimate)
+    # In-phase and quadrature noise at the detector input over its noise bandwidth (.noise estimate)
     noise_rms = noise_density * math.sqrt(2 * law["nbw_hz"])
     blocks_cpu_s = cal.child_cpu_s()
     print(f"mc: block simulations done, {blocks_cpu_s:.0f} s of CPU", file=sys.stderr, flush=True)
@@ -72,13 +73,14 @@ def main() -> int:
         imbalance = (rng.uniform(-IMBALANCE_DB, IMBALANCE_DB), rng.uniform(-IMBALANCE_DEG, IMBALANCE_DEG))
         imbalances.append(imbalance)
         offset = comparator_sigma * rng.standard_normal()
-        seed_law = dict(law, floor_v=math.hypot(law["floor_v"], detector_sigma * rng.standard_normal()))
+        seed_law = model.draw_law(rng, law, laws)
+        noise = model.det_noise(np.random.default_rng([NOISE_SEED, seed]), noise_rms)
         wanted = irr.quadrature_phasors(*imbalance, False)
         image = irr.quadrature_phasors(*imbalance, True)
         (runs / f"seed_{seed}_cal.cir").write_text(
-            model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold, noise_rms))
+            model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold, noise))
         (runs / f"quiet_{seed}_cal.cir").write_text(
-            model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold, 0.0))
+            model.calibration_netlist(seed, parameters, seed_law, vdd, image, offset, threshold))
         (runs / f"seed_{seed}_band.cir").write_text(model.band_netlist(seed, parameters, vdd, wanted, image))
         control += model.seed_control(seed, f"seed_{seed}_cal.cir", f"seed_{seed}_band.cir", vdd)
         # The same chip without det noise, which parts the noise's cost from the rest
@@ -113,6 +115,11 @@ def main() -> int:
         "unfinished_seeds": unfinished,
         "seeds": SEEDS,
         "noise_rms_uv": noise_rms * 1e6,
+        "law_slope_mv_db": law["slope"] * 1e3,
+        "law_slope_sigma_mv_db": float(np.std([sample["slope"] for sample in laws], ddof=1)) * 1e3,
+        "law_floor_uv": law["floor_v"] * 1e6,
+        "law_floor_min_uv": min(sample["floor_v"] for sample in laws) * 1e6,
+        "law_floor_max_uv": max(sample["floor_v"] for sample in laws) * 1e6,
         "comparator_sigma_uv": comparator_sigma * 1e6,
         "blocks_cpu_s": blocks_cpu_s,
         "cpu_s": cal.child_cpu_s(),

@@ -78,7 +78,7 @@ def main() -> int:
     wanted = irr.quadrature_phasors(IMBALANCE_DB, IMBALANCE_DEG, False)
     image = irr.quadrature_phasors(IMBALANCE_DB, IMBALANCE_DEG, True)
     (runs / "seed_0_cal.cir").write_text(
-        model.calibration_netlist(0, parameters, law, vdd, image, 0.0, threshold, 0.0))
+        model.calibration_netlist(0, parameters, law, vdd, image, 0.0, threshold))
     (runs / "seed_0_band.cir").write_text(model.band_netlist(0, parameters, vdd, wanted, image))
     log = model.run_control(runs, "model_cal", model.seed_control(0, "seed_0_cal.cir", "seed_0_band.cir", vdd))
     found = model.results(log).get("0")

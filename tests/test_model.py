@@ -149,3 +149,89 @@ def test_percentile_fails_on_empty_or_nan():
         mc.percentile([], 0.01)
     with pytest.raises(model.ModelError):
         mc.percentile([40.0, float("nan")], 0.01)
+
+
+# DET NOISE
+def test_det_noise_sigma_over_a_long_record():
+    rng = np.random.default_rng(11)
+    record = np.concatenate([model.det_noise(rng, 2e-4) for _ in range(200)], axis=1)
+    assert np.std(record[0]) == pytest.approx(2e-4, rel=0.03)
+    assert np.std(record[1]) == pytest.approx(2e-4, rel=0.03)
+    assert abs(np.corrcoef(record[0], record[1])[0, 1]) < 0.03
+    assert abs(np.corrcoef(record[0][1:], record[0][:-1])[0, 1]) < 0.03
+    assert np.std(model.det_noise(np.random.default_rng(11), 4e-4)) == pytest.approx(
+        2 * np.std(model.det_noise(np.random.default_rng(11), 2e-4)), rel=1e-12)
+
+
+def pwl_points(text: str) -> np.ndarray:
+    numbers = [float(number) for number in text.replace("pwl(", "").replace(")", "").replace("+", " ").split()]
+    return np.array(numbers).reshape(-1, 2)
+
+
+def test_noise_pwl_holds_each_value_at_its_edge():
+    values = [1.0, -2.0, 3.0, -4.0]
+    points = pwl_points(model.noise_pwl(values))
+    assert np.all(np.diff(points[:, 0]) > 0)
+    edges = np.arange(len(values)) * model.STEP_S / 2
+    assert np.interp(edges, points[:, 0], points[:, 1]) == pytest.approx(values)
+    # Each value has settled for all but the delay and ramp before its edge.
+    before = edges[1:] - model.STEP_S / 2 + 2 * model.EDGE_S
+    assert np.interp(before, points[:, 0], points[:, 1]) == pytest.approx(values[1:])
+
+
+def test_calibration_netlist_takes_noise_of_the_right_shape_only():
+    parameters = {name: np.ones(len(model.FREQUENCIES), complex) for name in model.COMPLEX_NAMES + ["hp", "hm"]}
+    law = {"det_at_1v": 1.3, "slope": 0.016, "floor_v": 1e-4, "top_v": 1.0, "ripple": 0.0, "tau": 0.5e-6}
+    image = (1 + 0j, 1j)
+    quiet = model.calibration_netlist(0, parameters, law, 1.2, image, 0.0, 0.0)
+    assert "Vnoise_re noise_re 0 0\n" in quiet and "Vnoise_im noise_im 0 0\n" in quiet
+    noise = model.det_noise(np.random.default_rng(3), 1e-4)
+    noisy = model.calibration_netlist(0, parameters, law, 1.2, image, 0.0, 0.0, noise)
+    assert "Vnoise_re noise_re 0 pwl(" in noisy and "Vnoise_im noise_im 0 pwl(" in noisy
+    with pytest.raises(model.ModelError):
+        model.calibration_netlist(0, parameters, law, 1.2, image, 0.0, 0.0, noise[:, :-1])
+    with pytest.raises(model.ModelError):
+        model.calibration_netlist(0, parameters, law, 1.2, image, 0.0, 0.0, 0.0)
+
+
+# DETECTOR LAW SPREAD
+NOMINAL_LAW = {"det_at_1v": 1.3, "slope": 0.016, "floor_v": 1.2e-4, "top_v": 0.3, "ripple": 1e-4, "tau": 0.45e-6}
+
+
+def test_draw_law_follows_the_samples_spread():
+    samples = [dict(NOMINAL_LAW, slope=0.016 + 0.0004 * sign, floor_v=1.2e-4) for sign in (-1, 1, -1, 1)]
+    rng = np.random.default_rng(5)
+    slopes = [model.draw_law(rng, NOMINAL_LAW, samples)["slope"] for _ in range(4000)]
+    assert np.mean(slopes) == pytest.approx(0.016, abs=2e-5)
+    assert np.std(slopes) == pytest.approx(np.std([sample["slope"] for sample in samples], ddof=1), rel=0.05)
+    drawn = model.draw_law(rng, NOMINAL_LAW, samples)
+    assert drawn["floor_v"] == pytest.approx(1.2e-4) and drawn["tau"] == NOMINAL_LAW["tau"]
+
+
+def test_draw_law_keeps_the_floor_positive_and_fails_on_one_sample():
+    samples = [dict(NOMINAL_LAW, floor_v=floor) for floor in (1e-6, 5e-4)]
+    rng = np.random.default_rng(9)
+    floors = [model.draw_law(rng, NOMINAL_LAW, samples)["floor_v"] for _ in range(200)]
+    assert min(floors) == model.FLOOR_MIN_V and max(floors) > 2e-4
+    with pytest.raises(model.ModelError):
+        model.draw_law(rng, NOMINAL_LAW, samples[:1])
+
+
+def test_law_levels_reads_the_deck_and_fails_on_a_garbled_one():
+    log = "level 0.1 mV: det 74.4 mV\nlevel 0.3 mV: det 171.0 mV\n"
+    assert model_blocks.law_levels(log, "deck", (0.1, 0.3)) == ([0.1, 0.3], [74.4, 171.0])
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.law_levels(log, "deck", (0.1, 0.3, 1))
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.law_levels(log.replace("0.3 mV:", "0.3mV:"), "deck", (0.1, 0.3))
+
+
+# NGSPICE LOG
+def test_a_stop_at_done_is_no_failure_but_other_stops_are():
+    stopped = ("  7 : condition met: stop  when v(done_late) > 1.08\ndoAnalyses: pause requested\n\n"
+               "tran simulation interrupted\n")
+    assert not model.failed("seed 1: amp_code = 3\n" + stopped + stopped)
+    assert model.failed(stopped + "doAnalyses: TRAN:  Timestep too small\n")
+    assert model.failed(stopped.replace("done_late", "det") + "seed 1: amp_code = 3\n")
+    assert model.failed("Error: no such vector done\n")
+    assert model.failed("tran simulation interrupted\n")

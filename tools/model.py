@@ -20,11 +20,15 @@ INPUT_PEAK = 0.1              # per path, differential
 STEP_S = 8e-6
 RESET_RELEASE_S = 30e-6
 MAX_STEPS = 82
+STOP_S = RESET_RELEASE_S + MAX_STEPS * STEP_S
 OFFSET_MIN = -32.768e-3       # offset and pedestal quantiser, 1 uV steps
 OFFSET_LSB = 1e-6
 DET_BITS = 16
 COMPLEX_NAMES = ["g", "a", "u", "v"] + [f"{kind}{bit}" for bit in range(CODE_BITS) for kind in ("alpha", "mu", "nu")]
 RESULT = re.compile(r"(?m)^seed (\w+): (.*)$")
+# What ngspice prints when a search's transient stops at done, as it is meant to
+STOPPED = re.compile(r"(?m)^ *\d+ *: condition met: stop +when v\(done_late\) > [0-9.]+\n"
+                     r"doAnalyses: pause requested\n\ntran simulation interrupted\n")
 
 
 class ModelError(RuntimeError):
@@ -81,9 +85,56 @@ def quantiser_bits(prefix: str) -> list:
     return [f"{prefix}{bit}" for bit in range(DET_BITS)]
 
 
+# DET NOISE
+# Each value ramps in with the clock edge before its own, after the hold or compare there has taken
+# the last one, and adds no breakpoint of its own. By its edge it has settled through the detector's
+# filter for 4 us, about nine poles.
+EDGE_S = 2e-9
+NOISE_EDGES = math.ceil(STOP_S / (STEP_S / 2)) + 1
+
+
+def det_noise(rng: np.random.Generator, sigma: float) -> np.ndarray:
+    """In-phase and quadrature noise at the detector input, one value for each clock edge."""
+    return sigma * rng.standard_normal((2, NOISE_EDGES))
+
+
+def noise_pwl(values) -> str:
+    """PWL that holds values[k] at the k-th clock edge."""
+    points = [(0.0, values[0])]
+    for edge in range(1, len(values)):
+        change = (edge - 1) * STEP_S / 2 + EDGE_S
+        points += [(change, values[edge - 1]), (change + EDGE_S, values[edge])]
+    pairs = [f"{time:.9g} {value:.6g}" for time, value in points]
+    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+# DETECTOR LAW
+LAW_NAMES = ("slope", "det_at_1v", "floor_v")
+FLOOR_MIN_V = 1e-6            # the fit's own value for a law on its line at the lowest level
+
+
+def draw_law(rng: np.random.Generator, nominal: dict, samples: list) -> dict:
+    """One chip's detector law: the nominal law moved by a draw with the covariance of the
+    laws fitted under mismatch."""
+    if len(samples) < 2:
+        raise ModelError("the detector law's spread needs two mismatch samples or more")
+    weights = rng.standard_normal(len(samples)) / math.sqrt(len(samples) - 1)
+    law = dict(nominal)
+    for name in LAW_NAMES:
+        values = np.array([sample[name] for sample in samples])
+        law[name] = nominal[name] + float(weights @ (values - values.mean()))
+    law["floor_v"] = max(law["floor_v"], FLOOR_MIN_V)
+    if law["slope"] <= 0:
+        raise ModelError(f"a drawn detector law falls with the input ({law['slope'] * 1e3:.3f} mV/dB)")
+    return law
+
+
 def calibration_netlist(seed: int, parameters: dict, law: dict, vdd: float, image: tuple,
-                        offset: float, pedestal: float, noise_rms: float) -> str:
-    """The image tone at 1 MHz through the model, det into the RTL, codes back into the model."""
+                        offset: float, pedestal: float, noise=None) -> str:
+    """The image tone at 1 MHz through the model, det into the RTL, codes back into the model.
+
+    noise holds the in-phase and quadrature noise at the detector input for each clock edge."""
     for name, number in (("offset", offset), ("pedestal", pedestal)):
         if not OFFSET_MIN <= number < OFFSET_MIN + 65535 * OFFSET_LSB:
             raise ModelError(f"seed {seed}: {name} {number * 1e3:.3f} mV is outside the quantiser")
@@ -93,14 +144,20 @@ def calibration_netlist(seed: int, parameters: dict, law: dict, vdd: float, imag
     logic_in = list(reversed(pedestal_bits)) + list(reversed(offset_bits)) + list(reversed(det_bits)) + ["rst_n", "clk"]
     logic_out = ["done"] + [f"cp{bit}" for bit in reversed(range(CODE_BITS))] + [
         f"ca{bit}" for bit in reversed(range(CODE_BITS))]
-    noise = f"dc 0 trrandom(2 {STEP_S:.6g} 2u {noise_rms:.6g} 0)" if noise_rms > 0 else "0"
+    if noise is None:
+        noise_re = noise_im = "0"
+    else:
+        if np.shape(noise) != (2, NOISE_EDGES):
+            raise ModelError(f"seed {seed}: det noise needs 2 x {NOISE_EDGES} values")
+        noise_re, noise_im = noise_pwl(noise[0]), noise_pwl(noise[1])
     return f"""* model seed {seed}, calibration
 {input_sources('m', *image)}{model_cards(parameters, vdd, [ONE_MHZ])}
 * CHANNEL AT 1 MHZ
 {chain('img', 'm', ONE_MHZ, code_nodes('ca', 'cp'))}
-* DETECTOR, NOISE IN PHASE WITH THE RESIDUAL
-Vnoise noise 0 {noise}
-Ndet imgr imgi noise det logdet1
+* DETECTOR, NOISE ADDED TO THE RESIDUAL
+Vnoise_re noise_re 0 {noise_re}
+Vnoise_im noise_im 0 {noise_im}
+Ndet imgr imgi noise_re noise_im det logdet1
 .model logdet1 logdet_phasor det_at_1v={law['det_at_1v']:.6g} slope={law['slope']:.6g} floor_v={law['floor_v']:.6g}
 + top_v={law['top_v']:.6g} ripple={law['ripple']:.6g} tau={law['tau']:.6g}
 
@@ -114,7 +171,7 @@ Nqpedestal pedestal {' '.join(pedestal_bits)} qsmall
 .model qsmall quantiser vmin={OFFSET_MIN:.9g} lsb={OFFSET_LSB:.9g} high={vdd:.6g}
 
 * STEP CLOCK, RESET AND LOGIC
-Vclk clk 0 pulse(0 {vdd:.6g} 0 2n 2n {STEP_S / 2 - 2e-9:.6g} {STEP_S:.6g})
+Vclk clk 0 pulse(0 {vdd:.6g} 0 {EDGE_S:.6g} {EDGE_S:.6g} {STEP_S / 2 - EDGE_S:.6g} {STEP_S:.6g})
 Vrst rst_n 0 pwl(0 0 {RESET_RELEASE_S:.6g} 0 {RESET_RELEASE_S + 10e-9:.6g} {vdd:.6g})
 Alogin [{' '.join(logic_in)}] [{' '.join('d' + node for node in logic_in)}] logic_in
 Acal [{' '.join('d' + node for node in logic_in)}] [{' '.join('d' + node for node in logic_out)}] logic_core
@@ -122,6 +179,11 @@ Alogout [{' '.join('d' + node for node in logic_out)}] [{' '.join(logic_out)}] l
 .model logic_in adc_bridge(in_low={0.3 * vdd:.6g} in_high={0.7 * vdd:.6g})
 .model logic_core d_cosim simulation="{LIBRARY}"
 .model logic_out dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=1n t_fall=1n)
+
+* DONE, DELAYED
+* The run stops once this is high, by which time the last code has settled.
+Rdone done done_late 1k
+Cdone done_late 0 10p
 .end
 """
 
@@ -162,11 +224,11 @@ def band_control(tag: str) -> list:
 
 
 def seed_control(seed: int, cal_file: str, band_file: str, vdd: float, tag: str = "") -> list:
-    stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     half = vdd / 2
     amp = " + ".join(f"{1 << bit}*(v(ca{bit})[last] gt {half:.6g})" for bit in range(CODE_BITS))
     phase = " + ".join(f"{1 << bit}*(v(cp{bit})[last] gt {half:.6g})" for bit in range(CODE_BITS))
-    lines = [f"setseed {seed + 1}", f"source {cal_file}", f"tran 100n {stop:.6g} 0 500n",
+    lines = [f"source {cal_file}", f"stop when v(done_late) > {0.9 * vdd:.6g}",
+             f"tran 100n {STOP_S:.6g} 0 500n", "delete all",
              "let last = length(time) - 1", f"let amp = {amp}", f"let phase = {phase}",
              f"let finished = v(done)[last] gt {half:.6g}",
              "let steps = 0",
@@ -197,13 +259,18 @@ def codes_control(tag: str, band_file: str, codes: list, vdd: float) -> list:
     return lines + ["remcirc", "destroy all"]
 
 
+def failed(log: str) -> bool:
+    """An error, an abort or a stop other than a search's at done."""
+    return bool(re.search(r"(?m)^Error|simulation\(s\) aborted|doAnalyses:|interrupted", STOPPED.sub("", log)))
+
+
 def run_control(folder: Path, name: str, control: list) -> str:
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|doAnalyses:", log):
+    if result.returncode != 0 or failed(log):
         raise ModelError(f"ngspice failed on {deck.name}; see {name}.log\n{log[-1500:]}")
     return log
 

@@ -20,6 +20,7 @@ CODE_BITS = cal.CODE_BITS
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+)(mos_[a-z]+|res_[a-z]+|cap_[a-z]+|hbt_[a-z]+)\s*$", re.I)
 SETTINGS = [(0, 0)] + [(1 << bit, 0) for bit in range(CODE_BITS)] + [(0, 1 << bit) for bit in range(CODE_BITS)]
 LAW_LEVELS_MV = (0.1, 0.3, 1, 3, 10, 30, 50, 100)
+LAW_SAMPLE_LEVELS_MV = (0.1, 0.3, 1, 3, 10, 30, 50)
 
 
 class BlockError(RuntimeError):
@@ -200,13 +201,18 @@ def settle_tau(settle_s: float, step_v: float, band_v: float = 1e-3) -> float:
     return settle_s / x
 
 
+def law_levels(log: str, name: str, expected: tuple) -> tuple:
+    """Input levels and det, both in mV, as a detector deck prints them."""
+    found = re.findall(r"(?m)^level ([-+0-9.eE]+) mV: det ([-+0-9.eE]+) mV", log)
+    levels = tuple(float(level) for level, _ in found)
+    if len(levels) != len(expected) or not np.allclose(levels, expected):
+        raise BlockError(f"{name}: detector levels {levels} printed, expected {expected}")
+    return list(levels), [float(value) for _, value in found]
+
+
 def logdet_parameters(folder: Path, header: Path, netlist: Path, name: str = "model_logdet") -> dict:
     log = run(folder, name, deck_with(header, netlist, ROOT / "benches/logdet_tf.sp"))
-    found = re.findall(r"(?m)^level ([-+0-9.eE]+) mV: det ([-+0-9.eE]+) mV", log)
-    if len(found) != len(LAW_LEVELS_MV):
-        raise BlockError(f"{name}: {len(found)} detector levels printed, expected {len(LAW_LEVELS_MV)}")
-    levels = [float(level) for level, _ in found]
-    det = [float(value) for _, value in found]
+    levels, det = law_levels(log, name, LAW_LEVELS_MV)
     law = law_fit(levels, det)
     slope_mv_db = law["slope"] * 1e3
     law["ripple"] = figure(log, "ripple_mv") * 1e-3
@@ -215,6 +221,18 @@ def logdet_parameters(folder: Path, header: Path, netlist: Path, name: str = "mo
     law["levels_mv"] = levels
     law["det_mv"] = det
     return law
+
+
+def logdet_mismatch_laws(folder: Path, header: Path, netlist: Path, samples: int) -> list:
+    """The detector law fitted on each of samples mismatch seeds (logdet_law.sp)."""
+    laws = []
+    for seed in range(1, samples + 1):
+        name = f"model_law_{seed}"
+        sample_header = folder / f"{name}.spice"
+        sample_header.write_text(mismatch_header(header.read_text(), seed))
+        log = run(folder, name, deck_with(sample_header, netlist, ROOT / "benches/logdet_law.sp"))
+        laws.append(law_fit(*law_levels(log, name, LAW_SAMPLE_LEVELS_MV)))
+    return laws
 
 
 # HOLD AND COMPARE
