@@ -27,8 +27,9 @@ TONE_PERIODS = 4
 OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
-OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
+OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100 klu\n"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
+SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
 
 
 class BenchError(RuntimeError):
@@ -192,12 +193,12 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     deck = folder / "cal_tran.sp"
     deck.write_text(common + stimulus + logic_tran(library) + nodesets + f"""
-.options method=trap reltol=1e-3 chgtol=1e-16
+.options method=trap reltol=1e-3 chgtol=1e-16 klu
 .control
 save v(outp) v(outn) v(done) v(done_late) v(det) v(fell) v(a0) v(a1) v(a2) v(a3) v(a4) v(p0) v(p1) v(p2) v(p3) v(p4)
 stop when v(done_late) > {vdd / 2}
 tran 20n {stop:.6g} 0 20n
-rusage
+rusage all
 let last = length(time) - 1
 let finished = v(done)[last] gt {vdd / 2}
 let stop_time = time[last]
@@ -254,6 +255,10 @@ def operating_point(folder: Path, netlist: str, name: str) -> str:
             continue
         if CODE_NODE.match(name):
             continue
+        # KLU cannot add the matrix entry that a nodeset needs on a node that only a source and
+        # the kit's rppd touch, and stops the run; the source holds these nodes anyway.
+        if name in SOURCE_NODES:
+            continue
         lines.append(f".nodeset v({name})={float(number):.6g}")
     if not lines:
         raise BenchError("the operating point printed no node voltages")
@@ -279,7 +284,7 @@ def run_tone(folder: Path, netlist: str, nodesets: str, tone_sources: list, freq
     failures = []
     for method, step in (("trap", period / 100), ("trap", period / 200), ("gear", 2e-9)):
         deck = folder / f"cal_tone_{int(frequency)}_{method}_{step * 1e9:g}ns.sp"
-        deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100\n" + nodesets
+        deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100 klu\n" + nodesets
                         + ".control\n" + "\n".join(control)
                         + f"\ntran {step:.6g} {stop:.6g} 0 {step:.6g}"
                         + f"\nwrdata tone_{int(frequency)}.txt v(outp)-v(outn)\n.endc\n.end\n")
