@@ -27,7 +27,7 @@ TONE_PERIODS = 4
 OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
-OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100 klu\n"
+OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
 
@@ -189,7 +189,10 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     chgtol=1e-16: with the default charge tolerance a 20 ns step after a quiet
     stretch let the latched StrongARM of holdcmp jump to its other state while
     holdcmp tracks, which turned right decisions into wrong ones at slow_cold
-    (doc/notes/cal-latch-jump.md)."""
+    (doc/notes/cal-latch-jump.md).
+
+    KLU serves the transient only: with it the operating points at frozen
+    codes failed at slow_cold (doc/notes/cal-runtime.md)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     deck = folder / "cal_tran.sp"
     deck.write_text(common + stimulus + logic_tran(library) + nodesets + f"""
@@ -255,8 +258,8 @@ def operating_point(folder: Path, netlist: str, name: str) -> str:
             continue
         if CODE_NODE.match(name):
             continue
-        # KLU cannot add the matrix entry that a nodeset needs on a node that only a source and
-        # the kit's rppd touch, and stops the run; the source holds these nodes anyway.
+        # KLU in the transient cannot add the matrix entry that a nodeset needs on a node that only
+        # a source and the kit's rppd touch, and stops the run; the source holds these nodes anyway.
         if name in SOURCE_NODES:
             continue
         lines.append(f".nodeset v({name})={float(number):.6g}")
@@ -284,7 +287,7 @@ def run_tone(folder: Path, netlist: str, nodesets: str, tone_sources: list, freq
     failures = []
     for method, step in (("trap", period / 100), ("trap", period / 200), ("gear", 2e-9)):
         deck = folder / f"cal_tone_{int(frequency)}_{method}_{step * 1e9:g}ns.sp"
-        deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100 klu\n" + nodesets
+        deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100\n" + nodesets
                         + ".control\n" + "\n".join(control)
                         + f"\ntran {step:.6g} {stop:.6g} 0 {step:.6g}"
                         + f"\nwrdata tone_{int(frequency)}.txt v(outp)-v(outn)\n.endc\n.end\n")
