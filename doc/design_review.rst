@@ -323,3 +323,103 @@ unless the row says extracted.
        mirror (bias XMP1) disconnected the I op-amp drew 0.05 uA and the row
        printed no settling. Copies without the op-amp start-up sinks or logdet's
        start-up kick still started from the ramp at tt and slow_cold
+
+Fourth review
+-------------
+
+The landing with the model, the logic benches and the datasheet was read as a
+review reads one: the Verilog-A, the yield bench and its decks, the pending
+list, the noise bench with a summary per device, and runs outside the benches'
+sets, among them the detector's law under the kit's mismatch and the 200-chip
+deck rerun with the model changed one piece at a time. A reviewer then worked
+the changed plan through with the specification beside it. The rows below are
+those of the model. R4-4, R4-6, R4-8, R4-9 and R4-11 belong to the output noise,
+which stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R4-1
+     - The detector law in the model divides ``log()`` by ln 10, but
+       Verilog-A's ``log()`` is already base 10, so the model's slope is 2.3
+       times too small while its noise term is right (7.0 mV/dB against its
+       card's 16.2 at tt), and every decision sees 2.3 times the noise it
+       should.
+     - blocking
+     - the law is ``slope*20*log(effective)``; each Verilog-A block is tested
+       alone in ngspice against its equation (R4-10)
+     - tests/test_veriloga.py in ``make test``; ``model_band_yield``
+     - the detector tests pass on the corrected law and all five fail on a
+       copy with the old one (20 dB read 0.139 V against 0.32 V). In the CI
+       run of commit d72d653 the first percentile is 39.4, 41.9 and 39.3 dB
+       at tt, slow_cold and fast_hot with det noise (40.4, 42.6 and 40.9 dB
+       without), and the model's agreement rows hold as before (0.02 to
+       0.17 dB) (doc/notes/model-detector-law.md)
+   * - R4-2
+     - The yield bench drew each chip's detector floor from one limiter pair's
+       offset placed at the channel output (floors 0.13 to 17 mV against the
+       fitted 0.127 mV), but the detector is AC-coupled at its input and
+       between stages, so no limiter offset reaches a rectifier.
+     - serious
+     - the law (slope, intercept, floor) fitted on 20 samples of the
+       detector under the kit's mismatch at the bench's corner, one fit a
+       sample; each chip draws its law from their covariance
+     - ``mc`` (benches/logdet_law.sp); doc/notes/model-detector-law.md
+     - at tt slope 14.88 to 17.25 mV/dB (sigma 0.58), floor 92 to 167 uV
+       (sigma 22); mc's CPU 341 to 345 s against the 600 s row in the CI run
+       of d72d653
+   * - R4-3
+     - det noise came from ``trrandom``, one value per step shared by the
+       compare of one step and the hold of the next. Two of 600 noisy chips
+       ended at other codes between two CI runs of the same decks.
+     - serious
+     - one seeded value at each hold and one at each compare, written by the
+       bench as PWL sources from its own generator
+     - ``mc``; test_det_noise_sigma_over_a_long_record and
+       test_noise_pwl_holds_each_value_at_its_edge in tests/test_model.py
+     - the mc deck of tt printed the same 400 result lines in the bench's run
+       and in two reruns side by side (doc/notes/model-repeatability.md)
+   * - R4-5
+     - logdet_tf under mismatch settles in 3.15 to 4.4 us over 4 samples at
+       tt, while its row is judged at nominal only.
+     - minor
+     - settling under mismatch given in the datasheet beside the nominal
+       figure
+     - ``signoff sim signoff/rowiqtrim.toml logdet_tf --corner
+       tt,slow_cold,fast_hot --samples 20``
+     - 20 samples: tt 3.15 to 5.0 us (5 over 4 us), slow_cold 3.8 to 5.95 us
+       (9 over), fast_hot 2.6 to 3.6 us, against 3.75, 3.85 and 3.4 us at
+       nominal
+   * - R4-7
+     - Decision noise in dB follows 1/A, so a single sigma in det volts cannot
+       stand for it through the search.
+     - serious
+     - in-phase and quadrature noise added to the residual before the
+       detector's law, each with sigma N sqrt(2B) from .noise and logdet_tf
+       at the corner
+     - ``mc``; test_detector_noise_input in tests/test_veriloga.py
+     - with a 10 mV residual, 1 mV of in-phase noise moves det by 0.828 dB
+       times the slope in the compiled block; 195 uV rms an axis at tt; the
+       noise costs 0.8 to 1.6 dB of the first percentile at the three
+       corners (CI run of d72d653)
+   * - R4-10
+     - Tests of the detector at 2, 20 and 200 mV see a wrong slope but not a
+       wrong floor or a noise scale off by sqrt 2 or 2, and 200 mV lies above
+       the specified law.
+     - serious
+     - slope at 0.5, 5 and 50 mV; floor at A = 0 and A equal to the floor,
+       3.01 dB times the slope apart; 1 mV of in-phase noise on a 10 mV
+       residual, 0.83 dB times the slope; the generator's sigma over a long
+       record
+     - tests/test_veriloga.py and tests/test_model.py in ``make test``
+     - 18 tests of the four compiled blocks and the generator's tests pass;
+       on copies with a flipped split sign, a doubled bit step, swapped
+       sequences, no half-LSB in the quantiser, one filter pole removed or
+       the noise subtracted, the matching tests failed

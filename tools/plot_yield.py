@@ -77,6 +77,8 @@ def plot(values: np.ndarray, out: Path, title: str, quiet: np.ndarray | None = N
     axis.set_xlabel("band-minimum IRR, 0.5 to 2 MHz (dB)", fontsize=9)
     axis.set_ylabel("seeds", fontsize=9)
     axis.set_title(title or f"{values.size} model seeds", fontsize=9)
+    # Headroom, so the legend clears the bars wherever they fall
+    axis.set_ylim(0, 1.8 * axis.get_ylim()[1])
     axis.legend(fontsize=8, loc="upper left", frameon=True, framealpha=0.9)
     axis.tick_params(labelsize=8)
     axis.grid(True, linewidth=0.3, axis="y")

@@ -17,7 +17,7 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 The interpolator core (iqi_opamp and iqi_dac) is drawn, and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-Every figure below comes from the clean-clone CI run of commit 743f2cc (`.ci/run` with an empty HOME on 8 cores, 78 minutes, verdict SIGNOFF OPEN for the channel, with only the two pending rows open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt. Every transistor figure of that run equals, to the printed digit, those of three earlier clean-clone runs (commits 2e1242a and 1a07366, made before the model and the logic benches went in, and ce45488). The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
+Every figure below comes from the clean-clone CI run of commit d72d653 (`.ci/run` with an empty HOME on 8 cores, 62 minutes, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt. Every transistor figure of that run equals, to the printed digit, those of four earlier clean-clone runs (commits 2e1242a and 1a07366, made before the model and the logic benches went in, ce45488 and 743f2cc), although its calibration transient now runs with ngspice's KLU solver. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
 
 | Row | Figure | Worst | Limit | Where | Netlist |
 |---|---|---|---|---|---|
@@ -44,22 +44,22 @@ Every figure below comes from the clean-clone CI run of commit 743f2cc (`.ci/run
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 | slow_cold | model and core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 | slow_cold | model and core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 | slow_cold | model and core extracted |
-| model_band_yield | mc.irr_band_p1_db | 27.0 dB (27.0 to 28.5) | at least 36 | fast_hot | model, missed, pending |
-| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 39.5 dB (39.5 to 41.4) | at least 36 | tt | model |
-| mc_cpu_time | mc.cpu_s | 384 s | at most 600 | slow_cold | model |
+| model_band_yield | mc.irr_band_p1_db | 39.3 dB (39.3 to 41.9) | at least 36 | fast_hot | model |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.6) | at least 36 | tt | model |
+| mc_cpu_time | mc.cpu_s | 345 s (341 to 345) | at most 600 | fast_hot | model |
 | logic_bench | rtl.failures | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_reset | reset.unknown_outputs | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_route | flow.route_violations | 0 | at most 0 | no corner | stock flow |
 | logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 | slow | stock flow |
 | logic_hold | flow.hold_slack_ns | 0.130 ns | at least 0 | fast | stock flow |
 
-In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The yield row misses on det noise sized from the output noise (doc/notes/model-yield-noise.md): the same 200 chips without that noise give 39.5 to 41.4 dB, and the chips with noise stop early. The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors, whose model figures fell from 27.0 to 28.5 dB to 18.7 to 20.3 dB with noise and from 39.5 to 41.4 dB to 21.7 to 26.0 dB without, by model_band_yield_quiet. Two of the 600 noisy chips ended at other codes than in the CI run of ce45488, whose decks were the same, which moved tt's first percentile from 28.8 to 27.5 dB (doc/notes/model-repeatability.md). The logic's self-checking testbench runs 2236 cases and 16217 checks. FIRST_DOWN was folded into RUN, and the calibrations at every corner ended at the same codes and figures as before.
+In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.4, 41.9 and 39.3 dB at tt, slow_cold and fast_hot with det noise, and 40.4, 42.6 and 40.9 dB without it, so det noise at the present output noise costs 0.8 to 1.6 dB of the first percentile. Every chip finished its search, and one chip at slow_cold and two at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). The same deck gives the same codes for every chip from run to run (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.8, 21.4 and 25.5 dB with noise and 23.9, 21.5 and 26.1 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
 
 The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 26 for -3 deg), in 26 to 36 steps from mid-code.
 
-The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list; doc/notes/decision-budget.md gives the decision budget behind it. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
+The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list, and is the one row that keeps the channel's sign-off open. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 948 to 1367 s of CPU on one thread (`cal.cpu_s`), each model bench 1298 to 1329 s (its transistor calibration included) and each 200-seed model bench 354 to 384 s, and the whole CI took 78 minutes and 561 CPU minutes on 8 cores (79 minutes and 545 CPU minutes for ce45488). The two earlier runs, without the model and logic benches, took 71 and 57 minutes (490 and 406 CPU minutes). The aim of 600 s a calibration bench is missed, and so is the aim of 60 minutes for CI. By CPU time alone CI fits its 120-minute limit on 5 cores; no run with fewer cores was made.
+Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 756 to 981 s of CPU on one thread (`cal.cpu_s`), each model bench 720 to 805 s (its transistor calibration included) and each 200-seed model bench 341 to 345 s, and the whole CI took 62 minutes and 420 CPU minutes on 8 cores. The run of 743f2cc, before KLU in the calibration transient and before the model's searches stopped at done, took 78 minutes and 561 CPU minutes, with calibration benches at 948 to 1367 s, model benches at 1298 to 1329 s and 200-seed benches at 354 to 384 s. The aim of 600 s a calibration bench is still missed, and so is the aim of 60 minutes for CI, by 2 minutes. By CPU time alone CI fits its 120-minute limit on 4 cores; no run with fewer cores was made.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
@@ -94,9 +94,9 @@ make setup cal
 make check
 ```
 
-Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 78 minutes on 8 cores in the clean-clone run above.
+Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 62 minutes on 8 cores in the clean-clone run above.
 
-Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, 684 to 1365 s of CPU after it starts in the two CI runs.
+Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, 590 to 796 s of CPU after it starts in the CI run above.
 
 ```
 ls build/signoff/rowiqtrim/spec/*/
@@ -152,19 +152,19 @@ The model carries calibration over mismatch and imbalance, where transistor runs
 
 - `iqi_phasor`: Io = g[(1 + a) I + u Q] and Qo = g[(1 - a) Q + v I], where the split a and the injections u and v are their values at code 0 plus the complex step of each code bit, and g is the path gain at mid-code (doc/notes/model-bit-superposition.md);
 - `ppf_phasor`: the filter and output amplifier as responses H+ and H- to the wanted and image sequences;
-- `logdet_phasor`: det = det_at_1v + slope dB(A) with a floor and a top, ripple at twice the tone turned by the image's phase, two output-filter poles, and det noise one value a step;
+- `logdet_phasor`: det = det_at_1v + slope dB(A) with a floor and a top, ripple at twice the tone turned by the image's phase, and two output-filter poles, where A is the residual with in-phase and quadrature noise added before the law;
 - `quantiser`: 16 bits of det, offset and pedestal, written as continuous functions for d_cosim.
 
 det, offset and pedestal reach `iqcal_model` (rtl/iqcal_model.sv) through d_cosim. The wrapper holds det at the rising edge, compares it with det at the falling edge, offset and pedestal included, and drives the same iqcal RTL as the transistor runs.
 
-Every parameter comes from simulations that the bench makes at its corner on the netlists it is given, with the core extracted (tools/model_blocks.py): the channel's .ac from I alone and from Q alone at code 0, at each single code bit and at mid-code; the detector's law, ripple, settling and noise bandwidth from the `logdet_tf` deck; holdcmp's decision threshold from the `holdcmp_tb` deck; the output noise from the `noise` deck. The yield bench adds mismatch: six transistor .ac samples of the chain at mid-code under the kit's mismatch, whose covariance each chip draws from; every unit resistor of the DAC ladders at the kit's sigma (one operating point of 64 units); and comparator and detector offsets from the kit's sigma of their input pairs. Det noise is the output noise density (.noise) times the square root of twice the detector's noise bandwidth, an estimate.
+Every parameter comes from simulations that the bench makes at its corner on the netlists it is given, with the core extracted (tools/model_blocks.py): the channel's .ac from I alone and from Q alone at code 0, at each single code bit and at mid-code; the detector's law, ripple, settling and noise bandwidth from the `logdet_tf` deck; holdcmp's decision threshold from the `holdcmp_tb` deck; the output noise from the `noise` deck. The yield bench adds mismatch: six transistor .ac samples of the chain at mid-code under the kit's mismatch, whose covariance each chip draws from; the detector's law fitted on 20 samples of the detector under the kit's mismatch (`benches/logdet_law.sp`), whose covariance each chip's slope, intercept and floor are drawn from; every unit resistor of the DAC ladders at the kit's sigma (one operating point of 64 units); and the comparator's offset from the kit's sigma of its input pair over the preamplifier's gain. Det noise is in-phase and quadrature noise at the detector input, each with a sigma of the output noise density (.noise) times the square root of twice the detector's noise bandwidth, an estimate. The bench draws one value of each for every clock edge from a generator seeded by the chip's number and writes them as PWL sources, so each hold and each compare sees its own value and the same deck gives the same decisions.
 
 - `model` runs the model's calibration and the transistors' own at the bench's +3 deg and +0.5 dB, and compares their calibrated IRR at 1 MHz (`model.irr_gap_db`), with both pairs of codes. It then holds the model's IRR at the transistors' codes and their eight neighbours to the transistors' .ac.
 - `mc` calibrates 200 model chips in one ngspice session, each from mid-code at its own imbalance (within 0.7 dB and 4.5 deg) with its own mismatch and noise, and prints the first percentile of band-minimum IRR at the calibrated codes and the number of chips whose search ended at a code end. Each chip is calibrated a second time without det noise, which parts the noise's cost from the rest. It writes each chip to mc_seeds.csv; `tools/plot_yield.py` draws them.
 
 ![Band-minimum IRR of the 200 model chips at fast_hot](doc/yield_fast_hot.png)
 
-The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in the CI run of ce45488; the run of 743f2cc wrote the same table at fast_hot.
+The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in the CI run of d72d653.
 
 ## Layout of the repository
 
@@ -181,4 +181,4 @@ The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds
 | layout/ | the layout script of the interpolator core |
 | crossed/ | the crossed-corner configuration, outside CI |
 | doc/ | datasheet, design review, design notes and the plots |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code, the model's deck writer and its Verilog-A blocks run alone in ngspice, and the planted faults |

@@ -67,7 +67,7 @@ The testbenches of the whole channel (calibration, supply current, start-up and 
 
 ## Where the figures come from
 
-All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from a later clean-clone CI run, of commit 743f2cc, which gave the same transistor figures (both below).
+All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the latest clean-clone CI run, of commit d72d653 (62 minutes, 420 CPU minutes), whose calibration transient runs with ngspice's KLU solver. It gave the same transistor figures, per run and to the printed digit, as the runs above and as those of 743f2cc.
 
 ## Supply current
 
@@ -207,13 +207,22 @@ In the start-up testbench the supply rises from 0 V over 1 to 6 us with every no
 | holdcmp_wrong_decisions | holdcmp_tb.wrong_decisions | 0 | at most 0 | 20 seeds, every corner | schematic |
 | holdcmp_fell_stable | holdcmp_tb.fell_unstable | 0 | at most 0 | 20 seeds, every corner | schematic |
 
+The detector's settling row is judged at nominal. Under the kit's mismatch it spreads as below, over 20 samples at each corner (`signoff sim signoff/rowiqtrim.toml logdet_tf --corner tt,slow_cold,fast_hot --samples 20`, schematic, run outside CI on the circuits of this datasheet). Settling is the time for det to come within 1 mV of its final level after a 3 to 30 mV or 30 to 3 mV step.
+
+| Corner | Nominal | Median of 20 samples | Range of 20 samples | Samples over 4 us |
+|---|---|---|---|---|
+| tt | 3.75 us | 3.78 us | 3.15 to 5.0 us | 5 |
+| slow_cold | 3.85 us | 3.95 us | 3.8 to 5.95 us | 9 |
+| fast_hot | 3.4 us | 3.3 us | 2.6 to 3.6 us | 0 |
+
+The calibration compares det 4 us after each code step with the level held from the step before, which had 8 us to settle. The slowest sample behaves as two poles of 0.75 us, so at the compare det has covered 97% of the step, in its own direction, and the decision loses 3% of the step it judges.
+
 The drawn core's own configuration passed DRC (the kit's KLayout deck, without density and antenna rules), LVS and extraction in the same CI run, with the op-amp's loaded gain-bandwidth at 93.8 MHz or more and the amplitude DAC's 15/16 carry at 0.0464 dB or more.
 
 ### Missed and estimated
 
 - **Output noise is missed.** The .noise estimate at 1 MHz and mid-code is 278.6, 265.3 and 292.8 nV/sqrt(Hz) at tt, slow_cold and fast_hot (core extracted) against 120. The row stands on the pending list. Three attempts with lower resistor levels reached 208 nV/sqrt(Hz) at best, and the interpolator op-amps' own noise must come down as well (Output noise of the filter and amplifier, section Three attempts on the whole channel).
 - **Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the calibration runs above see no noise. At the present output noise the noise on det at the end of the first amplitude pass is about three times its share of the decision budget at tt. The phase pass tolerates a first pass up to four codes off (Decision budget of the trim search). The model's seeds carry det noise sized from .noise.
-- **The model's yield is missed.** The first percentile of band-minimum IRR over 200 model chips is 27.0 to 28.5 dB against 36 with det noise from the present output noise, and 39.5 to 41.4 dB without it (Model figures, below). The row stands on the pending list with the output noise.
 - **Area is an estimate** for every block but the drawn core (above).
 - **Supply current** leaves out iqcal's own current.
 - **Operating point.** The interpolator's operating point converges only by source stepping or ngspice's transient fallback at slow_cold. Sign-off noted the fallback in the iqi_loop, startup, iqi_dac_mono and noise testbenches. The calibration transient starts from nodesets of the quiet channel.
@@ -221,15 +230,16 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 
 ### Model figures
 
-The model figures come from the clean-clone CI run of commit 743f2cc (78 minutes, 561 CPU minutes on 8 cores), whose transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB; the yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch and with det noise sized from .noise (an estimate).
+The model figures come from the clean-clone CI run of commit d72d653 (62 minutes, 420 CPU minutes on 8 cores), whose transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
 
 | Row | Figure | Worst | Limit | Where | Source |
 |---|---|---|---|---|---|
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 dB (spec) | slow_cold | model against core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 dB | slow_cold | model against core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 dB | slow_cold | model against core extracted |
-| model_band_yield | mc.irr_band_p1_db | 27.0 dB (27.0 to 28.5) | at least 36 dB (spec) | fast_hot | model, missed |
-| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 39.5 dB (39.5 to 41.4) | at least 36 dB | tt | model |
+| model_band_yield | mc.irr_band_p1_db | 39.3 dB (39.3 to 41.9) | at least 36 dB (spec) | fast_hot | model |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.6) | at least 36 dB | tt | model |
+| mc_cpu_time | mc.cpu_s | 345 s (341 to 345) | at most 600 s | fast_hot | model |
 
 | Corner | Model codes | Transistor codes | Model IRR at 1 MHz | Transistor IRR at 1 MHz |
 |---|---|---|---|---|
@@ -239,23 +249,24 @@ The model figures come from the clean-clone CI run of commit 743f2cc (78 minutes
 
 | Corner | First percentile with noise | Median with noise | First percentile without noise | Chips at a code end |
 |---|---|---|---|---|
-| tt | 27.5 dB | 39.0 dB | 39.5 dB | 0 |
-| slow_cold | 28.5 dB | 39.7 dB | 41.4 dB | 1 |
-| fast_hot | 27.0 dB | 36.7 dB | 40.0 dB | 0 |
+| tt | 39.4 dB | 42.0 dB | 40.4 dB | 0 |
+| slow_cold | 41.9 dB | 43.8 dB | 42.6 dB | 1 |
+| fast_hot | 39.3 dB | 42.4 dB | 40.9 dB | 2 |
 
-The yield row is missed. Without det noise the same chips meet it at every corner, and with the output noise at the specification's 120 nV/sqrt(Hz) the chips of tt give 36.4 dB (Model yield and detector noise). The first percentile is taken by nearest rank, the second lowest of 200 chips. The noisy chips are not exactly repeatable: in the CI run of ce45488, with the same decks, two of the 600 ended at other codes and tt's first percentile was 28.8 dB (Model: a chip that decides differently from run to run).
+The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.8 to 1.6 dB of the first percentile. Every chip finished its search. The first percentile is taken by nearest rank, the second lowest of 200 chips. The noisy chips are repeatable: at tt the bench's deck printed the same result for every chip in three runs (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 
-The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in the CI run of ce45488, which wrote the same table at fast_hot as that of 743f2cc:
+The histogram is drawn by `tools/plot_yield.py` (needs matplotlib) from mc_seeds.csv of the mc bench at fast_hot in the CI run of d72d653:
 
 ```
-python3 tools/plot_yield.py build/signoff/rowiqtrim/spec/mc/fast_hot/mc_seeds.csv --out doc/yield_fast_hot.png
+python3 tools/plot_yield.py build/signoff/rowiqtrim/spec/mc/fast_hot/mc_seeds.csv --out doc/yield_fast_hot.png \
+    --title "200 model chips at fast_hot"
 ```
 
 ### Calibration logic in the stock flow
 
-iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from the CI run of commit 743f2cc.
+iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from the CI run of commit d72d653, and equal those of the run of 743f2cc.
 
 | Row | Figure | Worst | Limit | Where |
 |---|---|---|---|---|

@@ -34,6 +34,8 @@ We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 d
 - **The extracted DAC.** At tt with +3 deg and +0.5 dB, with chgtol and both blocks of the core extracted, the transient took 1126 s for 30 steps, with five to ten simulations on the machine, against 675 s for 32 steps in the CI run (op-amp extracted, no chgtol, eight simulations).
 - **The first operating point.** The transient now starts from nodesets of the quiet channel (doc/notes/iqi-operating-point.md); that operating point runs once, before the transient, in place of the stepping at its first point.
 
+- **KLU.** The calibration transient uses ngspice's KLU solver (`.options klu`). KLU refuses a nodeset on a node that only a voltage source and a kit resistor touch, so the four mixer source nodes get none; their sources hold them anyway. In a first clean-clone CI run KLU also served the operating points, the .ac decks and the tone runs. Every one of the 17 calibration transients (three corners, four imbalances, five mismatch seeds at tt) then ended at the same codes after the same number of steps as in the CI run of 743f2cc, and every calibration that finished gave the same figures to the printed digit. But at slow_cold the operating point at the frozen codes of -3 deg and -0.5 dB failed (gmin and source stepping failed, then the transient fallback stopped on 'timestep too small'), and so did the model bench's and the 200-seed bench's quiet operating point of the chain. Both converge with the default solver. KLU therefore serves the transient alone. Rerun from one tt folder, the .ac deck took 13.7 s with KLU against 26.2 s and a 1 MHz tone 26.6 s against 32.6 s, with the same results within 1e-8, so the operating points, .ac and tones give up about 20 s a bench. Device evaluation is about 80% of the transient's time, so KLU can shorten only the rest of it. No like-for-like run of a whole transient without KLU was made.
+
 ## Figures
 
 The clean-clone CI run of the version before these changes (op-amp extracted, DAC schematic; `.ci/run` with an empty HOME on 8 cores, the channel's and the core's sign-off side by side) took 54 minutes and 378 CPU minutes (user and system time of all processes). Its calibration benches took 702 to 1103 s of CPU each: 569 to 795 s of transient for 26 to 36 steps (21 to 23 s a step), 23 to 53 s of operating point and .ac, and the tones the rest.
@@ -45,3 +47,5 @@ The transient is now the whole of the gap. A step costs 1.4 to 1.8 times what it
 With the model benches (one transistor calibration and one 200-seed model run at each corner, and the filter fault rerunning the 200-seed bench at each corner) and the logic benches, the clean-clone CI run of commit ce45488 took 79 minutes and 545 CPU minutes (user time) on 8 cores, with the same calibration figures. Its seventeen calibration benches took 994 to 1304 s of CPU each, the three model benches 1178 to 1322 s and the three 200-seed benches 337 to 368 s. By CPU time alone that CI would fit its 120-minute limit on 5 cores; no run with fewer cores was made.
 
 The clean-clone CI run of commit 743f2cc, with the same benches, took 78 minutes and 561 CPU minutes: calibration benches 948 to 1367 s, model benches 1298 to 1329 s and 200-seed benches 354 to 384 s of CPU each.
+
+The clean-clone CI run of commit d72d653, with KLU in the calibration transient alone, the model's searches stopped at done and the same calibration figures, took 62 minutes and 420 CPU minutes (416.0 user, 3.6 system). Its seventeen calibration benches took 756 to 981 s of CPU each (590 to 796 s of transient, 21 to 25 s a step against 30 to 42 s in the run of the same circuits without KLU above), the three model benches 720 to 805 s and the three 200-seed benches 341 to 345 s. The aim of 600 s a calibration bench is still missed, and the aim of 60 minutes for CI by 2 minutes. By CPU time alone CI fits its 120-minute limit on 4 cores (420 / 120 = 3.5); no run with fewer cores was made.

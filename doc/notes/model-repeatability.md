@@ -2,12 +2,16 @@
 
 ## Failure
 
-The two clean-clone CI runs of commits ce45488 and 743f2cc wrote the same 200-chip decks at every corner, apart from the library path and a change to the control lines after each transient (the steps of a search still running at the stop). Of the 600 chips with det noise, two ended at other codes: chip 90 at tt at (10, 16) and 33.4 dB in the first run and at (11, 1) and 27.5 dB in the second, and chip 99 at slow_cold at (14, 6) and (11, 6). Chip 90 is the second lowest at tt in the second run, so tt's first percentile moved from 28.8 to 27.5 dB. The chips without noise, and every transistor figure, were the same in both runs. In the fault copies the quiet first percentile at slow_cold was 21.62 and 21.67 dB.
+The two clean-clone CI runs of commits ce45488 and 743f2cc wrote the same 200-chip decks at every corner, apart from the library path and a change to the control lines after each transient. Of the 600 chips with det noise, two ended at other codes: chip 90 at tt at (10, 16) and 33.4 dB in the first run and at (11, 1) and 27.5 dB in the second, and chip 99 at slow_cold at (14, 6) and (11, 6). The chips without noise, and every transistor figure, were the same in both runs. Rerunning the second run's tt deck seven times outside CI gave chip 90 at (10, 16) each time, with 4129 time points against 4121 in CI.
 
-## What was found
+## Cause
 
-Rerunning the second run's own tt deck (mc.sp and its netlists and libraries, unchanged) gave chip 90 at (10, 16) again, with 4129 time points against 4121 in the CI run. Seven such reruns, six of them side by side on a loaded machine, printed the same 400 result lines to the digit, and so did chip 90 run alone three times and after chip 89. The same deck therefore does not always give the same transient. The change in the control lines comes after each transient and is not the cause. The noise of a chip is one independent value a step, and its decisions near the minimum are close to the comparator's threshold, so a small difference in the time points can turn one decision and then the rest of the search. Where the difference enters (the d_cosim library, the trrandom source, or memory that ngspice reads before it is written) was not found, and the reruns outside CI did not show it again.
+det noise came from a `trrandom` source, one value per 8 us step, added to det after the detector's filter. Its value changed 2 us after each rising edge, so the compare of one step and the hold of the next shared one value and consecutive decisions were correlated, where the transistor's det, sampled 4 us apart through a 290 kHz noise bandwidth, is independent. With the noise at 2.3 times its right size (doc/notes/model-detector-law.md), many decisions lay within the noise of the threshold, and a small difference in the time points ngspice took could turn one of them and then the rest of the search. Where that difference entered was not found.
 
-## Effect
+## Fix
 
-model_band_yield is missed in both runs (27.0 to 28.8 dB against 36) and stands on the pending list. model_band_yield_quiet (39.5 to 41.4 dB) did not change. The figures of the noisy chips are good to about a dB at their first percentile, and we quote both runs.
+The bench now writes the noise itself. For each chip a generator seeded by the chip's number draws one in-phase and one quadrature value for every clock edge, sigma N sqrt(2B) each, from the output noise density N (.noise) and the detector's noise bandwidth B (logdet_tf) at the corner. Two PWL sources add them to the residual before the detector's law. Each value ramps in with the clock edge before its own, after the hold or compare there has sampled, so it has settled through the detector's filter for 4 us when it is sampled and adds no breakpoint of its own. Only the sampled values matter, and they no longer depend on the time steps.
+
+## Check
+
+At tt the mc bench's deck (400 searches, 200 chips with noise and the same chips without it) printed the same 400 result lines in the bench's own run and in two reruns of its deck side by side, to every digit.
