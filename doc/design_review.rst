@@ -384,8 +384,12 @@ which stays on the pending list.
        bench as PWL sources from its own generator
      - ``mc``; test_det_noise_sigma_over_a_long_record and
        test_noise_pwl_holds_each_value_at_its_edge in tests/test_model.py
-     - the mc deck of tt printed the same 400 result lines in the bench's run
-       and in two reruns side by side (doc/notes/model-repeatability.md)
+     - the mc deck of tt printed the same 400 result lines in the bench's run,
+       in two reruns side by side and in two CI runs. Not closed: between the
+       CI runs of d72d653 and 6b3280d two noisy chips at fast_hot ended at
+       other codes, and outside CI chips without noise took other numbers of
+       steps to the same codes, so another cause remains; the first
+       percentiles did not change (doc/notes/model-repeatability.md)
    * - R4-5
      - logdet_tf under mismatch settles in 3.15 to 4.4 us over 4 samples at
        tt, while its row is judged at nominal only.

@@ -253,7 +253,7 @@ The model figures come from the clean-clone CI run of commit d72d653 (62 minutes
 | slow_cold | 41.9 dB | 43.8 dB | 42.6 dB | 1 |
 | fast_hot | 39.3 dB | 42.4 dB | 40.9 dB | 2 |
 
-The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.8 to 1.6 dB of the first percentile. Every chip finished its search. The first percentile is taken by nearest rank, the second lowest of 200 chips. The noisy chips are repeatable: at tt the bench's deck printed the same result for every chip in three runs (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
+The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.8 to 1.6 dB of the first percentile. Every chip finished its search. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 

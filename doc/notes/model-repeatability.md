@@ -14,4 +14,8 @@ The bench now writes the noise itself. For each chip a generator seeded by the c
 
 ## Check
 
-At tt the mc bench's deck (400 searches, 200 chips with noise and the same chips without it) printed the same 400 result lines in the bench's own run and in two reruns of its deck side by side, to every digit.
+At tt the mc bench's deck (400 searches, 200 chips with noise and the same chips without it) printed the same 400 result lines in the bench's own run and in two reruns of its deck side by side, to every digit. The two clean-clone CI runs of commits d72d653 and 6b3280d, whose decks were the same apart from the library path, gave the same 400 lines at tt too, and the same first percentiles at every corner.
+
+## Still open
+
+The noise was not the only cause. Between those two CI runs, two noisy chips at fast_hot ended at other codes (chip 121 at (3, 12) and (5, 12), chip 140 at (23, 25) and (24, 25), both above 41 dB in either run), and one at slow_cold took another number of steps to the same codes. Rerun twice outside CI, from two folders, the fast_hot deck gave the first run's codes for both chips, but three chips without noise took other numbers of steps (24 against 34, for example) to the same codes. So the same deck, with no noise at all, can still take other decisions from run to run, and only in CI, on a loaded machine, have codes changed. A likely way in is a tie at the det quantiser: near its minimum a search compares levels that differ by less than the quantiser's 18 uV step, and two poles of the detector's filter leave about 0.1% of each step unsettled at the compare, so a small change in the time points can move one reading across a step. Where the run-to-run change itself comes from (the d_cosim library, ngspice's event handling, or memory read before it is written) was not found. The first percentiles, which the rows judge, did not change.
