@@ -1,15 +1,18 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build/model"
+sys.path.insert(0, str(ROOT / "tools"))
+import model  # noqa: E402
+
+BUILD = model.BUILD
 VALUE = re.compile(r"(?m)^(\S+) = (\S+)$")
-FAILURE = re.compile(r"(?m)^Error|simulation\(s\) aborted|doAnalyses:")
 VDD = 1.2
 
 
@@ -23,7 +26,7 @@ def simulate(folder: Path, block: str, netlist: str, control: list) -> dict:
     deck.write_text(f"* {block}\n{netlist}\n.control\nset numdgt=12\n" + "\n".join(control) + "\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    assert result.returncode == 0 and not FAILURE.search(log), log[-2000:]
+    assert result.returncode == 0 and not model.failed(log), log[-2000:]
     return {name: float(value) for name, value in VALUE.findall(log)}
 
 
