@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import decisions  # noqa: E402
 import irr  # noqa: E402
 
 TONE_HZ = 1e6
@@ -28,8 +29,10 @@ OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
 OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
+TRAN_OPTIONS = ".options method=trap reltol=1e-3 klu"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
+MALLOC_PERTURB = "165"
 
 
 class BenchError(RuntimeError):
@@ -158,8 +161,18 @@ def logic_fixed(amp: int, phase: int) -> str:
 
 
 # RUNS
+def ngspice_environment() -> dict:
+    """glibc fills new memory with a byte that no digital state has.
+
+    d_cosim compares each output with XSPICE's output storage before that is
+    ever written, so an output's first change could be dropped wherever the
+    memory happened to hold the new state (doc/notes/model-repeatability.md)."""
+    return {**os.environ, "MALLOC_PERTURB_": MALLOC_PERTURB}
+
+
 def ngspice(deck: Path, folder: Path) -> str:
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env=ngspice_environment())
     log = result.stdout + result.stderr
     (folder / (deck.stem + ".log")).write_text(log)
     # A tran halted by its stop condition reports doAnalyses too; that one is expected.
@@ -186,22 +199,24 @@ def value(log: str, name: str) -> float:
 def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: float, nodesets: str) -> dict:
     """The search in one transient, from the quiet operating point at mid-code.
 
-    chgtol=1e-16: with the default charge tolerance a 20 ns step after a quiet
-    stretch let the latched StrongARM of holdcmp jump to its other state while
-    holdcmp tracks, which turned right decisions into wrong ones at slow_cold
-    (doc/notes/cal-latch-jump.md).
+    Every compare is written to cal_decisions.csv with det's step, the
+    preamplifier's input and output and fell as decided and as read.
 
     KLU serves the transient only: with it the operating points at frozen
     codes failed at slow_cold (doc/notes/cal-runtime.md)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     deck = folder / "cal_tran.sp"
     deck.write_text(common + stimulus + logic_tran(library) + nodesets + f"""
-.options method=trap reltol=1e-3 chgtol=1e-16 klu
+{TRAN_OPTIONS}
 .control
-save v(outp) v(outn) v(done) v(done_late) v(det) v(fell) v(a0) v(a1) v(a2) v(a3) v(a4) v(p0) v(p1) v(p2) v(p3) v(p4)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(outp) v(outn) v(done) v(done_late) {" ".join(decisions.saved_nodes("xdut.xcmp"))}
 stop when v(done_late) > {vdd / 2}
 tran 20n {stop:.6g} 0 20n
 rusage all
+wrdata cal_decisions.txt {" ".join(decisions.saved_nodes("xdut.xcmp"))}
 let last = length(time) - 1
 let finished = v(done)[last] gt {vdd / 2}
 let stop_time = time[last]
@@ -227,7 +242,13 @@ end
     if value(log, "finished") < 0.5:
         raise BenchError("the calibration did not finish within the step budget")
     done_time = value(log, "done_time")
+    try:
+        rows = decisions.read(folder / "cal_decisions.txt", vdd, RESET_RELEASE_S)
+    except (decisions.DecisionError, irr.MeasurementError) as error:
+        raise BenchError(f"decisions of the search: {error}")
+    decisions.write(folder / "cal_decisions.csv", rows)
     return {
+        **decisions.summary(rows),
         "amp_code": int(round(value(log, "amp_code"))),
         "phase_code": int(round(value(log, "phase_code"))),
         "steps": int(round((done_time - RESET_RELEASE_S) / STEP_S)),
@@ -385,6 +406,9 @@ def main() -> int:
         "amp_code": cal["amp_code"],
         "phase_code": cal["phase_code"],
         "steps": cal["steps"],
+        "decisions": cal["decisions"],
+        "latch_changes": cal["latch_changes"],
+        "closest_step_mv": cal["closest_step_mv"],
         "offset_tran_mv": cal["offset"] * 1e3,
         "offset_ac_mv": ac["offset"] * 1e3,
         "tran_cpu_s": cal["tran_cpu_s"],
