@@ -1,0 +1,24 @@
+# holdcmp: the StrongARM reset once the latch holds the decision
+
+## Failure
+
+At ngspice's default charge tolerance the calibration at slow_cold with -0.5 dB and -3 deg ended at the right codes (6, 26) two steps earlier than at `chgtol=1e-16`. The calibration bench now writes every compare to cal_decisions.csv (det's step between hold and compare, the StrongARM's input o - vref, and fell 60 ns after the falling edge and just before the next rising edge, where the logic reads it). Compared step by step, the two runs parted at the fifth compare. det had fallen by 8.25 mV and the StrongARM decided "fell" in both runs, but at the default tolerance fell read "rose" at the next rising edge. The same happened again at the fourteenth compare of that run. Both searches still reached (6, 26), by luck.
+
+The waveforms of that compare show the latch jump of "Calibration bench: a latch jump and a failed first operating point at slow_cold". The StrongARM had decided within 0.5 ns (o2 at 34 mV, o1 at 0.98 V) and stayed latched with sclk high. 114 ns after the falling edge, as the slow edge of the track delay (rc, rcb) began to move, one 2.1 ns step moved o1 to 0.09 V and o2 to 0.91 V, the other stable state, and the output latch followed. o moved by 5 mV in that step. o1, o2, d1 and d2 carry a few fF, so at the default charge tolerance the truncation-error test cannot see a volt on them, and a step that lands in the other state of a latched StrongARM is accepted. The old clocking kept the StrongARM latched for the whole low half, through every edge of the track timing, because the output latch was released whenever both StrongARM outputs were high.
+
+## Fix
+
+The output latch is a NOR latch, so it holds fell while the StrongARM is reset (o1 and o2 high, rst and set low). sclk is now NOR(ck, sfb), where sfb is ck delayed by RSF and CSF (half the resistor and a quarter of the capacitor of the track delay) and inverted. The StrongARM evaluates at the falling edge and resets 16 ns (tt) to 19 ns (slow_cold) later, long before the track timing moves, and holds no state through the quiet low half. Its decision takes well under a nanosecond for the preamplifier's output, which is 82 to 90 times the det step.
+
+A first attempt reset the StrongARM from rcb, about 120 ns after the falling edge at slow_cold. The jump came 8 ns before that reset, at the start of the same slow edge, and the run took four wrong reads and ended at (13, 18).
+
+## Check
+
+| Run, slow_cold, -0.5 dB, -3 deg | Compares | Latch changes | Codes | done |
+|---|---|---|---|---|
+| old clocking, chgtol 1e-16 | 34 | 0 | (6, 26) | 296 us |
+| old clocking, default chgtol | 32 | 2 | (6, 26) | 280 us |
+| reset from rcb, default chgtol | 19 | 4 | (13, 18) | 176 us |
+| reset after 19 ns, default chgtol | 34 | 0 | (6, 26) | 296 us |
+
+With the reset after the decision the default tolerance took the same 34 decisions as the old clocking at 1e-16, step for step. At tt with +0.5 dB and +3 deg it ended at (25, 6) in 30 steps, as every earlier CI run did. The seventeen calibrations of CI at both tolerances and the holdcmp rows at the three corners are in doc/notes/cal-runtime.md and the datasheet.
