@@ -46,16 +46,24 @@ def main() -> int:
     cal.write_spiceinit(folder)
 
     # BLOCK SIMULATIONS
+    stages = model_blocks.StageClock()
     nodesets, nominal, mid = model_blocks.channel_parameters(folder, header, netlist)
+    stages.lap("chain")
     deviations = model_blocks.mismatch_deviations(folder, header, netlist, nodesets, mid, MISMATCH_SAMPLES)
+    stages.lap("chain_mismatch")
     law = model_blocks.logdet_parameters(folder, header, netlist)
+    stages.lap("logdet")
     laws = model_blocks.logdet_mismatch_laws(folder, header, netlist, LAW_SAMPLES)
+    stages.lap("law_mismatch")
     threshold = model_blocks.holdcmp_threshold(folder, header, netlist)
-    noise_density = model_blocks.output_noise(folder, header, netlist)
+    stages.lap("holdcmp")
+    noise_density = model_blocks.output_noise(folder, header, netlist, nodesets)
+    stages.lap("noise")
     mismatch = folder / "model_mismatch_units.spice"
     mismatch.write_text(model_blocks.mismatch_header(header.read_text(), 1))
     unit_sigma = model_blocks.unit_sigma(folder, mismatch)
     comparator_sigma = model_blocks.pair_sigma(folder, mismatch, *STRONGARM_PAIR, name="model_strongarm") / PREAMP_GAIN
+    stages.lap("sigma")
     # In-phase and quadrature noise at the detector input over its noise bandwidth (.noise estimate)
     noise_rms = noise_density * math.sqrt(2 * law["nbw_hz"])
     blocks_cpu_s = cal.child_cpu_s()
@@ -86,6 +94,7 @@ def main() -> int:
         # The same chip without det noise, which parts the noise's cost from the rest
         control += model.seed_control(seed, f"quiet_{seed}_cal.cir", f"seed_{seed}_band.cir", vdd, "quiet")
     log = model.run_control(runs, "mc", control)
+    stages.lap("searches")
 
     found = model.results(log)
     missing = [seed for seed in range(SEEDS) for tag in ("", "quiet") if f"{tag}{seed}" not in found]
@@ -124,6 +133,7 @@ def main() -> int:
         "blocks_cpu_s": blocks_cpu_s,
         "cpu_s": cal.child_cpu_s(),
     }
+    figures.update(stages.figures())
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0

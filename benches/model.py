@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block simulations, the model's calibration and the transistors' own, compared."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -64,9 +65,13 @@ def main() -> int:
     cal.write_spiceinit(folder)
 
     # BLOCK SIMULATIONS
+    stages = model_blocks.StageClock()
     _, parameters, _ = model_blocks.channel_parameters(folder, header, netlist)
+    stages.lap("chain")
     law = model_blocks.logdet_parameters(folder, header, netlist)
+    stages.lap("logdet")
     threshold = model_blocks.holdcmp_threshold(folder, header, netlist)
+    stages.lap("holdcmp")
     blocks_cpu_s = cal.child_cpu_s()
     print(f"model: block simulations done, {blocks_cpu_s:.0f} s of CPU", file=sys.stderr, flush=True)
 
@@ -89,6 +94,8 @@ def main() -> int:
     print(f"model: model calibrated to {model_codes}, {model_irr:.2f} dB", file=sys.stderr, flush=True)
 
     # TRANSISTOR CALIBRATION
+    # Its search runs the RTL through d_cosim too, so it gets the model's fixed allocation fill.
+    os.environ.update(model.environment())
     search, codes, transistor_irr = transistor_calibration(folder, str(header), str(netlist))
     print(f"model: transistors calibrated to {codes}, {transistor_irr[codes]:.2f} dB", file=sys.stderr, flush=True)
 
@@ -120,6 +127,7 @@ def main() -> int:
         "blocks_cpu_s": blocks_cpu_s,
         "cpu_s": cal.child_cpu_s(),
     }
+    figures.update(stages.figures())
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0

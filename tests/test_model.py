@@ -235,3 +235,35 @@ def test_a_stop_at_done_is_no_failure_but_other_stops_are():
     assert model.failed(stopped.replace("done_late", "det") + "seed 1: amp_code = 3\n")
     assert model.failed("Error: no such vector done\n")
     assert model.failed("tran simulation interrupted\n")
+
+
+# SESSIONS
+def test_session_logs_parts_the_log_by_circuit():
+    log = "loading\ncircuit law_1\nlevel 1\ncircuit law_2\nlevel 2\nlevel 3\n"
+    parts = model_blocks.session_logs(log, ["law_1", "law_2"])
+    assert list(parts) == ["law_1", "law_2"]
+    assert parts["law_1"].strip() == "level 1"
+    assert parts["law_2"].split() == ["level", "2", "level", "3"]
+
+
+def test_session_logs_fails_on_a_missing_or_reordered_circuit():
+    log = "circuit law_2\nlevel 2\ncircuit law_1\nlevel 1\n"
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.session_logs(log, ["law_1", "law_2"])
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.session_logs("circuit law_1\nlevel 1\n", ["law_1", "law_2"])
+
+
+def test_split_deck_keeps_circuit_and_control_apart():
+    circuit, control = model_blocks.split_deck("title\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert circuit == "title\nR1 a 0 1k\n.end\n"
+    assert control == ["op", "print v(a)"]
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.split_deck("title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.split_deck("title\nR1 a 0 1k\n.control\nop\n.end\n")
+
+
+def test_every_d_cosim_run_gets_the_fixed_allocation_fill():
+    assert model.environment()["MALLOC_PERTURB_"] == model.MALLOC_PERTURB
+    assert 0 < int(model.MALLOC_PERTURB) < 256

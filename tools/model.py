@@ -1,6 +1,7 @@
 """Channel model: Verilog-A blocks at the model frequencies, calibrated by the iqcal RTL in ngspice."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -31,8 +32,19 @@ STOPPED = re.compile(r"(?m)^ *\d+ *: condition met: stop +when v\(done_late\) > 
                      r"doAnalyses: pause requested\n\ntran simulation interrupted\n")
 
 
+# ngspice's d_cosim code model compares each new output with XSPICE's output storage, which it
+# never initialises, so an output's first change could go undriven in some runs and not in others.
+# glibc fills every new allocation from this byte, so the same deck gives the same decisions.
+MALLOC_PERTURB = "165"
+
+
 class ModelError(RuntimeError):
     pass
+
+
+def environment() -> dict:
+    """The environment for every ngspice run with d_cosim (doc/notes/model-repeatability.md)."""
+    return dict(os.environ, MALLOC_PERTURB_=MALLOC_PERTURB)
 
 
 def check_build() -> None:
@@ -267,7 +279,8 @@ def failed(log: str) -> bool:
 def run_control(folder: Path, name: str, control: list) -> str:
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            env=environment())
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or failed(log):

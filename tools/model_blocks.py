@@ -21,10 +21,28 @@ MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+)(mos_[a-z]+|res_[a-z]+|cap_[a-z
 SETTINGS = [(0, 0)] + [(1 << bit, 0) for bit in range(CODE_BITS)] + [(0, 1 << bit) for bit in range(CODE_BITS)]
 LAW_LEVELS_MV = (0.1, 0.3, 1, 3, 10, 30, 50, 100)
 LAW_SAMPLE_LEVELS_MV = (0.1, 0.3, 1, 3, 10, 30, 50)
+DRIVES = {"i": ("vsip", "vsin"), "q": ("vsqp", "vsqn")}
 
 
 class BlockError(RuntimeError):
     pass
+
+
+class StageClock:
+    """CPU of the ngspice runs of each stage of a bench, from the children's times."""
+
+    def __init__(self):
+        self.start = cal.child_cpu_s()
+        self.stages = {}
+
+    def lap(self, name: str) -> float:
+        now = cal.child_cpu_s()
+        self.stages[name] = self.stages.get(name, 0.0) + now - self.start
+        self.start = now
+        return self.stages[name]
+
+    def figures(self) -> dict:
+        return {f"{name}_cpu_s": seconds for name, seconds in self.stages.items()}
 
 
 # HEADERS
@@ -63,6 +81,38 @@ def run(folder: Path, name: str, text: str) -> str:
         raise BlockError(str(error)) from error
 
 
+def run_session(folder: Path, name: str, circuits: list) -> str:
+    """Several circuits in one ngspice run, each sourced in turn and run by its own control lines.
+
+    circuits holds (name, netlist, control lines). Every run of ngspice loads the
+    kit's OSDI models first, so samples share one run."""
+    control = []
+    for circuit_name, text, lines in circuits:
+        (folder / f"{circuit_name}.cir").write_text(text)
+        control += [f"source {circuit_name}.cir", f'echo "circuit {circuit_name}"'] + lines
+        control += ["remcirc", "destroy all"]
+    return run(folder, name, f"* {name}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def session_logs(log: str, names: list) -> dict:
+    """The part of a session's log that belongs to each circuit, by name, in their order."""
+    marks = list(re.finditer(r"(?m)^circuit (\S+)$", log))
+    found = [mark.group(1) for mark in marks]
+    if found != list(names):
+        raise BlockError(f"the session reported circuits {found}, expected {list(names)}")
+    ends = [mark.start() for mark in marks[1:]] + [len(log)]
+    return {mark.group(1): log[mark.end():end] for mark, end in zip(marks, ends)}
+
+
+def split_deck(text: str) -> tuple:
+    """A deck's circuit and its control lines."""
+    circuit, found, rest = text.partition("\n.control\n")
+    control, ended, _ = rest.partition("\n.endc\n")
+    if not found or not ended:
+        raise BlockError("the deck has no .control section to take apart")
+    return circuit + "\n.end\n", control.splitlines()
+
+
 def figure(log: str, name: str) -> float:
     try:
         return cal.value(log, name)
@@ -76,37 +126,52 @@ def chain_netlist(header: Path, netlist: Path, codes: tuple) -> str:
     return cal.circuit(str(header), str(netlist)) + quiet + cal.logic_fixed(*codes) + cal.OP_OPTIONS
 
 
-def chain_ac(folder: Path, header: Path, netlist: Path, settings: list, name: str, nodesets: str | None = None):
-    """.ac of the channel from I alone and from Q alone at each code setting.
+# KLU serves the .ac decks alone, which start from nodesets: the operating point that gives them
+# needs source stepping, which failed with KLU at slow_cold (doc/notes/cal-klu-operating-point.md).
+AC_OPTIONS = "\n.options klu\n"
 
-    Returns the nodesets used and, for each setting and drive, the responses of
-    Io, Qo and the output to one volt differential at the mixer source."""
+
+def chain_control(settings: list, name: str) -> list:
+    """.ac from I alone and from Q alone at each code setting, written to one file each."""
     vdd = float(cal.setting("VDD"))
-    netlist_text = chain_netlist(header, netlist, settings[0])
-    if nodesets is None:
-        nodesets = cal.operating_point(folder, netlist_text, f"{name}_op")
     sweep = f"lin {len(FREQUENCIES)} {FREQUENCIES[0]:.6g} {FREQUENCIES[-1]:.6g}"
     control = ["set wr_singlescale", "set wr_vecnames"]
-    drives = {"i": ("vsip", "vsin"), "q": ("vsqp", "vsqn")}
     for amp, phase in settings:
         control += cal.code_alters(amp, phase, vdd)
-        for drive in drives:
-            for other, (other_p, other_n) in drives.items():
+        for drive in DRIVES:
+            for other, (other_p, other_n) in DRIVES.items():
                 magnitude = 0.5 if other == drive else 0.0
                 control += [f"alter @{other_p}[acmag] = {magnitude}", f"alter @{other_p}[acphase] = 0",
                             f"alter @{other_n}[acmag] = {magnitude}", f"alter @{other_n}[acphase] = 180"]
             control.append(f"ac {sweep}")
             control.append(f"wrdata {name}_{amp}_{phase}_{drive}.txt v(xdut.iop)-v(xdut.ion) "
                            "v(xdut.qop)-v(xdut.qon) v(outp)-v(outn)")
-    run(folder, name, netlist_text + nodesets + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return control
+
+
+def chain_responses(folder: Path, settings: list, name: str) -> dict:
+    """Responses of Io, Qo and the output to one volt differential at the mixer source."""
     responses = {}
     for amp, phase in settings:
-        for drive in drives:
+        for drive in DRIVES:
             io, qo, out = irr.read_ac(folder / f"{name}_{amp}_{phase}_{drive}.txt", 3)
             if len(io.freq) != len(FREQUENCIES) or np.max(np.abs(io.freq - FREQUENCIES)) > 1:
                 raise BlockError(f"{name}: the .ac grid is not the model's")
             responses[(amp, phase, drive)] = (io.value, qo.value, out.value)
-    return nodesets, responses
+    return responses
+
+
+def chain_ac(folder: Path, header: Path, netlist: Path, settings: list, name: str, nodesets: str | None = None):
+    """.ac of the channel from I alone and from Q alone at each code setting.
+
+    Returns the nodesets used and, for each setting and drive, the responses of
+    Io, Qo and the output to one volt differential at the mixer source."""
+    netlist_text = chain_netlist(header, netlist, settings[0])
+    if nodesets is None:
+        nodesets = cal.operating_point(folder, netlist_text, f"{name}_op")
+    control = chain_control(settings, name)
+    run(folder, name, netlist_text + nodesets + AC_OPTIONS + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return nodesets, chain_responses(folder, settings, name)
 
 
 def weights(responses: dict, codes: tuple) -> dict:
@@ -225,27 +290,36 @@ def logdet_parameters(folder: Path, header: Path, netlist: Path, name: str = "mo
 
 def logdet_mismatch_laws(folder: Path, header: Path, netlist: Path, samples: int) -> list:
     """The detector law fitted on each of samples mismatch seeds (logdet_law.sp)."""
-    laws = []
+    circuits = []
     for seed in range(1, samples + 1):
         name = f"model_law_{seed}"
         sample_header = folder / f"{name}.spice"
         sample_header.write_text(mismatch_header(header.read_text(), seed))
-        log = run(folder, name, deck_with(sample_header, netlist, ROOT / "benches/logdet_law.sp"))
-        laws.append(law_fit(*law_levels(log, name, LAW_SAMPLE_LEVELS_MV)))
-    return laws
+        circuits.append((name,) + split_deck(deck_with(sample_header, netlist, ROOT / "benches/logdet_law.sp")))
+    logs = session_logs(run_session(folder, "model_law", circuits), [name for name, _, _ in circuits])
+    return [law_fit(*law_levels(log, name, LAW_SAMPLE_LEVELS_MV)) for name, log in logs.items()]
 
 
 # HOLD AND COMPARE
 def holdcmp_threshold(folder: Path, header: Path, netlist: Path, name: str = "model_holdcmp") -> float:
     """det step at which holdcmp's decision changes, offset and pedestal together, in volts."""
-    log = run(folder, name, deck_with(header, netlist, ROOT / "benches/holdcmp_tb.sp"))
+    deck = deck_with(header, netlist, ROOT / "benches/holdcmp_tb.sp")
+    # The step sequence checks the decisions for holdcmp's own bench; the model needs the threshold alone.
+    start, end = "\n* STEP SEQUENCE\n", "\n* DECISION THRESHOLD\n"
+    if deck.count(start) != 1 or deck.count(end) != 1 or deck.index(start) > deck.index(end):
+        raise BlockError(f"{name}: holdcmp_tb.sp has no step sequence ahead of its threshold search")
+    log = run(folder, name, deck[:deck.index(start)] + deck[deck.index(end):])
     return figure(log, "decision_error_mv") * 1e-3
 
 
 # NOISE
-def output_noise(folder: Path, header: Path, netlist: Path, name: str = "model_noise") -> float:
-    """Output noise density at 1 MHz, mid-code, V/sqrt(Hz) (.noise estimate)."""
-    log = run(folder, name, deck_with(header, netlist, ROOT / "benches/noise.sp"))
+def output_noise(folder: Path, header: Path, netlist: Path, nodesets: str = "", name: str = "model_noise") -> float:
+    """Output noise density at 1 MHz, mid-code, V/sqrt(Hz) (.noise estimate).
+
+    nodesets of the chain's quiet operating point spare the source stepping."""
+    circuit, control = split_deck(deck_with(header, netlist, ROOT / "benches/noise.sp"))
+    circuit = circuit.removesuffix("\n.end\n") + nodesets
+    log = run(folder, name, circuit + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return figure(log, "out_noise_nv") * 1e-9
 
 
@@ -296,11 +370,14 @@ def channel_parameters(folder: Path, header: Path, netlist: Path, name: str = "m
 def mismatch_deviations(folder: Path, header: Path, netlist: Path, nodesets: str, mid: dict,
                         samples: int) -> list:
     """Mid-code deviations of the chain under the kit's mismatch, one per sample seed."""
-    deviations = []
+    mid_code = [(cal.MID_CODE, cal.MID_CODE)]
+    circuits = []
     for seed in range(1, samples + 1):
-        sample_header = folder / f"model_mismatch_{seed}.spice"
+        name = f"model_mismatch_{seed}"
+        sample_header = folder / f"{name}.spice"
         sample_header.write_text(mismatch_header(header.read_text(), seed))
-        _, responses = chain_ac(folder, sample_header, netlist, [(cal.MID_CODE, cal.MID_CODE)],
-                                f"model_mismatch_{seed}", nodesets)
-        deviations.append(mid_code_deviation(mid, normalised(responses, (cal.MID_CODE, cal.MID_CODE))))
-    return deviations
+        text = chain_netlist(sample_header, netlist, mid_code[0]) + nodesets + AC_OPTIONS + ".end\n"
+        circuits.append((name, text, chain_control(mid_code, name)))
+    session_logs(run_session(folder, "model_mismatch", circuits), [name for name, _, _ in circuits])
+    return [mid_code_deviation(mid, normalised(chain_responses(folder, mid_code, name), mid_code[0]))
+            for name, _, _ in circuits]
