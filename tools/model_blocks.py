@@ -131,6 +131,11 @@ def chain_netlist(header: Path, netlist: Path, codes: tuple) -> str:
 AC_OPTIONS = "\n.options klu\n"
 
 
+# Both gmin stepping methods fail on the quiet chain at every corner before source stepping or
+# the transient fallback finds it, so they are skipped: the same nodesets in a sixth of the time.
+STEPPING_OPTIONS = "\n.options gminsteps=0\n"
+
+
 def chain_control(settings: list, name: str) -> list:
     """.ac from I alone and from Q alone at each code setting, written to one file each."""
     vdd = float(cal.setting("VDD"))
@@ -168,7 +173,7 @@ def chain_ac(folder: Path, header: Path, netlist: Path, settings: list, name: st
     Io, Qo and the output to one volt differential at the mixer source."""
     netlist_text = chain_netlist(header, netlist, settings[0])
     if nodesets is None:
-        nodesets = cal.operating_point(folder, netlist_text, f"{name}_op")
+        nodesets = cal.operating_point(folder, netlist_text + STEPPING_OPTIONS, f"{name}_op")
     control = chain_control(settings, name)
     run(folder, name, netlist_text + nodesets + AC_OPTIONS + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return nodesets, chain_responses(folder, settings, name)
