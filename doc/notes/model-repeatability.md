@@ -36,6 +36,8 @@ We reran the fast_hot deck of the mc bench (400 searches) exactly as the bench w
 
 The one line is chip 120 with det noise, which reached the same codes (24, 28) and the same IRR in 27 steps in the plain runs and in 29 steps in every run with the allocator's fill set. The two fill bytes gave the same lines, so the result does not depend on the byte chosen. We take it that in the plain runs the storage came from fresh, zeroed memory, which reads as a low output, so a first change to low went undriven, and that with a fill byte set the stored value matches neither state.
 
+The tt deck of the same bench showed the same kind of change. Rerun with `MALLOC_PERTURB_=165`, chip 162 with det noise took 33 steps instead of 29 to the same codes (9, 5), and the other 399 lines were the same.
+
 ## Workaround
 
 Every ngspice run of the model code that loads d_cosim runs with `MALLOC_PERTURB_=165` in its environment (`model.environment()` in tools/model.py). That covers the model's searches and codes runs, and the transistor search of the model bench, whose environment is set before it calls the calibration bench's code. glibc then fills the memory it hands out and takes back with a fixed pattern, so the same deck gives the same decisions in every run and folder. Two runs of the fast_hot deck with the workaround, from two different folders, gave the same 400 lines. The five reruns took 140 to 175 s of CPU each, with and without the fill, on a machine shared with other simulations.
