@@ -36,7 +36,7 @@ We reran the fast_hot deck of the mc bench (400 searches) exactly as the bench w
 
 The one line is chip 120 with det noise, which reached the same codes (24, 28) and the same IRR in 27 steps in the plain runs and in 29 steps in every run with the allocator's fill set. The two fill bytes gave the same lines, so the result does not depend on the byte chosen. We take it that in the plain runs the storage came from fresh, zeroed memory, which reads as a low output, so a first change to low went undriven, and that with a fill byte set the stored value matches neither state.
 
-The tt deck of the same bench showed the same kind of change. Rerun with `MALLOC_PERTURB_=165`, chip 162 with det noise took 33 steps instead of 29 to the same codes (9, 5), and the other 399 lines were the same.
+The tt and slow_cold decks of the same run showed the same kind of change. Rerun with `MALLOC_PERTURB_=165`, chip 162 at tt with det noise took 33 steps instead of 29 to the same codes (9, 5). At slow_cold two chips without det noise did so, chip 88 (24 steps instead of 28) and chip 116 (24 instead of 22). Every other line was the same.
 
 ## Workaround
 

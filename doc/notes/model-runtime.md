@@ -27,6 +27,8 @@ CPU of each stage of mc at tt, in seconds, on one thread each. Both runs shared 
 | Block simulations | 567 | 324 |
 | Whole bench | 741 | 480 |
 
+The model bench runs three of these stages (chain, detector transfer, holdcmp threshold). They took 130 s at tt after the change, against 285 s for the same three in the mc run before it. Its figures at tt were `irr_gap_db` 0.073, `same_code_gap_db` 0.073 and `nine_code_gap_db` 0.123, with the model and the transistors both at codes (25, 6). We did not rerun the model bench as it was before the change.
+
 The first percentiles with and without det noise are the same at every corner, and so is every figure of the detector laws and sigmas, apart from the noise at slow_cold in its sixth digit.
 
 | Corner | irr_band_p1_db | quiet_irr_band_p1_db | cpu_s before | cpu_s after |
@@ -35,7 +37,7 @@ The first percentiles with and without det noise are the same at every corner, a
 | slow_cold | 41.865 | 42.640 | 742 | 465 |
 | fast_hot | 39.266 | 40.898 | 747 | 569 |
 
-Every chip of the 400 searches ended at the same codes with the same band IRR at every corner. At tt and fast_hot we reran the earlier run's deck with the fixed allocation fill (doc/notes/model-repeatability.md) and compared it with the new bench's: the same number of steps for every chip, and 7 and 9 lines that differed in the last printed digit of the IRR at 1 MHz. At slow_cold, against the earlier run without the fill, 17 lines differed in that digit and two chips took other numbers of steps. The chain's responses with KLU differ from the default solver's in the ninth digit of the model's parameters, which is where the last digits come from.
+Every chip of the 400 searches ended at the same codes with the same band IRR at every corner. At each corner we reran the earlier run's deck with the fixed allocation fill (doc/notes/model-repeatability.md) and compared it with the new bench's: the same number of steps for every chip, and 7 (tt), 17 (slow_cold) and 9 (fast_hot) lines that differed in the last printed digit of the IRR at 1 MHz. The chain's responses with KLU differ from the default solver's in the ninth digit of the model's parameters, which is where the last digits come from.
 
 The fast_hot run after the change shared the machine with more simulations than the other two, and its nominal detector deck took 92 s.
 
