@@ -34,7 +34,8 @@ STOPPED = re.compile(r"(?m)^ *\d+ *: condition met: stop +when v\(done_late\) > 
 
 # ngspice's d_cosim code model compares each new output with XSPICE's output storage, which it
 # never initialises, so an output's first change could go undriven in some runs and not in others.
-# glibc fills every new allocation from this byte, so the same deck gives the same decisions.
+# With this set, glibc fills the memory it hands out and takes back with a fixed byte, so the same
+# deck gives the same decisions in every run and folder.
 MALLOC_PERTURB = "165"
 
 
