@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import decisions  # noqa: E402
 import irr  # noqa: E402
+import model  # noqa: E402
 
 TONE_HZ = 1e6
 STEP_S = 8e-6                 # 125 kHz step clock
@@ -32,7 +33,6 @@ OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
 TRAN_OPTIONS = ".options method=trap reltol=1e-3 klu"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
-MALLOC_PERTURB = "165"
 
 
 class BenchError(RuntimeError):
@@ -161,18 +161,9 @@ def logic_fixed(amp: int, phase: int) -> str:
 
 
 # RUNS
-def ngspice_environment() -> dict:
-    """glibc fills new memory with a byte that no digital state has.
-
-    d_cosim compares each output with XSPICE's output storage before that is
-    ever written, so an output's first change could be dropped wherever the
-    memory happened to hold the new state (doc/notes/model-repeatability.md)."""
-    return {**os.environ, "MALLOC_PERTURB_": MALLOC_PERTURB}
-
-
 def ngspice(deck: Path, folder: Path) -> str:
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            env=ngspice_environment())
+                            env=model.environment())
     log = result.stdout + result.stderr
     (folder / (deck.stem + ".log")).write_text(log)
     # A tran halted by its stop condition reports doAnalyses too; that one is expected.

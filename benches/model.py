@@ -94,8 +94,6 @@ def main() -> int:
     print(f"model: model calibrated to {model_codes}, {model_irr:.2f} dB", file=sys.stderr, flush=True)
 
     # TRANSISTOR CALIBRATION
-    # Its search runs the RTL through d_cosim too, so it gets the model's fixed allocation fill.
-    os.environ.update(model.environment())
     search, codes, transistor_irr = transistor_calibration(folder, str(header), str(netlist))
     print(f"model: transistors calibrated to {codes}, {transistor_irr[codes]:.2f} dB", file=sys.stderr, flush=True)
 
