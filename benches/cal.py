@@ -24,6 +24,8 @@ NEIGHBOUR_SWEEP = "lin 3 0.95e6 1.05e6"
 CHECK_TONES_HZ = (0.5e6, 1e6, 2e6)
 TONE_SETTLE_S = 12e-6         # the filter's slowest mode is near 2 us
 TONE_PERIODS = 4
+TONE_STEP_S = 10e-9           # first try; also no longer than 1/100 of the period
+GEAR_STEP_S = 2e-9
 OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
@@ -236,6 +238,30 @@ end
     }
 
 
+def nodesets_from(path: Path) -> str:
+    """.nodeset lines from the node voltages that 'print all' wrote.
+
+    The code pins and the switch drivers get no nodeset, because at another
+    code it would hold the switch gates at this code and send ngspice back to
+    stepping."""
+    lines = []
+    for line in path.read_text().splitlines():
+        name, equals, number = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name or name.endswith(".dt") or name in ("vdd", "vss"):
+            continue
+        if CODE_NODE.match(name):
+            continue
+        # KLU cannot add the matrix entry that a nodeset needs on a node that only
+        # a source and the kit's rppd touch, and stops the run; the source holds these nodes anyway.
+        if name in SOURCE_NODES:
+            continue
+        lines.append(f".nodeset v({name})={float(number):.6g}")
+    if not lines:
+        raise BenchError(f"{path.name} holds no node voltages")
+    return "\n".join(lines) + "\n"
+
+
 def operating_point(folder: Path, netlist: str, name: str) -> str:
     """Nodesets from one operating point, so that later runs need no source stepping.
 
@@ -243,72 +269,107 @@ def operating_point(folder: Path, netlist: str, name: str) -> str:
     fallback, 10 to 45 s a time, and the fallback has stopped on 'timestep too
     small' at slow_cold when the tone sources start away from mid-rail.  Started
     from these nodesets every code and the transient's first point converge by
-    plain Newton in a few seconds.  The code pins and the switch drivers get no
-    nodeset, because at another code it would hold the switch gates at this
-    code and send ngspice back to stepping."""
+    plain Newton in a few seconds."""
     deck = folder / f"{name}.sp"
     nodes = f"{name}_nodes.txt"
     deck.write_text(netlist + f".control\nop\nprint all > {nodes}\n.endc\n.end\n")
     ngspice(deck, folder)
-    lines = []
-    for line in (folder / nodes).read_text().splitlines():
-        name, equals, number = line.partition("=")
-        name = name.strip()
-        if not equals or "#" in name or name.endswith(".dt") or name in ("vdd", "vss"):
-            continue
-        if CODE_NODE.match(name):
-            continue
-        # KLU in the transient cannot add the matrix entry that a nodeset needs on a node that only
-        # a source and the kit's rppd touch, and stops the run; the source holds these nodes anyway.
-        if name in SOURCE_NODES:
-            continue
-        lines.append(f".nodeset v({name})={float(number):.6g}")
-    if not lines:
-        raise BenchError("the operating point printed no node voltages")
-    return "\n".join(lines) + "\n"
+    return nodesets_from(folder / nodes)
 
 
-def run_tone(folder: Path, netlist: str, nodesets: str, tone_sources: list, frequency: float,
-             vdd: float) -> None:
-    """One wanted tone at rated level, tried with each integration setting in turn.
+def tone_tries(frequency: float) -> list:
+    """Integration method and step limit for one tone, in the order they are tried.
+
+    Every try at one index has the same method, so the tones of a session share it."""
+    step = min(TONE_STEP_S, 1 / frequency / 100)
+    return [("trap", step), ("trap", step / 2), ("gear", GEAR_STEP_S)]
+
+
+def tone_control(frequency: float, step: float, tone_sources: list, vdd: float) -> list:
+    """Control lines of one wanted tone at rated level, between markers that the log is split on."""
+    stop = TONE_SETTLE_S + TONE_PERIODS / frequency
+    lines = [f'echo "tone {int(frequency)} begin"']
+    for source, magnitude, phase in tone_sources:
+        lines.append(f"alter @{source}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
+                     f"{phase:.6f} ]")
+    lines += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+              f"wrdata tone_{int(frequency)}.txt v(outp)-v(outn)",
+              "destroy all",
+              f'echo "tone {int(frequency)} end"']
+    return lines
+
+
+def tone_failures(log: str, frequencies: list) -> dict:
+    """The tones of one session that did not finish, with the first line that says why."""
+    failures = {}
+    for frequency in frequencies:
+        begin = f"tone {int(frequency)} begin"
+        end = f"tone {int(frequency)} end"
+        if begin not in log or end not in log:
+            failures[frequency] = "the run stopped before this tone ended"
+            continue
+        section = log[log.index(begin):log.index(end)]
+        found = re.search(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|doAnalyses:|^Error).*$", section)
+        if found:
+            failures[frequency] = found.group(0).strip()
+    return failures
+
+
+def run_tones(folder: Path, netlist: str, nodesets: str, tone_sources: list, vdd: float) -> None:
+    """Wanted tones at rated level, all in one ngspice session for each setting.
 
     logdet's limiters switch within a nanosecond or two under a rated tone, and
-    trap or gear alone sometimes stop on 'timestep too small' there.  With a step
-    limit of 1/50 of the period most runs stopped so; in trial runs 1/100
-    finished 9 of 10 and 1/200 the three 0.5 MHz runs, among them the one that
-    1/100 did not finish (doc/notes/cal-runtime.md).  The circuit
-    is the same in every try; only the integration changes."""
-    stop = TONE_SETTLE_S + TONE_PERIODS / frequency
-    period = 1 / frequency
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for source, magnitude, phase in tone_sources:
-        control.append(f"alter @{source}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
-                       f"{phase:.6f} ]")
-    failures = []
-    for method, step in (("trap", period / 100), ("trap", period / 200), ("gear", 2e-9)):
-        deck = folder / f"cal_tone_{int(frequency)}_{method}_{step * 1e9:g}ns.sp"
-        deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100\n" + nodesets
-                        + ".control\n" + "\n".join(control)
-                        + f"\ntran {step:.6g} {stop:.6g} 0 {step:.6g}"
-                        + f"\nwrdata tone_{int(frequency)}.txt v(outp)-v(outn)\n.endc\n.end\n")
-        try:
-            ngspice(deck, folder)
-            return
-        except BenchError as error:
-            failures.append(f"{method} {step * 1e9:.0f} ns: {str(error).splitlines()[0]}")
-    raise BenchError(f"the {frequency / 1e6:g} MHz tone failed with every setting: " + "; ".join(failures))
+    trap or gear alone sometimes stop on 'timestep too small' there, so a tone
+    that fails moves on to a shorter step and then to gear.  Every try starts
+    from the same nodesets; only the integration changes.  The tones run with
+    KLU first and, if a tone fails every setting there, again with the default
+    solver, because KLU has failed operating points at slow_cold
+    (doc/notes/cal-runtime.md)."""
+    pending = list(CHECK_TONES_HZ)
+    failures = {frequency: [] for frequency in pending}
+    for solver in ("klu", "sparse"):
+        options = " klu" if solver == "klu" else ""
+        for attempt in range(3):
+            if not pending:
+                return
+            control = ["set wr_singlescale", "set wr_vecnames"]
+            for frequency in pending:
+                method, step = tone_tries(frequency)[attempt]
+                control += tone_control(frequency, step, tone_sources, vdd)
+                (folder / f"tone_{int(frequency)}.txt").unlink(missing_ok=True)
+            deck = folder / f"cal_tones_{solver}_{attempt + 1}.sp"
+            deck.write_text(netlist + f"\n.options method={method} reltol=1e-3 itl4=100{options}\n" + nodesets
+                            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+            log = result.stdout + result.stderr
+            (folder / (deck.stem + ".log")).write_text(log)
+            failed = tone_failures(log, pending)
+            if result.returncode != 0:
+                failed.update({frequency: f"ngspice exit status {result.returncode}" for frequency in pending})
+            for frequency, reason in failed.items():
+                method, step = tone_tries(frequency)[attempt]
+                failures[frequency].append(f"{solver} {method} {step * 1e9:g} ns: {reason}")
+            pending = [frequency for frequency in pending if frequency in failed]
+    if pending:
+        raise BenchError("; ".join(f"the {frequency / 1e6:g} MHz tone failed with every setting: "
+                                   + ", ".join(failures[frequency]) for frequency in pending))
 
 
 def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrated: tuple,
-               imbalance: tuple) -> dict:
-    """.ac of both sequences at each code pair, then wanted tones at the calibrated codes."""
+               imbalance: tuple, start: str = "") -> dict:
+    """.ac of both sequences at each code pair, then wanted tones at the calibrated codes.
+
+    start holds nodesets of another operating point of the same circuit, such
+    as the quiet one at mid-code.  Without them the frozen codes first get an
+    operating point of their own, by source stepping."""
     imbalance_db, imbalance_deg = imbalance
     wanted_i, wanted_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, False)
     image_i, image_q = irr.quadrature_phasors(imbalance_db, imbalance_deg, True)
     vdd = float(os.environ["SIGNOFF_VDD"])
+    nodes = "cal_op_nodes.txt"
     control = ["set wr_singlescale", "set wr_vecnames"]
     control += code_alters(*calibrated, vdd)
-    control += ["op", "let offset = v(outp) - v(outn)", 'echo "offset = $&offset"']
+    control += ["op", f"print all > {nodes}", "let offset = v(outp) - v(outn)", 'echo "offset = $&offset"']
     for amp, phase in codes:
         control += code_alters(amp, phase, vdd)
         # Neighbours are judged at 1 MHz alone, so they get a short sweep around it.
@@ -317,12 +378,24 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
             control += sequence_alters(i_phasor, q_phasor)
             control.append(f"ac {sweep}")
             control.append(f"wrdata ac_{amp}_{phase}_{label}.txt v(outp)-v(outn)")
-    options = OP_OPTIONS
-    netlist = common + stimulus_w + logic_fixed(*calibrated) + options
-    nodesets = operating_point(folder, netlist, "cal_op")
-    deck = folder / "cal_ac.sp"
-    deck.write_text(netlist + nodesets + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    log = ngspice(deck, folder)
+    netlist = common + stimulus_w + logic_fixed(*calibrated)
+    if not start:
+        start = operating_point(folder, netlist + OP_OPTIONS, "cal_op_cold")
+
+    # Each operating point of the .ac deck spends most of its time on the nodesets
+    # with the default solver, and a few tenths of a second with KLU.
+    errors = []
+    for options in (" klu", ""):
+        deck = folder / f"cal_ac{options.replace(' ', '_')}.sp"
+        deck.write_text(netlist + OP_OPTIONS.rstrip("\n") + options + "\n" + start
+                        + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+        try:
+            log = ngspice(deck, folder)
+            break
+        except BenchError as error:
+            errors.append(str(error).splitlines()[0])
+    else:
+        raise BenchError("the .ac deck failed with KLU and with the default solver: " + "; ".join(errors))
     ac_cpu_s = child_cpu_s()
 
     # Wanted tones at rated level, so a clipping output shows in the gain.
@@ -330,8 +403,7 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     for name, phasor in (("i", wanted_i), ("q", wanted_q)):
         for side in ("p", "n"):
             tone_sources.append((f"vs{name}{side}", abs(phasor), side_phase_deg(phasor, side) + 90))
-    for frequency in CHECK_TONES_HZ:
-        run_tone(folder, netlist.replace(options, ""), nodesets, tone_sources, frequency, vdd)
+    run_tones(folder, netlist, nodesets_from(folder / nodes), tone_sources, vdd)
 
     responses = {}
     for amp, phase in codes:
@@ -373,7 +445,10 @@ def main() -> int:
         codes.append((MID_CODE, MID_CODE))
     # The sine amplitude starts at zero, so every operating point of the .ac deck is the quiet one.
     wanted_tone = sources(imbalance_db, imbalance_deg, False, 0.0, TONE_HZ, 0.0)
-    ac = measure_ac(folder, common, wanted_tone, codes, calibrated, (imbalance_db, imbalance_deg))
+    # The search's quiet operating point at mid-code starts the frozen codes by plain Newton.
+    quiet_nodes = folder / "cal_start_nodes.txt"
+    start = nodesets_from(quiet_nodes) if quiet_nodes.is_file() else ""
+    ac = measure_ac(folder, common, wanted_tone, codes, calibrated, (imbalance_db, imbalance_deg), start)
 
     if abs(ac["offset"] - cal["offset"]) > OFFSET_TOLERANCE_V:
         raise BenchError(f"output offset {cal['offset'] * 1e3:.3f} mV in the transient but "

@@ -1,0 +1,148 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import cal  # noqa: E402
+
+SOURCES = [("vsip", 1.0, 90.0), ("vsin", 1.0, 270.0), ("vsqp", 1.06, 3.0), ("vsqn", 1.06, 183.0)]
+
+
+# NODESETS
+def test_nodesets_keep_inner_nodes_only(tmp_path):
+    nodes = tmp_path / "op_nodes.txt"
+    nodes.write_text("\n".join([
+        "xdut.vcm = 6.000000e-01",
+        "xdut.xiqi.xopi.tail = -1.929670e-01",
+        "vdd = 1.2",
+        "vdd#branch = -1.05e-03",
+        "xdut.xbias.xrtop.dt = 0",
+        "a3 = 1.2",
+        "xdut.xiqi.p0b = 0",
+        "sip = 0.6",
+        "not a node line",
+    ]) + "\n")
+    assert cal.nodesets_from(nodes).splitlines() == [
+        ".nodeset v(xdut.vcm)=0.6",
+        ".nodeset v(xdut.xiqi.xopi.tail)=-0.192967",
+    ]
+
+
+def test_nodesets_from_an_empty_print_fail(tmp_path):
+    nodes = tmp_path / "op_nodes.txt"
+    nodes.write_text("vdd = 1.2\nvdd#branch = -1e-3\n")
+    with pytest.raises(cal.BenchError):
+        cal.nodesets_from(nodes)
+
+
+def test_nodesets_from_a_missing_print_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cal.nodesets_from(tmp_path / "op_nodes.txt")
+
+
+# TONE SETTINGS
+def test_tone_tries_known_answer():
+    assert cal.tone_tries(0.5e6) == [("trap", pytest.approx(10e-9)), ("trap", pytest.approx(5e-9)),
+                                     ("gear", pytest.approx(2e-9))]
+    assert cal.tone_tries(1e6)[0] == ("trap", pytest.approx(10e-9))
+    assert cal.tone_tries(2e6)[:2] == [("trap", pytest.approx(5e-9)), ("trap", pytest.approx(2.5e-9))]
+
+
+def test_tone_control_alters_every_source_at_the_tone():
+    lines = cal.tone_control(2e6, 5e-9, SOURCES, 1.2)
+    alters = [line for line in lines if line.startswith("alter")]
+    assert len(alters) == 4
+    assert all(" 2e+06 " in line for line in alters)
+    assert "alter @vsqp[sin] = [ 0.6 0.053 2e+06 0 0 3.000000 ]" in alters
+    assert "tran 5e-09 1.4e-05 0 5e-09" in lines
+    assert lines[0] == 'echo "tone 2000000 begin"' and lines[-1] == 'echo "tone 2000000 end"'
+
+
+# SESSION LOGS
+def session_log(sections: dict) -> str:
+    text = ["Circuit: * rowiqtrim calibration bench"]
+    for frequency, body in sections.items():
+        text += [f"tone {int(frequency)} begin", body, f"tone {int(frequency)} end"]
+    return "\n".join(text) + "\n"
+
+
+def test_clean_session_has_no_failures():
+    log = session_log({0.5e6: "No. of Data Rows : 1001", 1e6: "No. of Data Rows : 1601"})
+    assert cal.tone_failures(log, [0.5e6, 1e6]) == {}
+
+
+def test_failure_is_charged_to_its_own_tone_in_either_position():
+    stop = 'doAnalyses: TRAN:  Timestep too small; time = 1.8e-05, timestep = 2.5e-20: trouble with node "ibias"'
+    first = session_log({0.5e6: stop, 1e6: "No. of Data Rows : 1601"})
+    second = session_log({0.5e6: "No. of Data Rows : 1001", 1e6: stop})
+    assert list(cal.tone_failures(first, [0.5e6, 1e6])) == [0.5e6]
+    assert list(cal.tone_failures(second, [0.5e6, 1e6])) == [1e6]
+
+
+def test_tone_without_its_end_marker_fails():
+    log = session_log({0.5e6: "No. of Data Rows : 1001"}) + "tone 1000000 begin\n"
+    assert list(cal.tone_failures(log, [0.5e6, 1e6])) == [1e6]
+    assert list(cal.tone_failures("", [2e6])) == [2e6]
+
+
+def test_error_line_in_a_section_fails():
+    log = session_log({2e6: "Error: no vectors for wrdata"})
+    assert list(cal.tone_failures(log, [2e6])) == [2e6]
+
+
+# FALLBACK CHAIN
+class FakeNgspice:
+    """Stands in for ngspice: fails the tones listed for each deck name, passes the rest."""
+
+    def __init__(self, failing: dict, status: int = 0):
+        self.failing = failing
+        self.status = status
+        self.decks = []
+
+    def __call__(self, command, cwd, **options):
+        deck = Path(command[-1])
+        self.decks.append(deck.name)
+        text = deck.read_text()
+        sections = {}
+        for frequency in cal.CHECK_TONES_HZ:
+            if f"tone {int(frequency)} begin" in text:
+                broken = frequency in self.failing.get(deck.stem, ())
+                sections[frequency] = "doAnalyses: TRAN:  Timestep too small" if broken else "No. of Data Rows : 9"
+        return subprocess.CompletedProcess(command, self.status, session_log(sections), "")
+
+
+def test_failed_tone_moves_on_alone(tmp_path, monkeypatch):
+    fake = FakeNgspice({"cal_tones_klu_1": (2e6,)})
+    monkeypatch.setattr(cal.subprocess, "run", fake)
+    cal.run_tones(tmp_path, "* net\n", ".nodeset v(x)=0\n", SOURCES, 1.2)
+    assert fake.decks == ["cal_tones_klu_1.sp", "cal_tones_klu_2.sp"]
+    second = (tmp_path / "cal_tones_klu_2.sp").read_text()
+    assert "tone 2000000 begin" in second and "tone 1000000 begin" not in second
+    assert "tran 2.5e-09 1.4e-05 0 2.5e-09" in second
+
+
+def test_klu_failures_go_on_to_the_default_solver(tmp_path, monkeypatch):
+    klu = {f"cal_tones_klu_{attempt}": (1e6,) for attempt in (1, 2, 3)}
+    fake = FakeNgspice(klu)
+    monkeypatch.setattr(cal.subprocess, "run", fake)
+    cal.run_tones(tmp_path, "* net\n", "", SOURCES, 1.2)
+    assert fake.decks[-1] == "cal_tones_sparse_1.sp"
+    assert "method=gear" in (tmp_path / "cal_tones_klu_3.sp").read_text()
+    assert " klu" not in (tmp_path / "cal_tones_sparse_1.sp").read_text()
+
+
+def test_tone_failing_every_setting_fails_the_bench(tmp_path, monkeypatch):
+    every = {f"cal_tones_{solver}_{attempt}": (0.5e6,) for solver in ("klu", "sparse") for attempt in (1, 2, 3)}
+    monkeypatch.setattr(cal.subprocess, "run", FakeNgspice(every))
+    with pytest.raises(cal.BenchError, match="0.5 MHz tone failed with every setting"):
+        cal.run_tones(tmp_path, "* net\n", "", SOURCES, 1.2)
+
+
+def test_crashed_session_fails_every_tone(tmp_path, monkeypatch):
+    monkeypatch.setattr(cal.subprocess, "run", FakeNgspice({}, status=1))
+    with pytest.raises(cal.BenchError, match="exit status 1"):
+        cal.run_tones(tmp_path, "* net\n", "", SOURCES, 1.2)
