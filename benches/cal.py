@@ -299,16 +299,23 @@ def tone_control(frequency: float, step: float, tone_sources: list, vdd: float) 
     return lines
 
 
+def tone_section(log: str, frequency: float) -> str:
+    """The part of a session's log between one tone's markers, or nothing if the tone never ended."""
+    begin = f"tone {int(frequency)} begin"
+    end = f"tone {int(frequency)} end"
+    if begin not in log or end not in log:
+        return ""
+    return log[log.index(begin):log.index(end)]
+
+
 def tone_failures(log: str, frequencies: list) -> dict:
     """The tones of one session that did not finish, with the first line that says why."""
     failures = {}
     for frequency in frequencies:
-        begin = f"tone {int(frequency)} begin"
-        end = f"tone {int(frequency)} end"
-        if begin not in log or end not in log:
+        section = tone_section(log, frequency)
+        if not section:
             failures[frequency] = "the run stopped before this tone ended"
             continue
-        section = log[log.index(begin):log.index(end)]
         found = re.search(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|doAnalyses:|^Error).*$", section)
         if found:
             failures[frequency] = found.group(0).strip()
@@ -349,7 +356,11 @@ def run_tones(folder: Path, netlist: str, nodesets: str, tone_sources: list, vdd
             for frequency, reason in failed.items():
                 method, step = tone_tries(frequency)[attempt]
                 failures[frequency].append(f"{solver} {method} {step * 1e9:g} ns: {reason}")
+            # A solver whose operating point fails for every tone fails the same way at any step.
+            started = any("Initial Transient Solution" in tone_section(log, frequency) for frequency in pending)
             pending = [frequency for frequency in pending if frequency in failed]
+            if pending and not started:
+                break
     if pending:
         raise BenchError("; ".join(f"the {frequency / 1e6:g} MHz tone failed with every setting: "
                                    + ", ".join(failures[frequency]) for frequency in pending))

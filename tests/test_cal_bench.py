@@ -95,12 +95,18 @@ def test_error_line_in_a_section_fails():
 
 
 # FALLBACK CHAIN
+TRAN_START = "Initial Transient Solution\n"
+TRAN_STOP = TRAN_START + "doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 2.5e-20"
+OP_STOP = "doAnalyses: iteration limit reached\ntran simulation(s) aborted"
+
+
 class FakeNgspice:
     """Stands in for ngspice: fails the tones listed for each deck name, passes the rest."""
 
-    def __init__(self, failing: dict, status: int = 0):
+    def __init__(self, failing: dict, status: int = 0, stop: str = TRAN_STOP):
         self.failing = failing
         self.status = status
+        self.stop = stop
         self.decks = []
 
     def __call__(self, command, cwd, **options):
@@ -111,7 +117,7 @@ class FakeNgspice:
         for frequency in cal.CHECK_TONES_HZ:
             if f"tone {int(frequency)} begin" in text:
                 broken = frequency in self.failing.get(deck.stem, ())
-                sections[frequency] = "doAnalyses: TRAN:  Timestep too small" if broken else "No. of Data Rows : 9"
+                sections[frequency] = self.stop if broken else TRAN_START + "No. of Data Rows : 9"
         return subprocess.CompletedProcess(command, self.status, session_log(sections), "")
 
 
@@ -133,6 +139,14 @@ def test_klu_failures_go_on_to_the_default_solver(tmp_path, monkeypatch):
     assert fake.decks[-1] == "cal_tones_sparse_1.sp"
     assert "method=gear" in (tmp_path / "cal_tones_klu_3.sp").read_text()
     assert " klu" not in (tmp_path / "cal_tones_sparse_1.sp").read_text()
+
+
+def test_failed_operating_point_skips_the_other_klu_steps(tmp_path, monkeypatch):
+    klu = {f"cal_tones_klu_{attempt}": cal.CHECK_TONES_HZ for attempt in (1, 2, 3)}
+    fake = FakeNgspice(klu, stop=OP_STOP)
+    monkeypatch.setattr(cal.subprocess, "run", fake)
+    cal.run_tones(tmp_path, "* net\n", "", SOURCES, 1.2)
+    assert fake.decks == ["cal_tones_klu_1.sp", "cal_tones_sparse_1.sp"]
 
 
 def test_tone_failing_every_setting_fails_the_bench(tmp_path, monkeypatch):
