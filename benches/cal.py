@@ -24,7 +24,7 @@ NEIGHBOUR_SWEEP = "lin 3 0.95e6 1.05e6"
 CHECK_TONES_HZ = (0.5e6, 1e6, 2e6)
 TONE_SETTLE_S = 12e-6         # the filter's slowest mode is near 2 us
 TONE_PERIODS = 4
-TONE_STEP_S = 10e-9           # first try; also no longer than 1/100 of the period
+TONE_STEP_S = 10e-9           # 0.5 MHz at 1/100 of its period stopped at slow_cold
 GEAR_STEP_S = 2e-9
 OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
@@ -280,6 +280,7 @@ def operating_point(folder: Path, netlist: str, name: str) -> str:
 def tone_tries(frequency: float) -> list:
     """Integration method and step limit for one tone, in the order they are tried.
 
+    The first limit is TONE_STEP_S or 1/100 of the period, whichever is shorter.
     Every try at one index has the same method, so the tones of a session share it."""
     step = min(TONE_STEP_S, 1 / frequency / 100)
     return [("trap", step), ("trap", step / 2), ("gear", GEAR_STEP_S)]

@@ -1,7 +1,9 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -160,3 +162,65 @@ def test_crashed_session_fails_every_tone(tmp_path, monkeypatch):
     monkeypatch.setattr(cal.subprocess, "run", FakeNgspice({}, status=1))
     with pytest.raises(cal.BenchError, match="exit status 1"):
         cal.run_tones(tmp_path, "* net\n", "", SOURCES, 1.2)
+
+
+# .AC SESSION
+def fake_ac_run(failing: tuple):
+    """Stands in for the bench's ngspice call on the .ac deck: writes what the deck asks for."""
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck.name)
+        if deck.name in failing:
+            raise cal.BenchError(f"ngspice failed on {deck.name}")
+        text = deck.read_text()
+        (folder / "cal_op_nodes.txt").write_text("xdut.vcm = 0.6\n")
+        for name in re.findall(r"wrdata (ac_\S+\.txt)", text):
+            rows = ["frequency v v"] + [f"{f:.6e} 4.0 0.0" for f in (0.95e6, 1e6, 1.05e6)]
+            (folder / name).write_text("\n".join(rows) + "\n")
+        return "offset = 0.00125\n"
+    return run, decks
+
+
+def fake_tones(gain: float):
+    def run(folder, netlist, nodesets, tone_sources, vdd):
+        assert nodesets == ".nodeset v(xdut.vcm)=0.6\n"
+        for frequency in cal.CHECK_TONES_HZ:
+            stop = cal.TONE_SETTLE_S + cal.TONE_PERIODS / frequency
+            times = np.linspace(0, stop, 4000)
+            signal = gain * cal.INPUT_PEAK * np.sin(2 * np.pi * frequency * times)
+            rows = ["time v"] + [f"{t:.9e} {v:.9e}" for t, v in zip(times, signal)]
+            (folder / f"tone_{int(frequency)}.txt").write_text("\n".join(rows) + "\n")
+    return run
+
+
+def measure(tmp_path, monkeypatch, failing):
+    run, decks = fake_ac_run(failing)
+    monkeypatch.setattr(cal, "ngspice", run)
+    monkeypatch.setattr(cal, "run_tones", fake_tones(2.0))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codes = [(25, 6), (16, 16)]
+    result = cal.measure_ac(tmp_path, "* net\n", "", codes, (25, 6), (0.5, 3.0), ".nodeset v(x)=0.5\n")
+    return result, decks
+
+
+def test_ac_runs_once_with_klu(tmp_path, monkeypatch):
+    result, decks = measure(tmp_path, monkeypatch, ())
+    assert decks == ["cal_ac_klu.sp"]
+    deck = (tmp_path / "cal_ac_klu.sp").read_text()
+    assert "klu" in deck and ".nodeset v(x)=0.5" in deck
+    assert result["offset"] == pytest.approx(1.25e-3)
+    for gain in result["tones"].values():
+        assert gain == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+def test_ac_falls_back_to_the_default_solver(tmp_path, monkeypatch):
+    result, decks = measure(tmp_path, monkeypatch, ("cal_ac_klu.sp",))
+    assert decks == ["cal_ac_klu.sp", "cal_ac.sp"]
+    assert "klu" not in (tmp_path / "cal_ac.sp").read_text()
+    assert set(result["responses"]) == {(25, 6), (16, 16)}
+
+
+def test_ac_failing_with_both_solvers_fails_the_bench(tmp_path, monkeypatch):
+    with pytest.raises(cal.BenchError, match="KLU and with the default solver"):
+        measure(tmp_path, monkeypatch, ("cal_ac_klu.sp", "cal_ac.sp"))
