@@ -22,8 +22,9 @@ BAND = (0.5e6, 2e6)
 BAND_SWEEP = "lin 31 0.5e6 2e6"         # 50 kHz steps, 1 MHz on the grid
 NEIGHBOUR_SWEEP = "lin 3 0.95e6 1.05e6"
 CHECK_TONES_HZ = (0.5e6, 1e6, 2e6)
-TONE_SETTLE_S = 12e-6         # the filter's slowest mode is near 2 us
+TONE_SETTLE_S = 6e-6          # the filter's slowest mode is near 2 us
 TONE_PERIODS = 4
+TONE_DRIFT_ORDER = 2          # the filter's settling offset, fitted out of the tone
 TONE_STEP_S = 10e-9           # 0.5 MHz at 1/100 of its period stopped at slow_cold
 GEAR_STEP_S = 2e-9
 OFFSET_TOLERANCE_V = 1e-3
@@ -425,7 +426,7 @@ def measure_ac(folder: Path, common: str, stimulus_w: str, codes: list, calibrat
     tones = {}
     for frequency in CHECK_TONES_HZ:
         time_axis, (signal,) = irr.read_tran(folder / f"tone_{int(frequency)}.txt")
-        amplitude = irr.tone_amplitude(time_axis, signal, frequency, TONE_SETTLE_S, TONE_PERIODS)
+        amplitude = irr.tone_amplitude(time_axis, signal, frequency, TONE_SETTLE_S, TONE_PERIODS, TONE_DRIFT_ORDER)
         tones[frequency] = 20 * math.log10(amplitude / INPUT_PEAK)
     return {"offset": value(log, "offset"), "responses": responses, "tones": tones, "ac_cpu_s": ac_cpu_s}
 

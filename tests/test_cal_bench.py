@@ -60,7 +60,8 @@ def test_tone_control_alters_every_source_at_the_tone():
     assert len(alters) == 4
     assert all(" 2e+06 " in line for line in alters)
     assert "alter @vsqp[sin] = [ 0.6 0.053 2e+06 0 0 3.000000 ]" in alters
-    assert "tran 5e-09 1.4e-05 0 5e-09" in lines
+    stop = cal.TONE_SETTLE_S + 4 * 0.5e-6
+    assert f"tran 5e-09 {stop:.6g} 0 5e-09" in lines
     assert lines[0] == 'echo "tone 2000000 begin"' and lines[-1] == 'echo "tone 2000000 end"'
 
 
@@ -130,7 +131,8 @@ def test_failed_tone_moves_on_alone(tmp_path, monkeypatch):
     assert fake.decks == ["cal_tones_klu_1.sp", "cal_tones_klu_2.sp"]
     second = (tmp_path / "cal_tones_klu_2.sp").read_text()
     assert "tone 2000000 begin" in second and "tone 1000000 begin" not in second
-    assert "tran 2.5e-09 1.4e-05 0 2.5e-09" in second
+    stop = cal.TONE_SETTLE_S + 4 * 0.5e-6
+    assert f"tran 2.5e-09 {stop:.6g} 0 2.5e-09" in second
 
 
 def test_klu_failures_go_on_to_the_default_solver(tmp_path, monkeypatch):

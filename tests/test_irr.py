@@ -84,6 +84,29 @@ def test_tone_amplitude_known_answer():
     assert irr.tone_amplitude(time, signal, 1e6, 4e-6, 4) == pytest.approx(0.2, rel=1e-3)
 
 
+def test_tone_amplitude_with_drift_keeps_the_known_answer():
+    time = np.linspace(0, 10e-6, 4001)
+    signal = 0.6 + 0.2 * np.sin(2 * math.pi * 1e6 * time + 0.7) + 0.01 * np.sin(2 * math.pi * 3e6 * time)
+    for order in (1, 2):
+        assert irr.tone_amplitude(time, signal, 1e6, 4e-6, 4, order) == pytest.approx(0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_keeps_a_settling_offset_out_of_the_tone(sign):
+    time = np.linspace(0, 10e-6, 4001)
+    signal = 0.6 + sign * (0.2 * np.sin(2 * math.pi * 1e6 * time + 0.7) + 0.05 * np.exp(-time / 2e-6))
+    plain = irr.tone_amplitude(time, signal, 1e6, 4e-6, 4)
+    fitted = irr.tone_amplitude(time, signal, 1e6, 4e-6, 4, 2)
+    assert abs(plain / 0.2 - 1) > 1e-3
+    assert fitted == pytest.approx(0.2, rel=2e-4)
+
+
+def test_unknown_drift_order_fails():
+    time = np.linspace(0, 10e-6, 4001)
+    with pytest.raises(irr.MeasurementError):
+        irr.tone_amplitude(time, np.sin(2 * math.pi * 1e6 * time), 1e6, 4e-6, 4, 3)
+
+
 # FILES
 def test_read_ac_round_trip(tmp_path):
     freq = np.logspace(5, 7, 21)

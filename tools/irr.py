@@ -132,15 +132,22 @@ def gain_error_db(wanted: Response, target_db: float, low: float, high: float,
 
 
 def tone_amplitude(time: np.ndarray, signal: np.ndarray, frequency: float,
-                   start: float, periods: int) -> float:
-    """Peak amplitude of the tone at a known frequency, by least squares over whole periods."""
+                   start: float, periods: int, drift_order: int = 0) -> float:
+    """Peak amplitude of the tone at a known frequency, by least squares over whole periods.
+
+    drift_order adds powers of time up to that order to the constant term, so
+    that an offset still settling in the window does not leak into the tone."""
     stop = start + periods / frequency
     if periods < 1 or time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise MeasurementError(f"the waveform does not cover {periods} periods from {start:g} s")
+    if drift_order not in (0, 1, 2):
+        raise MeasurementError(f"drift order {drift_order} is not 0, 1 or 2")
     grid = np.linspace(start, stop, 64 * periods, endpoint=False)
     samples = np.interp(grid, time, signal)
     omega = 2 * math.pi * frequency
-    basis = np.column_stack([np.cos(omega * grid), np.sin(omega * grid), np.ones_like(grid)])
+    position = (grid - start) / (stop - start) - 0.5
+    basis = np.column_stack([np.cos(omega * grid), np.sin(omega * grid)]
+                            + [position ** power for power in range(drift_order + 1)])
     coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return float(math.hypot(coefficients[0], coefficients[1]))
 
