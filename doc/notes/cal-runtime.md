@@ -34,7 +34,7 @@ We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 d
 - **The extracted DAC.** At tt with +3 deg and +0.5 dB, with chgtol and both blocks of the core extracted, the transient took 1126 s for 30 steps, with five to ten simulations on the machine, against 675 s for 32 steps in the CI run (op-amp extracted, no chgtol, eight simulations).
 - **The first operating point.** The transient now starts from nodesets of the quiet channel (doc/notes/iqi-operating-point.md); that operating point runs once, before the transient, in place of the stepping at its first point.
 
-- **KLU.** The calibration transient uses ngspice's KLU solver (`.options klu`). KLU refuses a nodeset on a node that only a voltage source and a kit resistor touch, so the four mixer source nodes get none; their sources hold them anyway. In a first clean-clone CI run KLU also served the operating points, the .ac decks and the tone runs. Every one of the 17 calibration transients (three corners, four imbalances, five mismatch seeds at tt) then ended at the same codes after the same number of steps as in the CI run of 743f2cc, and every calibration that finished gave the same figures to the printed digit. But at slow_cold the operating point at the frozen codes of -3 deg and -0.5 dB failed (gmin and source stepping failed, then the transient fallback stopped on 'timestep too small'), and so did the model bench's and the 200-seed bench's quiet operating point of the chain. Both converge with the default solver. KLU therefore serves the transient alone. Rerun from one tt folder, the .ac deck took 13.7 s with KLU against 26.2 s and a 1 MHz tone 26.6 s against 32.6 s, with the same results within 1e-8, so the operating points, .ac and tones give up about 20 s a bench. Device evaluation is about 80% of the transient's time, so KLU can shorten only the rest of it. No like-for-like run of a whole transient without KLU was made.
+- **KLU.** The calibration transient uses ngspice's KLU solver (`.options klu`). KLU refuses a nodeset on a node that only a voltage source and a kit resistor touch, so the four mixer source nodes get none; their sources hold them anyway. In a first clean-clone CI run KLU also served the operating points, the .ac decks and the tone runs. Every one of the 17 calibration transients (three corners, four imbalances, five mismatch seeds at tt) then ended at the same codes after the same number of steps as in the CI run of 743f2cc, and every calibration that finished gave the same figures to the printed digit. But at slow_cold the operating point at the frozen codes of -3 deg and -0.5 dB failed (gmin and source stepping failed, then the transient fallback stopped on 'timestep too small'), and so did the model bench's and the 200-seed bench's quiet operating point of the chain. Both converge with the default solver. KLU therefore serves the transient alone. Rerun from one tt folder, the .ac deck took 13.7 s with KLU against 26.2 s and a 1 MHz tone 26.6 s against 32.6 s, with the same results within 1e-8, so the operating points, .ac and tones give up about 20 s a bench. Device evaluation is about 80% of the transient's time, so KLU can shorten only the rest of it. No like-for-like run of a whole transient without KLU was made. The .ac deck and the tones have since gone back to KLU, with the default solver behind it (below).
 
 ## The .ac deck and the tones
 
@@ -42,30 +42,35 @@ After the search the bench runs two ngspice sessions at the frozen codes. The fi
 
 Each tone starts with trap at a step limit of 10 ns or 1/100 of its period, whichever is shorter (10, 10 and 5 ns). A tone that stops goes on alone to half that step, then to gear at 2 ns. If a tone fails all three, the chain is repeated with the default solver, and a KLU session in which no tone gets past its operating point goes to the default solver at once. A tone that fails every setting fails the bench. The session's log is split per tone at echo markers, so a failure is charged to its own tone.
 
-We measured both sessions by calling `measure_ac` from a script outside the bench on folders with the kit header and netlist that `signoff sim` writes for each corner, at +3 deg and +0.5 dB and the codes (25, 6) at tt and fast_hot and (26, 6) at slow_cold. The quiet operating point was run first, as in the search, and is not counted. Before and after were run with two or three of these runs at once and five to six other ngspice runs on the 8 cores (load average 6 to 8).
+Each tone settles for 6 us before its four measured periods, against 12 us before. The filter starts with an offset that decays with a time constant near 2 us (doc/notes/ppf-settling.md), and at 6 us it would still leak into the tone, so the fit takes a constant, a linear and a quadratic term in time besides the tone (`tone_amplitude` with `drift_order=2`).
 
 - **Operating points.** With the default solver every operating point of the .ac deck (21 of them: the calibrated one and one per code pair and sequence) took 2.5 to 3 s for about 13 Newton iterations. Nearly all of that is in loading the nodesets, because ngspice looks up the whole node list for each of the 657 nodesets at every iteration while they are held. With KLU the same operating point takes 0.5 s. The separate operating point at the frozen codes needed source stepping (2700 to 4400 iterations, 22 to 42 s); from the quiet nodesets it converges by plain Newton inside the .ac session.
-- **Tones.** With KLU every tone took the same time points as with the default solver, to within 1%, and 15 to 30% less CPU for each Newton iteration. One session loads the kit once instead of three times. At slow_cold the 0.5 MHz tone at 20 ns stopped on 'timestep too small' at 18.4 us after 50 s, and the 10 ns try finished; where 20 ns finishes, 10 ns takes 25 to 60% more iterations. The step change raises the 0.5 MHz gain by 0.0023 dB, because the fit interpolates linearly between time points and reads about 0.002 dB low at 20 ns.
+- **Solver.** With KLU every tone took the same time points as with the default solver, to within 1%, and 15 to 30% less CPU for each Newton iteration. One session loads the kit once instead of three times.
+- **0.5 MHz step.** At slow_cold the 0.5 MHz tone at 20 ns stopped on 'timestep too small' at 18.4 us after 50 s, and the 10 ns try finished. Where 20 ns finishes, 10 ns takes 25 to 60% more iterations. The shorter step raises the 0.5 MHz gain by 0.0023 dB, because the fit interpolates linearly between time points and reads about 0.002 dB low at 20 ns.
+- **Settling.** Refitted on the waveforms from before the change, a plain fit moves the gains by the figures below when the window starts earlier. With the drift terms, 6 us moves them by 0.0022 dB at most (slow_cold, 2 MHz).
 
-| Corner | .ac and operating point CPU, before / after | Tone CPU, before / after | Tone gains 0.5, 1, 2 MHz, before | After |
-| --- | --- | --- | --- | --- |
-| tt | 83.1 / 18.0 s | 200.2 / 166.9 s | 12.4099, 11.9985, 12.0250 dB | 12.4122, 11.9985, 12.0250 dB |
-| slow_cold | 103.3 / 19.2 s | 244.6 / 143.4 s | 12.4271, 12.1482, 12.1404 dB | 12.4271, 12.1482, 12.1404 dB |
-| fast_hot | 73.0 / 12.4 s | 198.6 / 140.2 s | 12.3495, 11.7838, 11.7757 dB | 12.3518, 11.7838, 11.7757 dB |
-
-Every .ac figure (`irr_1mhz_db`, `irr_band_db`, `neighbour_gap_db`, `gain_error_ac_db`, `irr_uncal_1mhz_db`, `irr_uncal_band_db`) is the same to four decimals at each corner, and the .ac offset stays below 0.01 uV.
-
-The operating point and .ac now meet their 40 s. The tones do not: they need 5100 to 6300 Newton iterations at 0.5 and 1 MHz and 9300 to 10000 at 2 MHz, at 5 to 8 ms each on this machine. Most of those are spent in the 12 us settling time, at a step limit set by the limiter edges. Three further cuts were measured and not adopted:
-
-- A 10 ns limit at 2 MHz finished at tt with 6119 iterations instead of 9608, but read 0.008 dB low for the same interpolation reason.
-- `vntol=1e-5 abstol=1e-10` saved 4.5% of the iterations of the 1 MHz tone.
-- A shorter settling time moves the gain as below (fits of the runs before this change, window of four periods started earlier). At 10 us the bench would save about an eighth of the tone time, and the gain would move by up to 0.0045 dB at slow_cold.
-
-| Corner | Tone | Settled 8 us | Settled 10 us |
+| Corner | Plain fit from 8 us | Plain fit from 10 us | Fit with drift from 6 us |
 | --- | --- | --- | --- |
-| tt | 0.5, 1, 2 MHz | +0.0025, -0.0065, -0.0088 dB | +0.0007, -0.0016, -0.0022 dB |
-| slow_cold | 0.5, 1, 2 MHz | +0.0010, -0.0157, -0.0145 dB | +0.0003, -0.0045, -0.0042 dB |
-| fast_hot | 0.5, 1, 2 MHz | +0.0017, -0.0017, -0.0039 dB | +0.0004, -0.0004, -0.0008 dB |
+| tt | +0.0025, -0.0065, -0.0088 dB | +0.0007, -0.0016, -0.0022 dB | +0.0009, -0.0007, +0.0006 dB |
+| slow_cold | +0.0010, -0.0157, -0.0145 dB | +0.0003, -0.0045, -0.0042 dB | -0.0004, +0.0008, +0.0022 dB |
+| fast_hot | +0.0017, -0.0017, -0.0039 dB | +0.0004, -0.0004, -0.0008 dB | +0.0014, -0.0006, -0.0001 dB |
+
+The figures are for 0.5, 1 and 2 MHz, against the plain fit from 12 us.
+
+We measured both sessions by calling `measure_ac` from a script outside the bench on folders with the kit header and netlist that `signoff sim` writes for each corner, at +3 deg and +0.5 dB and the codes (25, 6) at tt and fast_hot and (26, 6) at slow_cold. The quiet operating point was run first, as in the search, and is not counted. Two or three of these runs were made at once, with four to six other ngspice runs on the 8 cores (load average 4 to 8.5). The Newton iterations of the tones do not depend on the load, and they fell from 20500 to 13800 at tt, from 25100 to 12400 at slow_cold (with the failed 20 ns try) and from 19600 to 14100 at fast_hot.
+
+| Corner | Operating point and .ac CPU, before / after | Tone CPU, before / after | Tone gains 0.5, 1, 2 MHz, before | After |
+| --- | --- | --- | --- | --- |
+| tt | 83.1 / 13.8 s | 200.2 / 86.2 s | 12.4099, 11.9985, 12.0250 dB | 12.4131, 11.9978, 12.0256 dB |
+| slow_cold | 103.4 / 17.1 s | 244.6 / 78.2 s | 12.4271, 12.1482, 12.1404 dB | 12.4267, 12.1490, 12.1426 dB |
+| fast_hot | 73.1 / 13.3 s | 198.6 / 88.7 s | 12.3495, 11.7838, 11.7757 dB | 12.3531, 11.7832, 11.7756 dB |
+
+Every .ac figure (`irr_1mhz_db`, `irr_band_db`, `neighbour_gap_db`, `gain_error_ac_db`, `irr_uncal_1mhz_db`, `irr_uncal_band_db`) is the same to five decimals at each corner, and the .ac offset stays below 0.01 uV. `gain_error_tone_db` moves with the 0.5 MHz gain, by up to 0.0037 dB.
+
+The operating point and .ac now meet their 40 s. The tones, at 78 to 89 s, do not meet theirs. They need 3900 to 4600 Newton iterations at 0.5 MHz, 3200 to 3800 at 1 MHz and 5300 to 5700 at 2 MHz, at about 6 ms each on this machine, with the step limit set by the limiter edges. Two further cuts were measured and not adopted:
+
+- A 10 ns limit at 2 MHz finished at tt with 6119 iterations instead of 9608 (12 us settling), but read 0.008 dB low, for the same interpolation reason as at 0.5 MHz.
+- `vntol=1e-5 abstol=1e-10` saved 4.5% of the iterations of the 1 MHz tone.
 
 ## Figures
 
