@@ -65,6 +65,8 @@ We measured both sessions by calling `measure_ac` from a script outside the benc
 | slow_cold | 103.4 / 17.1 s | 244.6 / 78.2 s | 12.4271, 12.1482, 12.1404 dB | 12.4267, 12.1490, 12.1426 dB |
 | fast_hot | 73.1 / 13.3 s | 198.6 / 88.7 s | 12.3495, 11.7838, 11.7757 dB | 12.3531, 11.7832, 11.7756 dB |
 
+Whole runs of the bench at tt (+3 deg, +0.5 dB, `signoff sim ... cal --corner tt --samples 0`, load average 8 to 9) reached the same codes after 30 steps before and after the change. They printed `ac_cpu_s` of 71.3 s and 16.1 s, and spent 158.0 s and 93.9 s on the tones, with 1265.7 s and 1220.5 s of transient. The offset check between the transient and the .ac deck passed in both.
+
 Every .ac figure (`irr_1mhz_db`, `irr_band_db`, `neighbour_gap_db`, `gain_error_ac_db`, `irr_uncal_1mhz_db`, `irr_uncal_band_db`) agrees within 0.00001 dB at each corner, and the .ac offset stays below 0.01 uV. `gain_error_tone_db` moves with the 0.5 MHz gain, by up to 0.0037 dB.
 
 The operating point and .ac now meet their 40 s. The tones, at 78 to 89 s, do not meet theirs. They need 3900 to 4600 Newton iterations at 0.5 MHz, 3200 to 3800 at 1 MHz and 5300 to 5700 at 2 MHz, at about 6 ms each on this machine, with the step limit set by the limiter edges. Two further cuts were measured and not adopted:
