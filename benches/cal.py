@@ -196,8 +196,9 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     Every compare is written to cal_decisions.csv with det's step, the
     preamplifier's input and output and fell as decided and as read.
 
-    KLU serves the transient only: with it the operating points at frozen
-    codes failed at slow_cold (doc/notes/cal-runtime.md)."""
+    The transient runs at ngspice's default charge tolerance, since holdcmp
+    holds no latched StrongARM through the quiet low half
+    (doc/notes/holdcmp-strongarm-reset.md)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     deck = folder / "cal_tran.sp"
     deck.write_text(common + stimulus + logic_tran(library) + nodesets + f"""
