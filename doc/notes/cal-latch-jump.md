@@ -17,3 +17,7 @@ Fix: the calibration transient runs with `chgtol=1e-16`. The same case then ende
 The transient stopped before its first point: "Transient op failed, timestep too small", with NaN on every node. ngspice takes each sine source at its value at time zero, so the four imbalances start from slightly different input voltages, and at slow_cold the first operating point of the channel needs ngspice's transient fallback (doc/notes/iqi-operating-point.md). Here the fallback failed too.
 
 Fix: the bench first solves the quiet channel (tone amplitude zero, codes frozen at mid-code, which reset sets) and starts the calibration transient from nodesets of that solution, without nodesets on the code pins and switch drivers. The transient's first point then converges by plain Newton at every corner. The operating point of the quiet channel is the same for all four imbalances at a corner.
+
+## Since then
+
+The StrongARM now resets 15 to 20 ns after each decision, with the output latch holding fell, and the calibration transient runs at the default charge tolerance again (doc/notes/holdcmp-strongarm-reset.md).
