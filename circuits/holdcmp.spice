@@ -15,7 +15,8 @@ XCNB nb vss cap_cmim w=10u l=10u ; keeps the comparator kick off the preamplifie
 * falling edge, set by RDL and CDL. The StrongARM clock sclk is NOR(ck, sfb): the comparator
 * evaluates at the falling edge and resets 15 to 20 ns later, set by RSF and CSF, once the
 * output latch holds its decision. A StrongARM left latched through the quiet low half
-* jumped to its other state in the transient at the default charge tolerance.
+* jumped to its other state in the transient at the default charge tolerance, and a slow
+* reset edge stopped the transient there.
 XICK1N clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum inverter
 XICK1P clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XICK2N ck clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -36,8 +37,12 @@ XITRK2N trk trkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 XITRK2P trk trkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRSF ck sf vss rppd w=0.5u l=105.75u b=0 ; half of RDL, with a quarter of CDL
 XCSF sf vss cap_cmim w=12.9u l=12.9u
-XISFN sfb sf vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; L 1u limits crowbar current on the slow edge
-XISFP sfb sf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XISF1N sfs sf vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; L 1u limits crowbar current on the slow edge
+XISF1P sfs sf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XISF2N sfd sfs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; two minimum inverters give sclk a sharp falling edge
+XISF2P sfd sfs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XISF3N sfb sfd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XISF3P sfb sfd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSCKN1 sclk ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSCKN2 sclk sfb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSCKP1 nsck_mid ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the inverter PMOS for the series pair
@@ -148,4 +153,6 @@ XCW36 oc vss cparasitic c=2f
 XCW37 tail vss cparasitic c=3f
 XCW38 sf vss cparasitic c=2f
 XCW39 sfb vss cparasitic c=2f
+XCW40 sfs vss cparasitic c=2f
+XCW41 sfd vss cparasitic c=1f
 .ends holdcmp
