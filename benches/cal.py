@@ -201,8 +201,8 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     The transient runs at ngspice's default charge tolerance, since holdcmp
     holds no latched StrongARM through the quiet low half
     (doc/notes/holdcmp-strongarm-reset.md).  PSP through OSDI sometimes stops
-    on 'timestep too small'; that run is repeated once at chgtol=1e-16, which
-    the seventeen calibrations of CI showed to take the same decisions."""
+    on 'timestep too small' at the StrongARM's reset; that run is repeated
+    once at chgtol=1e-16 (doc/notes/cal-runtime.md)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     control = f"""
 .control

@@ -427,3 +427,81 @@ which stays on the pending list.
        on copies with a flipped split sign, a doubled bit step, swapped
        sequences, no half-LSB in the quantiser, one filter pole removed or
        the noise subtracted, the matching tests failed
+
+Fifth review
+------------
+
+The landing of the repaired model was read again with its calibration
+transient rerun from the deck that CI wrote, one setting at a time, and a
+reviewer worked the changed plan for run time and drawn blocks through with the
+specification beside it. The rows below are those of run time and
+repeatability. R5-3 and R5-4 were cases held out and found sound; R5-8 and R5-9
+belong to the drawn blocks and the output noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R5-1
+     - CI took 62 to 75 minutes and 420 to 490 CPU-minutes on eight cores, so
+       on a two-core machine it needs more than three hours against its 120
+       minutes. Half of each calibration transient is ``chgtol=1e-16``, which
+       a latch jump in holdcmp had called for.
+     - blocking (two cores)
+     - the StrongARM resets once the output latch holds its decision, so the
+       transient runs at the default charge tolerance; the .ac, the tones and
+       the model's block simulations cut
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone;
+       doc/notes/cal-runtime.md
+     - @CI2@
+   * - R5-2
+     - The model's run-to-run change comes from d_cosim comparing each output
+       with storage it never initialised, so an output's first change can go
+       undriven in one run and not in another.
+     - serious
+     - every ngspice run with d_cosim, the model's and the calibration
+       bench's, runs with glibc's ``MALLOC_PERTURB_`` at one fixed value
+     - the fast_hot mc deck rerun plain, with ``setarch -R``, with two fill
+       values and from two folders (doc/notes/model-repeatability.md)
+     - plain and ``setarch -R`` runs gave the bench's 400 lines; every run
+       with a fill gave one line different from them (chip 120, same codes in
+       29 steps instead of 27) and the same lines as each other, from two
+       folders too. Every ngspice run of the calibration bench takes the same
+       fill
+   * - R5-5
+     - A calibration bench cannot meet 450 s of CPU with its transient alone
+       at 429 s, because the operating points and .ac took 40 to 90 s and the
+       three tone runs 86 to 200 s.
+     - blocking (budget)
+     - the .ac session starts from the search's quiet operating point with
+       KLU, the three tones run in one KLU session with 6 us of settling and a
+       drift fit
+     - ``cal.ac_cpu_s`` and ``cal.cpu_s`` in the two-core CI run
+     - @R55@
+   * - R5-6
+     - The measured parts take 197 CPU-minutes and the rest 30, 114 minutes on
+       two cores, and the filter fault's three mc corners add a tail of about
+       17 minutes.
+     - blocking (two cores)
+     - mc's block simulations cut (samples in one run, KLU in the chain .ac,
+       the quiet operating point without gmin stepping, holdcmp's threshold
+       alone, noise from nodesets)
+     - the two-core CI run; doc/notes/model-runtime.md
+     - @R56@
+   * - R5-7
+     - At slow_cold, -0.5 dB and -3 deg, the default charge tolerance ended
+       at the same codes two steps earlier, so a decision changed with the
+       tolerance alone.
+     - serious
+     - every compare written to cal_decisions.csv; the changed decision
+       traced to a latch jump and holdcmp mended
+       (doc/notes/holdcmp-strongarm-reset.md)
+     - the seventeen calibrations of CI run at both tolerances, compared
+       compare by compare (``tools/decisions.py``)
+     - @R57@

@@ -2,6 +2,29 @@
 
 The bench prints `cpu_s` (all of its ngspice runs), `tran_cpu_s` (the calibration transient) and `ac_cpu_s` (the operating point and the .ac runs); the tone runs take the rest. Each ngspice run uses one thread.
 
+## The charge tolerance
+
+CI must finish within 120 minutes on a machine with two cores, and twenty calibration transients are most of it. We reran the transient of the tt calibration at +3 deg and +0.5 dB from the deck of the clean-clone CI run of ddc32f9, one setting changed at a time, one thread each, all on one loaded machine. The rows compare with each other, not with CI.
+
+| Setting | Accepted points | Rejected | CPU | Codes, done at |
+|---|---|---|---|---|
+| as in that bench (trap, reltol 1e-3, chgtol 1e-16, step limit 20 ns) | 43723 | 14208 | 885 s | (25, 6), 272 us |
+| step limit 40 ns | 40872 | 16224 | 875 s | (25, 6), 272 us |
+| step limit 50 ns | 40798 | 16490 | 900 s | (25, 6), 272 us |
+| chgtol 1e-15 | 31510 | 9044 | 609 s | (25, 6), 272 us |
+| chgtol 1e-14, ngspice's default | 22621 | 4774 | 429 s | (25, 6), 272 us |
+| default chgtol again, on a lighter load | 22621 | 4774 | 424 s | (25, 6), 272 us |
+| default chgtol, step limit 40 ns | 18400 | 5732 | 414 s | (25, 6), 288 us, two steps more |
+| default chgtol, step limit 80 ns | 2263 | 922 | 55 s | stopped at 35 us, unfinished |
+| gear, default chgtol | 15715 | 4677 | 344 s | (25, 15), a wrong calibration |
+| holdcmp resetting after each decision, default chgtol | 23541 | 5154 | 698 s, on a machine running 8 to 10 simulations | (25, 6), 272 us |
+
+At the default tolerance the old holdcmp let its latched StrongARM jump state at slow_cold. The StrongARM now resets 15 to 20 ns after each decision, the output latch holding fell (doc/notes/holdcmp-strongarm-reset.md), and the transient runs at the default tolerance. The reset adds about 4% to the time points. gear and a longer step limit each changed a decision and stay out.
+
+The bench writes every compare of the search to cal_decisions.csv, and `python3 tools/decisions.py FIRST SECOND` names the first compare at which two searches differ. The seventeen calibrations of CI (three corners by four imbalances, and five mismatch seeds at tt at +3 deg and +0.5 dB) were run with the present holdcmp at both tolerances, with the search alone, from the kit headers and netlists that `signoff sim` writes:
+
+@DECISIONS@
+
 ## Where the transient spends its time
 
 We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 dB) with `rusage all` over its first 40 and 62 us, on a machine loaded with five other simulations. The circuit is about 2700 equations: 350 PSP transistors, 228 rppd resistors in the r3_cmc model and 242 wire-load capacitors.
