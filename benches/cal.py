@@ -33,9 +33,9 @@ OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
 OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
-# The search runs at the default charge tolerance; a run that stops on "timestep too small"
-# is run again at the tolerance that the bench used before holdcmp reset its StrongARM.
-TRAN_OPTIONS = (".options method=trap reltol=1e-3 klu", ".options method=trap reltol=1e-3 chgtol=1e-16 klu")
+# At ngspice's default charge tolerance the StrongARM of holdcmp decided wrong at fast_hot with
+# 0.24 to 0.51 V at its input, and some searches stopped at its reset (doc/notes/cal-runtime.md).
+TRAN_OPTIONS = ".options method=trap reltol=1e-3 chgtol=1e-16 klu"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
 
@@ -198,11 +198,7 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     Every compare is written to cal_decisions.csv with det's step, the
     preamplifier's input and output and fell as decided and as read.
 
-    The transient runs at ngspice's default charge tolerance, since holdcmp
-    holds no latched StrongARM through the quiet low half
-    (doc/notes/holdcmp-strongarm-reset.md).  PSP through OSDI sometimes stops
-    on 'timestep too small' at the StrongARM's reset; that run is repeated
-    once at chgtol=1e-16 (doc/notes/cal-runtime.md)."""
+    The transient runs with KLU at chgtol=1e-16 (TRAN_OPTIONS)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     control = f"""
 .control
@@ -235,19 +231,9 @@ end
 .endc
 .end
 """
-    failures = []
-    for tries, options in enumerate(TRAN_OPTIONS, 1):
-        deck = folder / ("cal_tran.sp" if tries == 1 else f"cal_tran_{tries}.sp")
-        deck.write_text(common + stimulus + logic_tran(library) + nodesets + "\n" + options + control)
-        try:
-            log = ngspice(deck, folder)
-            break
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            failures.append(f"{options}: timestep too small")
-    else:
-        raise BenchError("the calibration transient stopped with every setting: " + "; ".join(failures))
+    deck = folder / "cal_tran.sp"
+    deck.write_text(common + stimulus + logic_tran(library) + nodesets + "\n" + TRAN_OPTIONS + control)
+    log = ngspice(deck, folder)
     if value(log, "finished") < 0.5:
         raise BenchError("the calibration did not finish within the step budget")
     done_time = value(log, "done_time")
@@ -263,7 +249,6 @@ end
         "steps": int(round((done_time - RESET_RELEASE_S) / STEP_S)),
         "offset": value(log, "offset"),
         "tran_cpu_s": child_cpu_s(),
-        "tran_tries": tries,
     }
 
 
@@ -501,7 +486,6 @@ def main() -> int:
         "amp_code": cal["amp_code"],
         "phase_code": cal["phase_code"],
         "steps": cal["steps"],
-        "tran_tries": cal["tran_tries"],
         "decisions": cal["decisions"],
         "latch_changes": cal["latch_changes"],
         "closest_step_mv": cal["closest_step_mv"],

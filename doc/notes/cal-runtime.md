@@ -25,6 +25,10 @@ The bench writes every compare of the search to cal_decisions.csv, and `python3 
 
 @DECISIONS@
 
+## The fallback
+
+With the StrongARM reset after each decision, PSP through OSDI stops some searches on 'timestep too small' at the reset, 16 to 18 ns after a falling clock edge, at the default tolerance (doc/notes/holdcmp-strongarm-reset.md). A stopped search is run again from the start at chgtol=1e-16, and the bench prints `tran_tries` = 2. `tran_cpu_s` then holds both runs. @FALLBACKCI@
+
 ## Where the transient spends its time
 
 We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 dB) with `rusage all` over its first 40 and 62 us, on a machine loaded with five other simulations. The circuit is about 2700 equations: 350 PSP transistors, 228 rppd resistors in the r3_cmc model and 242 wire-load capacitors.
@@ -110,3 +114,7 @@ With the model benches (one transistor calibration and one 200-seed model run at
 The clean-clone CI run of commit 743f2cc, with the same benches, took 78 minutes and 561 CPU minutes: calibration benches 948 to 1367 s, model benches 1298 to 1329 s and 200-seed benches 354 to 384 s of CPU each.
 
 The clean-clone CI run of commit d72d653, with KLU in the calibration transient alone, the model's searches stopped at done and the same calibration figures, took 62 minutes and 420 CPU minutes (416.0 user, 3.6 system). Its seventeen calibration benches took 756 to 981 s of CPU each (590 to 796 s of transient, 21 to 25 s a step against 30 to 42 s in the run of the same circuits without KLU above), the three model benches 720 to 805 s and the three 200-seed benches 341 to 345 s. The aim of 600 s a calibration bench is still missed, and the aim of 60 minutes for CI by 2 minutes. By CPU time alone CI fits its 120-minute limit on 4 cores (420 / 120 = 3.5); no run with fewer cores was made.
+
+## Two cores
+
+@TWOCORES@

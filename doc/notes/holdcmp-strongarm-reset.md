@@ -10,7 +10,7 @@ The waveforms of that compare show the latch jump of "Calibration bench: a latch
 
 The output latch is a NOR latch, so it holds fell while the StrongARM is reset (o1 and o2 high, rst and set low). sclk is now NOR(ck, sfb), where sfb is ck delayed by RSF and CSF (half the resistor and a quarter of the capacitor of the track delay), inverted by an inverter with 1 um channels and sharpened by two minimum inverters. The StrongARM evaluates at the falling edge and resets 16 ns (tt) to 19 ns (slow_cold) later, long before the track timing moves, and holds no state through the quiet low half. Its decision takes well under a nanosecond for the preamplifier's output, which is 82 to 90 times the det step.
 
-The first version drove the NOR gate straight from the 1 um inverter, so sclk fell over a few nanoseconds. At slow_cold with -0.5 dB and +3 deg its transient stopped on 'timestep too small' 17.5 ns after the second compare's falling edge, in the middle of that slow reset, at the default charge tolerance and again when rerun alone. The same case at 1e-16 finished. With the two minimum inverters the reset edge is as sharp as the other clock edges, and that case ran past the point.
+The first version drove the NOR gate straight from the 1 um inverter, so sclk fell over a few nanoseconds. At slow_cold with -0.5 dB and +3 deg its transient stopped on 'timestep too small' 17.5 ns after the second compare's falling edge, in the middle of that slow reset, at the default charge tolerance and again when rerun alone. The same case at 1e-16 finished. With the two minimum inverters the reset edge is as sharp as the other clock edges, and that case finished at the default tolerance, taking the same 36 decisions as the slow-edge version at 1e-16. The sharp edge did not end the stops, though. In the first CI runs of the sharpened version the tt calibration at +0.5 dB and +3 deg stopped on 'timestep too small' at 204.016 us and the slow_cold calibration at -0.5 dB and -3 deg at 204.018 us, each 16 to 18 ns after a falling clock edge, again at the StrongARM's reset. The cause inside the device models was not found.
 
 A first attempt reset the StrongARM from rcb, about 120 ns after the falling edge at slow_cold. The jump came 8 ns before that reset, at the start of the same slow edge, and the run took four wrong reads and ended at (13, 18).
 
@@ -26,4 +26,4 @@ A first attempt reset the StrongARM from rcb, about 120 ns after the falling edg
 
 With the reset after the decision (slow edge) both tolerances took the same 34 decisions as the old clocking at 1e-16, step for step. At tt with +0.5 dB and +3 deg it ended at (25, 6) in 30 steps, as every earlier CI run did. The holdcmp_tb rows of the slow-edge version were met on 20 seeds at tt and slow_cold (decision error -0.26 to +0.13 mV), with no wrong or unsettled decision, and seven seeds at fast_hot gave the same; that run was stopped when the edge was sharpened. The seventeen calibrations of CI at both tolerances with the sharpened edge, and the holdcmp rows at the three corners, are in doc/notes/cal-runtime.md and the datasheet.
 
-The bench still runs a transient that stops on 'timestep too small' once more at chgtol=1e-16 (`tran_tries` = 2 in its figures), because PSP through OSDI can stop there on any fast edge.
+The bench therefore runs a transient that stops on 'timestep too small' once more at chgtol=1e-16 (`tran_tries` = 2 in its figures). @FALLBACK@
