@@ -454,12 +454,16 @@ belong to the drawn blocks and the output noise.
        minutes. Half of each calibration transient is ``chgtol=1e-16``, which
        a latch jump in holdcmp had called for.
      - blocking (two cores)
-     - the StrongARM resets once the output latch holds its decision, so the
-       transient runs at the default charge tolerance; the .ac, the tones and
-       the model's block simulations cut
+     - planned: the StrongARM resets once the output latch holds its
+       decision, and the transient runs at the default charge tolerance;
+       the .ac, the tones and the model's block simulations cut
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone;
        doc/notes/cal-runtime.md
-     - @CI2@
+     - not met, pending (ci_two_cores). The reset removed the latch jump, but
+       at the default tolerance searches stopped at the reset and three
+       fast_hot searches took wrong decisions, so the transient stays at
+       1e-16 and its twenty runs alone need about 148 minutes on two cores.
+       A two-core run was stopped after 25 minutes. @CIFIG@
    * - R5-2
      - The model's run-to-run change comes from d_cosim comparing each output
        with storage it never initialised, so an output's first change can go
@@ -472,8 +476,8 @@ belong to the drawn blocks and the output noise.
      - plain and ``setarch -R`` runs gave the bench's 400 lines; every run
        with a fill gave one line different from them (chip 120, same codes in
        29 steps instead of 27) and the same lines as each other, from two
-       folders too. Every ngspice run of the calibration bench takes the same
-       fill
+       folders too. The calibration bench's search, which holds the same
+       d_cosim logic, takes the same fill
    * - R5-5
      - A calibration bench cannot meet 450 s of CPU with its transient alone
        at 429 s, because the operating points and .ac took 40 to 90 s and the
@@ -482,8 +486,12 @@ belong to the drawn blocks and the output noise.
      - the .ac session starts from the search's quiet operating point with
        KLU, the three tones run in one KLU session with 6 us of settling and a
        drift fit
-     - ``cal.ac_cpu_s`` and ``cal.cpu_s`` in the two-core CI run
-     - @R55@
+     - ``cal.ac_cpu_s`` and ``cal.cpu_s``; doc/notes/cal-runtime.md
+     - operating point and .ac 83 to 103 s down to 13 to 17 s, tones 199 to
+       245 s down to 78 to 89 s at the three corners (one loaded machine),
+       every .ac figure within 1e-5 dB and the tone gains within 0.004 dB.
+       The tones miss their 40 s, and the transient at 1e-16 keeps the bench
+       near 1000 s. @R55@
    * - R5-6
      - The measured parts take 197 CPU-minutes and the rest 30, 114 minutes on
        two cores, and the filter fault's three mc corners add a tail of about
@@ -492,8 +500,11 @@ belong to the drawn blocks and the output noise.
      - mc's block simulations cut (samples in one run, KLU in the chain .ac,
        the quiet operating point without gmin stepping, holdcmp's threshold
        alone, noise from nodesets)
-     - the two-core CI run; doc/notes/model-runtime.md
-     - @R56@
+     - ``mc.cpu_s`` and ``model.blocks_cpu_s``; doc/notes/model-runtime.md
+     - model block simulations 285 s down to 130 s; mc 741 to 747 s down to
+       465 to 569 s on a loaded machine, with the same first percentiles and
+       every chip at the same codes. mc misses its 250 s; the 20 detector
+       laws (168 s) are the largest part. @R56@
    * - R5-7
      - At slow_cold, -0.5 dB and -3 deg, the default charge tolerance ended
        at the same codes two steps earlier, so a decision changed with the
@@ -502,6 +513,12 @@ belong to the drawn blocks and the output noise.
      - every compare written to cal_decisions.csv; the changed decision
        traced to a latch jump and holdcmp mended
        (doc/notes/holdcmp-strongarm-reset.md)
-     - the seventeen calibrations of CI run at both tolerances, compared
-       compare by compare (``tools/decisions.py``)
-     - @R57@
+     - a CI run at the default tolerance against the same searches at
+       1e-16, compared compare by compare (``tools/decisions.py``); rows
+       cal_decisions_held and cal_decisions_held_mismatch
+     - the changed decision at slow_cold was a latch jump (decided "fell",
+       read "rose" 114 ns later) and is gone with the early reset. At the
+       default tolerance three of four fast_hot searches still reversed
+       decisions with 0.24 to 0.51 V on the StrongARM's input, no tie, two
+       ending at phase code 10 with 40.1 and 40.2 dB, so the default is not
+       adopted and the transient stays at 1e-16

@@ -96,7 +96,7 @@ make check
 
 Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 62 minutes on 8 cores in the clean-clone run above.
 
-Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, 590 to 796 s of CPU after it starts in the CI run above.
+Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, and cal_decisions.csv with every compare of its search: det's step between hold and compare, the StrongARM's input, and `fell` as decided and as read by the logic. `python3 tools/decisions.py FIRST SECOND` names the first compare at which two such logs differ.
 
 ```
 ls build/signoff/rowiqtrim/spec/*/
@@ -144,6 +144,7 @@ From mid-code the logic trims amplitude, then phase, then both once more. On eac
 | rising clk | hold keeps det of the last step, logic reads `fell` and sets the next code |
 | high half, 4 us | channel and detector settle |
 | falling clk | StrongARM compares live det with held det, latch keeps `fell` |
+| falling clk + 15 to 20 ns | StrongARM resets, the latch holds `fell` |
 | falling clk + 100 ns | hold tracks det until the next rising edge |
 
 ## Channel model

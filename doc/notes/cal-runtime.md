@@ -17,17 +17,24 @@ CI must finish within 120 minutes on a machine with two cores, and twenty calibr
 | default chgtol, step limit 40 ns | 18400 | 5732 | 414 s | (25, 6), 288 us, two steps more |
 | default chgtol, step limit 80 ns | 2263 | 922 | 55 s | stopped at 35 us, unfinished |
 | gear, default chgtol | 15715 | 4677 | 344 s | (25, 15), a wrong calibration |
-| holdcmp resetting after each decision, default chgtol | 23541 | 5154 | 698 s, on a machine running 8 to 10 simulations | (25, 6), 272 us |
+| holdcmp resetting after each decision (slow reset edge), default chgtol | 23541 | 5154 | 698 s, on a machine running 8 to 10 simulations | (25, 6), 272 us |
 
-At the default tolerance the old holdcmp let its latched StrongARM jump state at slow_cold. The StrongARM now resets 15 to 20 ns after each decision, the output latch holding fell (doc/notes/holdcmp-strongarm-reset.md), and the transient runs at the default tolerance. The reset adds about 4% to the time points. gear and a longer step limit each changed a decision and stay out.
+At the default tolerance the old holdcmp let its latched StrongARM jump state at slow_cold. The StrongARM now resets 15 to 20 ns after each decision, the output latch holding fell (doc/notes/holdcmp-strongarm-reset.md). The reset adds about 4% to the time points. gear and a longer step limit each changed a decision and stay out.
 
-The bench writes every compare of the search to cal_decisions.csv, and `python3 tools/decisions.py FIRST SECOND` names the first compare at which two searches differ. The seventeen calibrations of CI (three corners by four imbalances, and five mismatch seeds at tt at +3 deg and +0.5 dB) were run with the present holdcmp at both tolerances, with the search alone, from the kit headers and netlists that `signoff sim` writes:
+The bench writes every compare of the search to cal_decisions.csv, and `python3 tools/decisions.py FIRST SECOND` names the first compare at which two searches differ. We compared the searches of a CI run at the default tolerance (commit 08b8a97, 8 cores, stopped after 41 minutes, when its fast_hot searches were read) with the same searches run alone at 1e-16 from the kit headers and netlists that `signoff sim` writes, with the same holdcmp:
 
-@DECISIONS@
+| Calibration | Compares, default / 1e-16 | First compare that differs | Codes at the default | Closest det step |
+|---|---|---|---|---|
+| fast_hot, +0.5 dB, +3 deg | 29 / 33 | 20, det -50.5 mV read as a rise | (25, 10), 40.08 dB | 0.031 mV |
+| fast_hot, -0.5 dB, +3 deg | 33 / 37 | 24, det -50.4 mV read as a rise | (5, 10), 40.17 dB | 1.39 mV |
+| fast_hot, +0.5 dB, -3 deg | 26 / 27 | 4, det -8.0 mV read as a rise | (25, 25), 54.63 dB | 4.82 mV |
+| fast_hot, -0.5 dB, -3 deg | 37 / 37 | none | (5, 26) | 1.00 mV |
+| tt, seed 1 | 33 / 33 | none | (25, 6), 58.07 dB | 0.30 mV |
+| tt, seed 2 | 30 / 30 | none | (25, 7), 57.33 dB | 1.94 mV |
 
-## The fallback
+None of the changed decisions was a tie: the preamplifier put 0.24 to 0.51 V on the StrongARM's input and the decision came out reversed. In the same run the tt search at +0.5 dB and +3 deg and the slow_cold search at -0.5 dB and -3 deg stopped on 'timestep too small' at 204.016 and 204.018 us, at the StrongARM's reset. The other eleven pairs were not compared, because their 1e-16 runs had not finished when the run was stopped. Before the reset edge was sharpened, the slow_cold search at -0.5 dB and -3 deg took the same 34 decisions at both tolerances, and the slow_cold search at -0.5 dB and +3 deg stopped at its reset at the default tolerance.
 
-With the StrongARM reset after each decision, PSP through OSDI stops some searches on 'timestep too small' at the reset, 16 to 18 ns after a falling clock edge, at the default tolerance (doc/notes/holdcmp-strongarm-reset.md). A stopped search is run again from the start at chgtol=1e-16, and the bench prints `tran_tries` = 2. `tran_cpu_s` then holds both runs. @FALLBACKCI@
+The default tolerance is therefore not adopted, and the calibration transient runs at chgtol=1e-16 as before. The table's tt rows were measured with the old holdcmp, apart from the last.
 
 ## Where the transient spends its time
 
@@ -117,4 +124,17 @@ The clean-clone CI run of commit d72d653, with KLU in the calibration transient 
 
 ## Two cores
 
-@TWOCORES@
+The project's machines may have two cores, and CI must finish within 120 minutes there. That is not met. At chgtol=1e-16 each of the twenty calibration transients (seventeen calibration benches and the model bench's own at each corner) takes about 885 s of CPU at tt on a lightly loaded machine, 295 CPU-minutes together, which alone needs about 148 minutes on two cores. The cuts that were made elsewhere:
+
+| Part | Before | After | How |
+|---|---|---|---|
+| operating point and .ac, a calibration bench | 36 to 84 s | 13 to 17 s | one KLU session from the search's quiet operating point |
+| three tones, a calibration bench | 86 to 200 s | 78 to 89 s | one KLU session, 6 us of settling with a drift fit |
+| model bench, block simulations | 285 s | 130 s | samples in one run, KLU in the chain .ac, no gmin stepping, holdcmp's threshold alone |
+| mc, a corner | 741 s | 465 to 569 s | the same, on a loaded machine (doc/notes/model-runtime.md) |
+
+Three attempts at running the transient at the default tolerance, which halves it, are recorded in doc/notes/holdcmp-strongarm-reset.md: the StrongARM reset from the track delay (the latch still jumped, just before the reset), reset 16 to 19 ns after the decision with a slow edge (a search stopped at the reset at slow_cold), and the same with a sharp edge (searches stopped at the reset at tt and slow_cold, and three fast_hot searches took wrong decisions). A two-core run (`taskset -c 0,1 bash .ci/run`) of the third was stopped after 25 minutes, when its first search had stopped at 204 us, so no two-core CI has been measured to its end.
+
+@CIFIG@
+
+The rest would have to come from the transient. The default tolerance takes about half the CPU once the wrong decisions at fast_hot and the stops at the StrongARM's reset are found and removed, and each remaining search must then take the same decisions at both tolerances, compare for compare, as the decision log shows. The model bench's own transistor calibration at each corner (about 45 CPU-minutes in all) could be dropped only if the plan let it compare with the calibration bench's run.

@@ -26,4 +26,8 @@ A first attempt reset the StrongARM from rcb, about 120 ns after the falling edg
 
 With the reset after the decision (slow edge) both tolerances took the same 34 decisions as the old clocking at 1e-16, step for step. At tt with +0.5 dB and +3 deg it ended at (25, 6) in 30 steps, as every earlier CI run did. The holdcmp_tb rows of the slow-edge version were met on 20 seeds at tt and slow_cold (decision error -0.26 to +0.13 mV), with no wrong or unsettled decision, and seven seeds at fast_hot gave the same; that run was stopped when the edge was sharpened. The seventeen calibrations of CI at both tolerances with the sharpened edge, and the holdcmp rows at the three corners, are in doc/notes/cal-runtime.md and the datasheet.
 
-The bench therefore runs a transient that stops on 'timestep too small' once more at chgtol=1e-16 (`tran_tries` = 2 in its figures). @FALLBACK@
+## The default tolerance stays out
+
+With the sharpened reset we ran CI once more at the default tolerance, a stopped search being rerun at 1e-16. Besides the two stops above, three of the four fast_hot searches took wrong decisions. At compares where det fell by 8 to 50 mV and the preamplifier put 0.24 to 0.51 V on the StrongARM's input, fell read "rose" 60 ns after the edge, so either the StrongARM or the output latch at the reset went wrong. The same searches at 1e-16 decided right. Two of them ended at phase code 10 instead of 6, with 40.1 and 40.2 dB at 1 MHz, just above the specification's 40. The table is in doc/notes/cal-runtime.md. Where the wrong state comes from was not found.
+
+The calibration transient therefore stays at chgtol=1e-16. The StrongARM's early reset stays too, because it removes the latched state that the jump needed, and the decision log (`cal.latch_changes`, rows cal_decisions_held and cal_decisions_held_mismatch) shows every decision read as it was taken.

@@ -40,4 +40,4 @@ The tt and slow_cold decks of the same run showed the same kind of change. Rerun
 
 ## Workaround
 
-Every ngspice run of the model code that loads d_cosim runs with `MALLOC_PERTURB_=165` in its environment (`model.environment()` in tools/model.py). That covers the model's searches and codes runs, and every ngspice run of the calibration bench, whose search holds the same d_cosim logic (the transistor search of the model bench among them). glibc then fills the memory it hands out and takes back with a fixed pattern, so the same deck gives the same decisions in every run and folder. Two runs of the fast_hot deck with the workaround, from two different folders, gave the same 400 lines. The five reruns took 140 to 175 s of CPU each, with and without the fill, on a machine shared with other simulations.
+Every ngspice run of the model code that loads d_cosim runs with `MALLOC_PERTURB_=165` in its environment (`model.environment()` in tools/model.py). That covers the model's searches and codes runs, and the calibration bench's search, which holds the same d_cosim logic (the transistor search of the model bench among them). glibc then fills the memory it hands out and takes back with a fixed pattern, so the same deck gives the same decisions in every run and folder. Two runs of the fast_hot deck with the workaround, from two different folders, gave the same 400 lines. The five reruns took 140 to 175 s of CPU each, with and without the fill, on a machine shared with other simulations.
