@@ -33,8 +33,8 @@ OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
 OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
-# At ngspice's default charge tolerance the StrongARM of holdcmp decided wrong at fast_hot with
-# 0.24 to 0.51 V at its input, and some searches stopped at its reset (doc/notes/cal-runtime.md).
+# At ngspice's default charge tolerance the latched StrongARM of holdcmp jumped state at slow_cold,
+# and with a reset after each decision it decided wrong at fast_hot (doc/notes/cal-runtime.md).
 TRAN_OPTIONS = ".options method=trap reltol=1e-3 chgtol=1e-16 klu"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors

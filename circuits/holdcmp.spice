@@ -12,11 +12,8 @@ XCNB nb vss cap_cmim w=10u l=10u ; keeps the comparator kick off the preamplifie
 
 * CLOCK AND TRACK TIMING
 * trk falls a few gates after the rising clk edge and rises again about 100 ns after the
-* falling edge, set by RDL and CDL. The StrongARM clock sclk is NOR(ck, sfb): the comparator
-* evaluates at the falling edge and resets 15 to 20 ns later, set by RSF and CSF, once the
-* output latch holds its decision. A StrongARM left latched through the quiet low half
-* jumped to its other state in the transient at the default charge tolerance, and a slow
-* reset edge stopped the transient there.
+* falling edge, set by RDL and CDL. The StrongARM clock sclk is NAND(ck, trkb), so the
+* comparator resets only once the hold has opened and evaluates at the falling edge.
 XICK1N clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum inverter
 XICK1P clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XICK2N ck clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -35,18 +32,10 @@ XITRK1N trkb trkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 XITRK1P trkb trkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XITRK2N trk trkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XITRK2P trk trkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRSF ck sf vss rppd w=0.5u l=105.75u b=0 ; half of RDL, with a quarter of CDL
-XCSF sf vss cap_cmim w=12.9u l=12.9u
-XISF1N sfs sf vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; L 1u limits crowbar current on the slow edge
-XISF1P sfs sf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XISF2N sfd sfs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; two minimum inverters give sclk a sharp falling edge
-XISF2P sfd sfs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XISF3N sfb sfd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XISF3P sfb sfd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSCKN1 sclk ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XSCKN2 sclk sfb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XSCKP1 nsck_mid ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the inverter PMOS for the series pair
-XSCKP2 sclk sfb nsck_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSCKN1 sclk ck nsck_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; twice the inverter NMOS for the series pair
+XSCKN2 nsck_mid trkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSCKP1 sclk ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSCKP2 sclk trkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * HOLD
 * Live det reaches x through CS. While tracking, the preamplifier output drives x and xr is
@@ -96,7 +85,6 @@ XMC9 d1 sclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMC10 d2 sclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * OUTPUT LATCH
-* The NOR latch keeps fell from one decision to the next while the StrongARM is reset.
 * Equal inverters load o1 and o2. Driving the latch gates directly gave a state-dependent
 * load and a decision that followed the previous one.
 XIO1N rst o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -151,8 +139,4 @@ XCW34 pb vss cparasitic c=3f
 XCW35 nm vss cparasitic c=3f
 XCW36 oc vss cparasitic c=2f
 XCW37 tail vss cparasitic c=3f
-XCW38 sf vss cparasitic c=2f
-XCW39 sfb vss cparasitic c=2f
-XCW40 sfs vss cparasitic c=2f
-XCW41 sfd vss cparasitic c=1f
 .ends holdcmp
