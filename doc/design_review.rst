@@ -456,14 +456,16 @@ belong to the drawn blocks and the output noise.
      - blocking (two cores)
      - planned: the StrongARM resets once the output latch holds its
        decision, and the transient runs at the default charge tolerance;
-       the .ac, the tones and the model's block simulations cut
+       the .ac, the tones and the model's block simulations cut (the first
+       withdrawn, see R5-7)
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone;
        doc/notes/cal-runtime.md
-     - not met, pending (ci_two_cores). The reset removed the latch jump, but
-       at the default tolerance searches stopped at the reset and three
-       fast_hot searches took wrong decisions, so the transient stays at
-       1e-16 and its twenty runs alone need about 148 minutes on two cores.
-       A two-core run was stopped after 25 minutes. @CIFIG@
+     - not met, pending (ci_two_cores). The early reset removed the latch
+       jump, but at the default tolerance searches stopped at the reset and
+       three fast_hot searches took wrong decisions, so the transient stays
+       at 1e-16 with the latched StrongARM, and its twenty runs alone need
+       about 148 minutes on two cores. A two-core run was stopped after 25
+       minutes; none ran to its end
    * - R5-2
      - The model's run-to-run change comes from d_cosim comparing each output
        with storage it never initialised, so an output's first change can go
@@ -491,7 +493,7 @@ belong to the drawn blocks and the output noise.
        245 s down to 78 to 89 s at the three corners (one loaded machine),
        every .ac figure within 1e-5 dB and the tone gains within 0.004 dB.
        The tones miss their 40 s, and the transient at 1e-16 keeps the bench
-       near 1000 s. @R55@
+       near 1000 s
    * - R5-6
      - The measured parts take 197 CPU-minutes and the rest 30, 114 minutes on
        two cores, and the filter fault's three mc corners add a tail of about
@@ -504,21 +506,21 @@ belong to the drawn blocks and the output noise.
      - model block simulations 285 s down to 130 s; mc 741 to 747 s down to
        465 to 569 s on a loaded machine, with the same first percentiles and
        every chip at the same codes. mc misses its 250 s; the 20 detector
-       laws (168 s) are the largest part. @R56@
+       laws (168 s) are the largest part
    * - R5-7
      - At slow_cold, -0.5 dB and -3 deg, the default charge tolerance ended
        at the same codes two steps earlier, so a decision changed with the
        tolerance alone.
      - serious
      - every compare written to cal_decisions.csv; the changed decision
-       traced to a latch jump and holdcmp mended
-       (doc/notes/holdcmp-strongarm-reset.md)
+       traced to a latch jump; an early StrongARM reset tried in three forms
+       and withdrawn (doc/notes/holdcmp-strongarm-reset.md)
      - a CI run at the default tolerance against the same searches at
        1e-16, compared compare by compare (``tools/decisions.py``); rows
        cal_decisions_held and cal_decisions_held_mismatch
      - the changed decision at slow_cold was a latch jump (decided "fell",
-       read "rose" 114 ns later) and is gone with the early reset. At the
-       default tolerance three of four fast_hot searches still reversed
-       decisions with 0.24 to 0.51 V on the StrongARM's input, no tie, two
+       read "rose" 114 ns later), gone with the early reset. With that reset
+       three of four fast_hot searches reversed decisions at the default
+       tolerance with 0.24 to 0.51 V on the StrongARM's input, no tie, two
        ending at phase code 10 with 40.1 and 40.2 dB, so the default is not
-       adopted and the transient stays at 1e-16
+       adopted, the transient stays at 1e-16 and holdcmp is as it was

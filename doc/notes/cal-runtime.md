@@ -19,9 +19,9 @@ CI must finish within 120 minutes on a machine with two cores, and twenty calibr
 | gear, default chgtol | 15715 | 4677 | 344 s | (25, 15), a wrong calibration |
 | holdcmp resetting after each decision (slow reset edge), default chgtol | 23541 | 5154 | 698 s, on a machine running 8 to 10 simulations | (25, 6), 272 us |
 
-At the default tolerance the old holdcmp let its latched StrongARM jump state at slow_cold. The StrongARM now resets 15 to 20 ns after each decision, the output latch holding fell (doc/notes/holdcmp-strongarm-reset.md). The reset adds about 4% to the time points. gear and a longer step limit each changed a decision and stay out.
+At the default tolerance the latched StrongARM of holdcmp jumped state at slow_cold. A StrongARM reset 15 to 20 ns after each decision, with the output latch holding fell, was tried in three forms and withdrawn (doc/notes/holdcmp-strongarm-reset.md). gear and a longer step limit each changed a decision and stay out.
 
-The bench writes every compare of the search to cal_decisions.csv, and `python3 tools/decisions.py FIRST SECOND` names the first compare at which two searches differ. We compared the searches of a CI run at the default tolerance (commit 08b8a97, 8 cores, stopped after 41 minutes, when its fast_hot searches were read) with the same searches run alone at 1e-16 from the kit headers and netlists that `signoff sim` writes, with the same holdcmp:
+The bench writes every compare of the search to cal_decisions.csv, and `python3 tools/decisions.py FIRST SECOND` names the first compare at which two searches differ. We compared the searches of a CI run at the default tolerance (commit 08b8a97, 8 cores, stopped after 41 minutes, when its fast_hot searches were read) with the same searches run alone at 1e-16 from the kit headers and netlists that `signoff sim` writes, both with the StrongARM reset after each decision (sharp edge):
 
 | Calibration | Compares, default / 1e-16 | First compare that differs | Codes at the default | Closest det step |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The bench writes every compare of the search to cal_decisions.csv, and `python3 
 
 None of the changed decisions was a tie: the preamplifier put 0.24 to 0.51 V on the StrongARM's input and the decision came out reversed. In the same run the tt search at +0.5 dB and +3 deg and the slow_cold search at -0.5 dB and -3 deg stopped on 'timestep too small' at 204.016 and 204.018 us, at the StrongARM's reset. The other eleven pairs were not compared, because their 1e-16 runs had not finished when the run was stopped. Before the reset edge was sharpened, the slow_cold search at -0.5 dB and -3 deg took the same 34 decisions at both tolerances, and the slow_cold search at -0.5 dB and +3 deg stopped at its reset at the default tolerance.
 
-The default tolerance is therefore not adopted, and the calibration transient runs at chgtol=1e-16 as before. The table's tt rows were measured with the old holdcmp, apart from the last.
+The default tolerance is therefore not adopted, and the calibration transient runs at chgtol=1e-16 as before, with holdcmp's StrongARM latched through the low half as before. The first table's tt rows were measured with that holdcmp, apart from the last.
 
 ## Where the transient spends its time
 
@@ -135,6 +135,6 @@ The project's machines may have two cores, and CI must finish within 120 minutes
 
 Three attempts at running the transient at the default tolerance, which halves it, are recorded in doc/notes/holdcmp-strongarm-reset.md: the StrongARM reset from the track delay (the latch still jumped, just before the reset), reset 16 to 19 ns after the decision with a slow edge (a search stopped at the reset at slow_cold), and the same with a sharp edge (searches stopped at the reset at tt and slow_cold, and three fast_hot searches took wrong decisions). A two-core run (`taskset -c 0,1 bash .ci/run`) of the third was stopped after 25 minutes, when its first search had stopped at 204 us, so no two-core CI has been measured to its end.
 
-@CIFIG@
+No clean-clone CI run of the final version had finished when this note was written. The last complete one is that of d72d653 (62 minutes and 420 CPU-minutes on 8 cores, calibration benches at 756 to 981 s). The final version differs from it in the .ac and tone sessions, the model's block simulations and the decision log, all of which shorten or leave the benches as they were.
 
-The rest would have to come from the transient. The default tolerance takes about half the CPU once the wrong decisions at fast_hot and the stops at the StrongARM's reset are found and removed, and each remaining search must then take the same decisions at both tolerances, compare for compare, as the decision log shows. The model bench's own transistor calibration at each corner (about 45 CPU-minutes in all) could be dropped only if the plan let it compare with the calibration bench's run.
+The rest would have to come from the transient. The default tolerance takes about half its CPU, once the latched StrongARM no longer jumps there by some other means than the early reset, which stopped searches and reversed decisions, and each search must then take the same decisions at both tolerances, compare for compare, as the decision log shows. The model bench's own transistor calibration at each corner (about 45 CPU-minutes in all) could be dropped only if the plan let it compare with the calibration bench's run.
