@@ -59,7 +59,7 @@ The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-ampl
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list, and is the one row that keeps the channel's sign-off open. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): in that CI run each calibration bench took 756 to 981 s of CPU on one thread (`cal.cpu_s`), each model bench 720 to 805 s (its transistor calibration included) and each 200-seed model bench 341 to 345 s, and the whole CI took 62 minutes and 420 CPU minutes on 8 cores. The run of 743f2cc, before KLU in the calibration transient and before the model's searches stopped at done, took 78 minutes and 561 CPU minutes, with calibration benches at 948 to 1367 s, model benches at 1298 to 1329 s and 200-seed benches at 354 to 384 s. The aim of 600 s a calibration bench is still missed, and so is the aim of 60 minutes for CI, by 2 minutes. By CPU time alone CI fits its 120-minute limit on 4 cores; no run with fewer cores was made.
+Run time (doc/notes/cal-runtime.md): in the CI run of d72d653 each calibration bench took 756 to 981 s of CPU on one thread (`cal.cpu_s`), each model bench 720 to 805 s (its transistor calibration included) and each 200-seed model bench 341 to 345 s, and the whole CI took 62 minutes and 420 CPU minutes on 8 cores. Since then the operating point and .ac of a calibration bench run in one KLU session from the search's quiet operating point (13 to 17 s, was 36 to 103 s), its three tones in another (78 to 89 s, was 86 to 245 s), and the model's block simulations share their ngspice runs (130 s in the model bench, was 285 s), every figure unchanged within 0.004 dB; these were measured bench by bench on a loaded machine, and no clean-clone CI run of the final version had finished when this was written. CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list): the twenty calibration transients at chgtol=1e-16 alone need about 148 minutes there, and at ngspice's default tolerance the StrongARM of holdcmp jumps state, or, reset after each decision, stopped searches and reversed decisions at fast_hot (doc/notes/holdcmp-strongarm-reset.md). A two-core run was stopped after 25 minutes; none was run to its end.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
