@@ -67,7 +67,7 @@ The testbenches of the whole channel (calibration, supply current, start-up and 
 
 ## Where the figures come from
 
-All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the latest clean-clone CI run, of commit d72d653 (62 minutes, 420 CPU minutes), whose calibration transient runs with ngspice's KLU solver. It gave the same transistor figures, per run and to the printed digit, as the runs above and as those of 743f2cc.
+All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the latest clean-clone CI run, of commit d72d653 (62 minutes, 420 CPU minutes), whose calibration transient runs with ngspice's KLU solver. It gave the same transistor figures, per run and to the printed digit, as the runs above and as those of 743f2cc. The calibration bench's .ac and tones have since moved into two KLU sessions, and the model's block simulations share their ngspice runs. Run bench by bench at the three corners, they gave the same .ac figures within 1e-5 dB, tone gains within 0.004 dB and the same first percentiles of the 200 model chips (doc/notes/cal-runtime.md, doc/notes/model-runtime.md); no clean-clone CI run of that version had finished when this was written.
 
 ## Supply current
 
