@@ -200,16 +200,17 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
 
     The transient runs with KLU at chgtol=1e-16 (TRAN_OPTIONS)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
+    logged = " ".join(decisions.saved_nodes("xdut.xcmp"))
     control = f"""
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(outp) v(outn) v(done) v(done_late) {" ".join(decisions.saved_nodes("xdut.xcmp"))}
+save v(outp) v(outn) v(done) v(done_late) {logged}
 stop when v(done_late) > {vdd / 2}
 tran 20n {stop:.6g} 0 20n
 rusage all
-wrdata cal_decisions.txt {" ".join(decisions.saved_nodes("xdut.xcmp"))}
+wrdata cal_decisions.txt {logged}
 let last = length(time) - 1
 let finished = v(done)[last] gt {vdd / 2}
 let stop_time = time[last]

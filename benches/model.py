@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block simulations, the model's calibration and the transistors' own, compared."""
 
-import os
 import sys
 from pathlib import Path
 
