@@ -33,9 +33,9 @@ OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
 OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
-# At ngspice's default charge tolerance the latched StrongARM of holdcmp jumped state at slow_cold,
-# and with a reset after each decision it decided wrong at fast_hot (doc/notes/cal-runtime.md).
-TRAN_OPTIONS = ".options method=trap reltol=1e-3 chgtol=1e-16 klu"
+# ngspice's default charge tolerance. KLU stopped two of eight searches on 'timestep too small' at a
+# rising clock edge, where the default solver goes on (doc/notes/holdcmp-self-timed-track.md).
+TRAN_OPTIONS = ".options method=trap reltol=1e-3"
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
 
@@ -198,7 +198,7 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     Every compare is written to cal_decisions.csv with det's step, the
     preamplifier's input and output and fell as decided and as read.
 
-    The transient runs with KLU at chgtol=1e-16 (TRAN_OPTIONS)."""
+    The transient runs at ngspice's default charge tolerance (TRAN_OPTIONS)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     logged = " ".join(decisions.saved_nodes("xdut.xcmp"))
     control = f"""

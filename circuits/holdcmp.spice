@@ -11,23 +11,20 @@ XMNB nb nb vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 XCNB nb vss cap_cmim w=10u l=10u ; keeps the comparator kick off the preamplifier tail
 
 * CLOCK AND TRACK TIMING
-* trk falls a few gates after the rising clk edge and rises again about 100 ns after the
-* falling edge, set by RDL and CDL. The StrongARM clock sclk is NAND(ck, trkb), so the
-* comparator resets only once the hold has opened and evaluates at the falling edge.
+* trk falls a few gates after the rising clk edge and rises again once the StrongARM has
+* decided after the falling edge: trk = NOR(ck, und), where und = NOR(rst, set) is high
+* while both StrongARM outputs are still high. No node of the timing moves slowly, so no
+* gate sits in its high-gain region for long while the comparator holds a decision. The
+* StrongARM clock sclk is NAND(ck, trkb), so the comparator resets only once the hold has
+* opened and evaluates at the falling edge.
 XICK1N clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum inverter
 XICK1P clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XICK2N ck clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XICK2P ck clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRDL ck rc vss rppd w=0.5u l=211.5u b=0 ; 0.69 RC is about 75 ns, plus the slow threshold crossing
-XCDL rc vss cap_cmim w=25.8u l=25.8u
-XIDL1N rcb rc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; L 1u limits crowbar current on the slow edge
-XIDL1P rcb rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XIDL2N ckd rcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XIDL2P ckd rcb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNTRKN1 trkn ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNTRKN2 trkn ckd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNTRKN2 trkn und vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNTRKP1 ntrk_mid ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the inverter PMOS for the series pair
-XNTRKP2 trkn ckd ntrk_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNTRKP2 trkn und ntrk_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XITRK1N trkb trkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XITRK1P trkb trkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XITRK2N trk trkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -91,6 +88,10 @@ XIO1N rst o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XIO1P rst o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIO2N set o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XIO2P set o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XUNDN1 und rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect, the same gate on rst and set
+XUNDN2 und set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XUNDP1 und_mid rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the inverter PMOS for the series pair
+XUNDP2 und set und_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNL1N1 fell rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNL1N2 fell fellb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNL1P1 nl1_mid rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -108,9 +109,8 @@ XCW3 ib vss cparasitic c=5f
 XCW4 vref vss cparasitic c=10f
 XCW5 clkb vss cparasitic c=5f
 XCW6 ck vss cparasitic c=5f
-XCW7 rc vss cparasitic c=3f
-XCW8 rcb vss cparasitic c=2f
-XCW9 ckd vss cparasitic c=3f
+XCW7 und vss cparasitic c=3f
+XCW8 und_mid vss cparasitic c=1f
 XCW10 trkn vss cparasitic c=2f
 XCW11 trkb vss cparasitic c=5f
 XCW12 trk vss cparasitic c=5f

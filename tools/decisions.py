@@ -11,7 +11,7 @@ CODE_BITS = 5
 HOLDCMP = ("x", "xr", "o", "vref", "sclk", "o1", "o2")
 COLUMNS = ("clk", "det", "fell") + HOLDCMP + tuple(f"a{bit}" for bit in range(CODE_BITS)) \
     + tuple(f"p{bit}" for bit in range(CODE_BITS))
-DECIDED_AFTER_S = 60e-9       # StrongARM and latch settled, before the hold tracks again
+DECIDED_AFTER_S = 60e-9       # StrongARM and output latch settled
 READ_BEFORE_S = 5e-9          # fell as the logic reads it at the next rising edge
 FIELDS = ("step", "time_us", "amp", "phase", "det_step_mv", "input_mv", "preamp_mv", "fell_decided", "fell_read")
 

@@ -144,7 +144,7 @@ From mid-code the logic trims amplitude, then phase, then both once more. On eac
 | rising clk | hold keeps det of the last step, logic reads `fell` and sets the next code |
 | high half, 4 us | channel and detector settle |
 | falling clk | StrongARM compares live det with held det, latch keeps `fell` |
-| falling clk + 100 ns | hold tracks det until the next rising edge |
+| StrongARM decided, a few gates later | hold tracks det until the next rising edge |
 
 ## Channel model
 

@@ -108,9 +108,9 @@ python3 tools/device_area.py circuits/*.spice --lef $PDK_ROOT/ihp-sg13g2/libs.re
 | ppf | 64,249 | 156,237 | estimate |
 | outamp | 4,692 | 40,248 | estimate |
 | logdet | 38,383 | 116,351 | estimate |
-| holdcmp | 5,929 | 8,683 | estimate |
+| holdcmp | 5,156 | 6,934 | estimate |
 | iqcal | 3,630 of cells | 20,449 | flow die, 143 x 143 um at 30% utilisation |
-| Total | | 487,924 | 141,290 drawn, the rest estimated |
+| Total | | 486,175 | 141,290 drawn, the rest estimated |
 
 The total leaves out the routes between blocks. The filter's devices alone take 0.064 mm2, so the 0.08 mm2 that the architecture gives the filter (rowiqtrim architecture, Blocks) holds only if its resistors and capacitors are placed at no more than 1.25 times their area. The estimate is about twice that budget.
 

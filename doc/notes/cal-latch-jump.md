@@ -20,4 +20,4 @@ Fix: the bench first solves the quiet channel (tone amplitude zero, codes frozen
 
 ## Since then
 
-The StrongARM now resets 15 to 20 ns after each decision, with the output latch holding fell, and the calibration transient runs at the default charge tolerance again (doc/notes/holdcmp-strongarm-reset.md).
+An early StrongARM reset was tried and withdrawn (doc/notes/holdcmp-strongarm-reset.md). The jump came where the slow edge of the track delay crossed its inverter's threshold. holdcmp now resumes tracking on the decision and has no slow edge, and the calibration transient runs at the default charge tolerance again (doc/notes/holdcmp-self-timed-track.md).

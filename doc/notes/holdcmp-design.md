@@ -8,7 +8,7 @@ The hold is a series capacitor. CS (0.5 pF) connects det (through RISO and CDET)
 
 vref is set near 0.70 V at every corner by a diode-connected NMOS fed with 10 uA from ib. It is the common level of x, xr and o, and the StrongARM's reference input. We chose a series-capacitor hold over a buffered hold of det itself because det spans about 0.14 to 0.95 V, which no single-type follower or StrongARM input pair covers at 1.08 V.
 
-- **Timing.** trk = NOR(clk, clk delayed) falls a few gates after the rising edge and rises when the RC-delayed clock (110 kOhm, 1 pF, L = 1u first inverter) has fallen, 85 to 120 ns after the falling edge. The StrongARM clock is NAND(clk, not trk), so the comparator resets only after the hold has opened and evaluates at the falling edge. Its reset and evaluation kicks land on o and vref, while x and xr are floating and shielded by the preamplifier.
+- **Timing.** trk = NOR(clk, und) falls a few gates after the rising edge and rises a few gates after the StrongARM has decided, und = NOR(rst, set) being high while both comparator outputs are high (doc/notes/holdcmp-self-timed-track.md). The StrongARM clock is NAND(clk, not trk), so the comparator resets only after the hold has opened and evaluates at the falling edge. Its reset and evaluation kicks land on o and vref, while x and xr are floating and shielded by the preamplifier.
 - **Symmetry.** RISO (10 kOhm) and CDET (4 pF) make det look like ground to the switch charge. CD (0.444 pF) equals CS in series with CDET and RFR equals RFB, so the switch charge lands equally on x and xr. CO on o matches CREF on vref (1 pF each), so the evaluation kick is common mode at the StrongARM.
 - **Latch.** Equal inverters buffer the StrongARM outputs into a NOR latch. fell changes only a few ns after the falling edge and holds through the next rising edge, where the logic reads it.
 
@@ -17,7 +17,7 @@ vref is set near 0.70 V at every corner by a diode-connected NMOS fed with 10 uA
 | rising edge | opens, det is held | resets once trk has fallen | unchanged |
 | high, 4 us | open, preamplifier open loop | reset | previous decision |
 | falling edge | open | evaluates o against vref | updated within a few ns |
-| 100 ns after falling edge | closes, preamplifier in unity gain | holds decision | held |
+| a few gates after the decision | closes, preamplifier in unity gain | holds decision | held |
 
 ## Ports
 

@@ -23,3 +23,7 @@ With the slow-edge version holdcmp_tb met its rows on 20 seeds at tt and slow_co
 ## Withdrawn
 
 The transient therefore stays at chgtol=1e-16, and there the early reset costs more than it saves: in CI with the sharp-edge version the calibrations at tt (+0.5 dB, -3 deg) and slow_cold (+0.5 dB, -3 deg) took 1210 and 1224 s of transient CPU for 26 and 27 steps, against 590 to 796 s for 26 to 36 steps with the latched StrongARM in the CI run of d72d653. At 1e-16 the latched StrongARM has not jumped in any CI run, so holdcmp keeps it. The decision log stays in the bench, and the rows cal_decisions_held and cal_decisions_held_mismatch hold every decision of CI's calibrations to be read as it was taken.
+
+## Since then
+
+The jump came where the slow edge of the track delay's RC node crossed its inverter's threshold. holdcmp now resumes tracking on the StrongARM's decision instead of after the RC delay, keeps the StrongARM latched through the low half, and has no slow edge, and the calibration transient runs at the default charge tolerance (doc/notes/holdcmp-self-timed-track.md).
