@@ -33,9 +33,10 @@ OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
 OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
-# ngspice's default charge tolerance. KLU stopped two of eight searches on 'timestep too small' at a
-# rising clock edge, where the default solver goes on (doc/notes/holdcmp-self-timed-track.md).
-TRAN_OPTIONS = ".options method=trap reltol=1e-3"
+# ngspice's default charge tolerance first. Some searches stop on 'timestep too small' at a rising
+# clock edge there; such a search is run again at chgtol=1e-16 with KLU, the setting of earlier CI
+# runs (doc/notes/holdcmp-self-timed-track.md).
+TRAN_TRIES = (".options method=trap reltol=1e-3", ".options method=trap reltol=1e-3 chgtol=1e-16 klu")
 CODE_NODE = re.compile(r"^(xdut\.xiqi\.)?[ap][0-4][bt]?$")
 SOURCE_NODES = ("sip", "sin", "sqp", "sqn")   # mixer sources, ahead of their port resistors
 
@@ -198,7 +199,8 @@ def calibrate(folder: Path, common: str, stimulus: str, library: Path, vdd: floa
     Every compare is written to cal_decisions.csv with det's step, the
     preamplifier's input and output and fell as decided and as read.
 
-    The transient runs at ngspice's default charge tolerance (TRAN_OPTIONS)."""
+    The transient runs at ngspice's default charge tolerance, and once more at
+    chgtol=1e-16 if that run stops (TRAN_TRIES)."""
     stop = RESET_RELEASE_S + MAX_STEPS * STEP_S
     logged = " ".join(decisions.saved_nodes("xdut.xcmp"))
     control = f"""
@@ -232,9 +234,16 @@ end
 .endc
 .end
 """
-    deck = folder / "cal_tran.sp"
-    deck.write_text(common + stimulus + logic_tran(library) + nodesets + "\n" + TRAN_OPTIONS + control)
-    log = ngspice(deck, folder)
+    for attempt, options in enumerate(TRAN_TRIES):
+        deck = folder / ("cal_tran.sp" if attempt == 0 else f"cal_tran_{attempt + 1}.sp")
+        deck.write_text(common + stimulus + logic_tran(library) + nodesets + "\n" + options + control)
+        try:
+            log = ngspice(deck, folder)
+            break
+        except BenchError:
+            stopped = "Timestep too small" in (folder / (deck.stem + ".log")).read_text()
+            if not stopped or attempt == len(TRAN_TRIES) - 1:
+                raise
     if value(log, "finished") < 0.5:
         raise BenchError("the calibration did not finish within the step budget")
     done_time = value(log, "done_time")
@@ -250,6 +259,7 @@ end
         "steps": int(round((done_time - RESET_RELEASE_S) / STEP_S)),
         "offset": value(log, "offset"),
         "tran_cpu_s": child_cpu_s(),
+        "tran_tries": attempt + 1,
     }
 
 
@@ -490,6 +500,7 @@ def main() -> int:
         "decisions": cal["decisions"],
         "latch_changes": cal["latch_changes"],
         "closest_step_mv": cal["closest_step_mv"],
+        "tran_tries": cal["tran_tries"],
         "offset_tran_mv": cal["offset"] * 1e3,
         "offset_ac_mv": ac["offset"] * 1e3,
         "tran_cpu_s": cal["tran_cpu_s"],

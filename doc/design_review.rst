@@ -524,3 +524,72 @@ belong to the drawn blocks and the output noise.
        tolerance with 0.24 to 0.51 V on the StrongARM's input, no tie, two
        ending at phase code 10 with 40.1 and 40.2 dB, so the default is not
        adopted, the transient stays at 1e-16 and holdcmp is as it was
+
+Sixth review
+------------
+
+holdcmp resumes tracking on the StrongARM's decision instead of after an RC
+delay (doc/notes/holdcmp-self-timed-track.md). One reviewer worked the changed
+plan (the calibration timing and the cause of the latch jump) through with the
+specification beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R6-1
+     - On a tie the StrongARM dwells with both outputs near its metastable
+       level. Below the inverters' threshold rst and set are both high, und is
+       low and tracking starts before the decision; above it tracking waits,
+       and a comparator that never decided would leave the step untracked, so
+       the next compare is made against det from two steps back.
+     - serious
+     - none in the circuit. Below the threshold the preamplifier's return
+       settles the tie, which either decision may take. A bounded delay from
+       the falling edge, as proposed, would cut the time left to near ties
+       and bring back a delayed edge in the low half
+     - holdcmp_tb (``unsettled_trials``, ``fell_unstable``, the threshold
+       search to 16 uV); rows cal_decisions_held and
+       cal_decisions_held_mismatch
+     - no unsettled trial and no unsettled fell at any corner over 20 seeds;
+       every calibration's decisions read as taken
+   * - R6-2
+     - The jump may not have come from the RC edge: trk rising (the
+       preamplifier re-entering unity gain while the StrongARM holds) is
+       still there a few gates after the decision, and the default tolerance
+       is booked before it is shown.
+     - serious
+     - the slow_cold case rerun with the timing nodes written: the jump came
+       3.5 ns before trk rose, while rcb rose through the first inverter of
+       the delay. Every calibration compared decision by decision at both
+       tolerances before the default is counted
+     - ``tools/decisions.py`` on the CI run against the same searches at
+       1e-16
+     - see R5-7
+   * - R6-3
+     - The 40 s booked for the operating points and .ac does not follow from
+       the quoted bench and transient ranges, which leave 166 to 185 s outside
+       the transient.
+     - minor
+     - the .ac session already runs from the search's quiet operating point
+       with KLU (R5-5); the remainder is the tones
+     - ``cal.ac_cpu_s``
+     - 13 to 17 s a bench (R5-5)
+   * - R6-4
+     - The StrongARM clock falls one gate after trkb rises, as does trk, so
+       the reset kick can land while the NMOS half of the track switch is
+       still partly on, and the stored kick would depend on the previous
+       decision.
+     - minor
+     - none: the order of these edges is unchanged from the design before
+       this change, and the kick lands on o, which carries 1 pF
+     - holdcmp_tb decision error over both previous decisions (the step
+       sequence alternates), doc/notes/holdcmp-latch-memory.md
+     - decision error -0.30 to +0.39 mV (mean and 3 sigma of 20 seeds, three
+       corners) against 1.5 mV

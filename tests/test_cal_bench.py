@@ -226,3 +226,58 @@ def test_ac_falls_back_to_the_default_solver(tmp_path, monkeypatch):
 def test_ac_failing_with_both_solvers_fails_the_bench(tmp_path, monkeypatch):
     with pytest.raises(cal.BenchError, match="KLU and with the default solver"):
         measure(tmp_path, monkeypatch, ("cal_ac_klu.sp", "cal_ac.sp"))
+
+
+# CALIBRATION TRANSIENT
+FINISHED = "finished = 1\namp_code = 25\nphase_code = 6\ndone_time = 0.000270001\noffset = 2e-05\n"
+
+
+def fake_transient(stops: dict):
+    """Stands in for cal.ngspice: the decks named in stops fail with that text in their log."""
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck.name)
+        text = stops.get(deck.stem)
+        if text is None:
+            (folder / (deck.stem + ".log")).write_text(FINISHED)
+            return FINISHED
+        (folder / (deck.stem + ".log")).write_text(text)
+        raise cal.BenchError(f"ngspice failed on {deck.name}")
+    return run, decks
+
+
+def calibrate(tmp_path, monkeypatch, stops):
+    run, decks = fake_transient(stops)
+    monkeypatch.setattr(cal, "ngspice", run)
+    rows = [{"step": 1, "det_step_mv": -2.0, "fell_decided": 1, "fell_read": 1}]
+    monkeypatch.setattr(cal.decisions, "read", lambda path, vdd, start: rows)
+    monkeypatch.setattr(cal.decisions, "write", lambda path, rows: None)
+    result = cal.calibrate(tmp_path, "* net\n", "* tone\n", Path("logic.so"), 1.2, "")
+    return result, decks
+
+
+def test_transient_at_the_default_tolerance_runs_once(tmp_path, monkeypatch):
+    result, decks = calibrate(tmp_path, monkeypatch, {})
+    assert decks == ["cal_tran.sp"]
+    assert result["tran_tries"] == 1
+    assert (result["amp_code"], result["phase_code"], result["steps"]) == (25, 6, 30)
+    assert "chgtol" not in (tmp_path / "cal_tran.sp").read_text()
+
+
+def test_stopped_transient_runs_again_at_the_tight_tolerance(tmp_path, monkeypatch):
+    result, decks = calibrate(tmp_path, monkeypatch, {"cal_tran": TRAN_STOP})
+    assert decks == ["cal_tran.sp", "cal_tran_2.sp"]
+    assert result["tran_tries"] == 2
+    assert "chgtol=1e-16 klu" in (tmp_path / "cal_tran_2.sp").read_text()
+
+
+def test_other_transient_failure_is_not_retried(tmp_path, monkeypatch):
+    with pytest.raises(cal.BenchError):
+        calibrate(tmp_path, monkeypatch, {"cal_tran": "Error: unknown model"})
+    assert not (tmp_path / "cal_tran_2.sp").exists()
+
+
+def test_transient_stopping_at_both_tolerances_fails_the_bench(tmp_path, monkeypatch):
+    with pytest.raises(cal.BenchError):
+        calibrate(tmp_path, monkeypatch, {"cal_tran": TRAN_STOP, "cal_tran_2": TRAN_STOP})

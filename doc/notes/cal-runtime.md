@@ -18,8 +18,12 @@ CI must finish within 120 minutes on a machine with two cores, and twenty calibr
 | default chgtol, step limit 80 ns | 2263 | 922 | 55 s | stopped at 35 us, unfinished |
 | gear, default chgtol | 15715 | 4677 | 344 s | (25, 15), a wrong calibration |
 | holdcmp resetting after each decision (slow reset edge), default chgtol | 23541 | 5154 | 698 s, on a machine running 8 to 10 simulations | (25, 6), 272 us |
+| holdcmp resuming tracking on its decision, default chgtol | 21898 | 4331 | 665 s, 94608 Newton iterations, on a machine running 8 to 10 simulations | (25, 6), 30 steps |
+| the same without KLU | 21895 | 4319 | 854 s, 94532 Newton iterations, in a CI run on 8 loaded cores | (25, 6), 30 steps |
 
-At the default tolerance the latched StrongARM of holdcmp jumped state at slow_cold. A StrongARM reset 15 to 20 ns after each decision, with the output latch holding fell, was tried in three forms and withdrawn (doc/notes/holdcmp-strongarm-reset.md). gear and a longer step limit each changed a decision and stay out.
+At the default tolerance the latched StrongARM of holdcmp jumped state at slow_cold. A StrongARM reset 15 to 20 ns after each decision, with the output latch holding fell, was tried in three forms and withdrawn (doc/notes/holdcmp-strongarm-reset.md). The jump came where the slow edge of the track delay crossed its first inverter's threshold, and holdcmp now resumes tracking on the StrongARM's decision and has no slow edge (doc/notes/holdcmp-self-timed-track.md). gear and a longer step limit each changed a decision and stay out.
+
+ngspice's times in these logs are elapsed times, so they move with the load, but the device evaluation per Newton iteration does not depend on the solver or the tolerance. In the three logs of the tt search above at +0.5 dB and +3 deg (1e-16 with KLU in the CI run of dca92de, the default with and without KLU) it took 7.6 to 7.8 ms an iteration. Counted that way the default tolerance takes 0.51 of the time at 1e-16 with KLU and 0.58 without KLU, whose factorisation takes 2.2 ms an iteration against 1.1 ms.
 
 The bench writes every compare of the search to cal_decisions.csv, and `python3 tools/decisions.py FIRST SECOND` names the first compare at which two searches differ. We compared the searches of a CI run at the default tolerance (commit 08b8a97, 8 cores, stopped after 41 minutes, when its fast_hot searches were read) with the same searches run alone at 1e-16 from the kit headers and netlists that `signoff sim` writes, both with the StrongARM reset after each decision (sharp edge):
 
@@ -34,7 +38,7 @@ The bench writes every compare of the search to cal_decisions.csv, and `python3 
 
 None of the changed decisions was a tie: the preamplifier put 0.24 to 0.51 V on the StrongARM's input and the decision came out reversed. In the same run the tt search at +0.5 dB and +3 deg and the slow_cold search at -0.5 dB and -3 deg stopped on 'timestep too small' at 204.016 and 204.018 us, at the StrongARM's reset. The other eleven pairs were not compared, because their 1e-16 runs had not finished when the run was stopped. Before the reset edge was sharpened, the slow_cold search at -0.5 dB and -3 deg took the same 34 decisions at both tolerances, and the slow_cold search at -0.5 dB and +3 deg stopped at its reset at the default tolerance.
 
-The default tolerance is therefore not adopted, and the calibration transient runs at chgtol=1e-16 as before, with holdcmp's StrongARM latched through the low half as before. The first table's tt rows were measured with that holdcmp, apart from the last.
+With the early reset the default tolerance was therefore not adopted, and the transient stayed at chgtol=1e-16 with holdcmp's StrongARM latched through the low half. The first table's tt rows were measured with that holdcmp, apart from the last three.
 
 ## Where the transient spends its time
 
