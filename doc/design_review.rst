@@ -460,12 +460,13 @@ belong to the drawn blocks and the output noise.
        withdrawn, see R5-7)
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone;
        doc/notes/cal-runtime.md
-     - not met, pending (ci_two_cores). The early reset removed the latch
-       jump, but at the default tolerance searches stopped at the reset and
-       three fast_hot searches took wrong decisions, so the transient stays
-       at 1e-16 with the latched StrongARM, and its twenty runs alone need
-       about 148 minutes on two cores. A two-core run was stopped after 25
-       minutes; none ran to its end
+     - not met, pending (ci_two_cores). The early reset was withdrawn.
+       holdcmp now tracks on its decision (R6-1 to R6-4), and the transient
+       runs at the default tolerance, 0.58 of the time at 1e-16 for the same
+       device evaluation, with four of twenty searches in CI run again at
+       1e-16 after stopping at a rising edge. A two-core run of dca92de was
+       stopped after 38 minutes with one calibration bench done; the
+       all-core CI run of aef2c44 is in the README
    * - R5-2
      - The model's run-to-run change comes from d_cosim comparing each output
        with storage it never initialised, so an output's first change can go
@@ -519,11 +520,16 @@ belong to the drawn blocks and the output noise.
        1e-16, compared compare by compare (``tools/decisions.py``); rows
        cal_decisions_held and cal_decisions_held_mismatch
      - the changed decision at slow_cold was a latch jump (decided "fell",
-       read "rose" 114 ns later), gone with the early reset. With that reset
-       three of four fast_hot searches reversed decisions at the default
-       tolerance with 0.24 to 0.51 V on the StrongARM's input, no tie, two
-       ending at phase code 10 with 40.1 and 40.2 dB, so the default is not
-       adopted, the transient stays at 1e-16 and holdcmp is as it was
+       read "rose" 114 ns later). The early reset reversed decisions at
+       fast_hot and was withdrawn. With holdcmp tracking on its decision no
+       read differed from its decision in CI (``latch_changes`` 0 in all
+       seventeen). Every search took the same decisions as the same search
+       at 1e-16 (tt at +0.5 dB, -3 deg against the holdcmp before this
+       change), except slow_cold at -0.5 dB, +3 deg, which parted on a tie
+       (det +1.89 and +1.08 mV, -4.9 and +10.4 mV at the StrongARM) and ended
+       at the same codes in as many steps; three of the seventeen ran at
+       1e-16 after stopping (doc/notes/cal-runtime.md). The default is
+       adopted
 
 Sixth review
 ------------

@@ -17,14 +17,14 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 The interpolator core (iqi_opamp and iqi_dac) is drawn, and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-Every figure below comes from the clean-clone CI run of commit d72d653 (`.ci/run` with an empty HOME on 8 cores, 62 minutes, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt. Every transistor figure of that run equals, to the printed digit, those of four earlier clean-clone runs (commits 2e1242a and 1a07366, made before the model and the logic benches went in, ce45488 and 743f2cc), although its calibration transient now runs with ngspice's KLU solver. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
+Every figure below comes from the clean-clone CI run of commit aef2c44 (`.ci/run` with an empty HOME on 8 cores, 97 minutes and 630 CPU-minutes, with the calibration runs of the comparison below running at low priority on the same machine, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner and five mismatch seeds at tt. Its twelve nominal calibrations gave the same figures, to the printed digit, as the CI run of d72d653 and four clean-clone runs before it, although holdcmp now tracks on its decision and the transient runs at ngspice's default tolerance. The five mismatch seeds are other chips than before, because the kit's draws follow the devices in netlist order. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
 
 | Row | Figure | Worst | Limit | Where | Netlist |
 |---|---|---|---|---|---|
 | function_typical | cal.irr_1mhz_db | 58.2 dB | at least 40 | tt, +0.5 dB -3 deg | core extracted |
 | irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 | fast_hot, +0.5 dB -3 deg | core extracted |
 | irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 | tt, -0.5 dB -3 deg | core extracted |
-| irr_band_mismatch | cal.irr_band_db | 40.6 dB (40.6 to 43.4) | at least 36 | tt, seed 5 | core extracted |
+| irr_band_mismatch | cal.irr_band_db | 41.5 dB (41.5 to 43.3) | at least 36 | tt, seed 2 | core extracted |
 | neighbour_gap | cal.neighbour_gap_db | -2.9 dB | at most 1 | tt | core extracted |
 | gain | cal.gain_error_db | 0.78 dB | at most 1.5 | fast_hot, -0.5 dB | core extracted |
 | supply_current | idd.idd_ma | 1.01 mA | at most 1.4 | tt | core extracted |
@@ -38,28 +38,28 @@ Every figure below comes from the clean-clone CI run of commit d72d653 (`.ci/run
 | logdet_settling | logdet_tf.settle_us | 3.85 us | at most 4 | slow_cold | schematic |
 | logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic |
 | logdet_filter_phase_margin | logdet_loop.pm_deg | 98.1 deg | at least 55 | fast_hot | schematic |
-| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.30 to +0.39 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic |
 | holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic |
 | output_noise | noise.out_noise_nv | 292.8 nV/sqrt(Hz) | at most 120 | fast_hot | missed, pending |
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 | slow_cold | model and core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 | slow_cold | model and core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 | slow_cold | model and core extracted |
-| model_band_yield | mc.irr_band_p1_db | 39.3 dB (39.3 to 41.9) | at least 36 | fast_hot | model |
-| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.6) | at least 36 | tt | model |
-| mc_cpu_time | mc.cpu_s | 345 s (341 to 345) | at most 600 | fast_hot | model |
+| model_band_yield | mc.irr_band_p1_db | 38.5 dB (38.5 to 41.8) | at least 36 | fast_hot | model |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.5 dB (40.5 to 42.3) | at least 36 | tt | model |
+| mc_cpu_time | mc.cpu_s | 587 s (574 to 587) | at most 600 | slow_cold | model |
 | logic_bench | rtl.failures | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_reset | reset.unknown_outputs | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_route | flow.route_violations | 0 | at most 0 | no corner | stock flow |
 | logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 | slow | stock flow |
 | logic_hold | flow.hold_slack_ns | 0.130 ns | at least 0 | fast | stock flow |
 
-In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.4, 41.9 and 39.3 dB at tt, slow_cold and fast_hot with det noise, and 40.4, 42.6 and 40.9 dB without it, so det noise at the present output noise costs 0.8 to 1.6 dB of the first percentile. Every chip finished its search, and one chip at slow_cold and two at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). det noise now comes from the bench's own seeded generator, and at tt the same deck gave the same result for every chip in five runs, but between two CI runs two noisy chips at fast_hot ended at other codes, with the same first percentiles (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.8, 21.4 and 25.5 dB with noise and 23.9, 21.5 and 26.1 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
+In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.6, 41.8 and 38.5 dB at tt, slow_cold and fast_hot with det noise, and 40.5, 42.3 and 40.9 dB without it, so det noise at the present output noise costs 0.5 to 2.4 dB of the first percentile. Every chip finished its search, and one chip at tt, one at slow_cold and two at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). det noise now comes from the bench's own seeded generator, and at tt the same deck gave the same result for every chip in five runs, but between two CI runs two noisy chips at fast_hot ended at other codes, with the same first percentiles (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.8, 21.4 and 25.5 dB with noise and 23.9, 21.5 and 26.1 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
 
 The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 26 for -3 deg), in 26 to 36 steps from mid-code.
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list, and is the one row that keeps the channel's sign-off open. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): in the CI run of d72d653 each calibration bench took 756 to 981 s of CPU on one thread (`cal.cpu_s`), each model bench 720 to 805 s (its transistor calibration included) and each 200-seed model bench 341 to 345 s, and the whole CI took 62 minutes and 420 CPU minutes on 8 cores. Since then the operating point and .ac of a calibration bench run in one KLU session from the search's quiet operating point (13 to 17 s, was 36 to 103 s), its three tones in another (78 to 89 s, was 86 to 245 s), and the model's block simulations share their ngspice runs (130 s in the model bench, was 285 s), every figure unchanged within 0.004 dB; these were measured bench by bench on a loaded machine, and no clean-clone CI run of the final version had finished when this was written. CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list): the twenty calibration transients at chgtol=1e-16 alone need about 148 minutes there, and at ngspice's default tolerance the StrongARM of holdcmp jumps state, or, reset after each decision, stopped searches and reversed decisions at fast_hot (doc/notes/holdcmp-strongarm-reset.md). A two-core run was stopped after 25 minutes; none was run to its end.
+Run time (doc/notes/cal-runtime.md): holdcmp resumes tracking on the StrongARM's decision and has no slow edge, and the calibration transient runs at ngspice's default charge tolerance with the default solver instead of chgtol=1e-16 with KLU, which takes about 0.58 of the time for the same device evaluation per Newton iteration (doc/notes/holdcmp-self-timed-track.md). A search that stops on 'timestep too small' at a rising clock edge, as three of seventeen did in CI, runs again at chgtol=1e-16 with KLU (`cal.tran_tries`). In the clean-clone CI run of aef2c44 (8 cores, empty HOME, green) CI took 97 minutes and 630 CPU-minutes (37462 s user, 361 s system of every process), with those calibration runs at low priority beside it and a load average of 17 to 19. Its seventeen calibration benches took 851 to 2268 s of CPU each (`cal.cpu_s`; transient 744 to 1061 s where it ran once and 1613 to 2146 s where it ran twice), the model benches 1082 to 1687 s and the 200-seed benches 574 to 587 s. The load inflates these figures: the last CI run on a quieter machine, of d72d653 with the transient at 1e-16, took 62 minutes and 420 CPU-minutes. Compared with the same searches at 1e-16, sixteen of the seventeen took the same decisions compare for compare, and one parted on a tie of 1 to 2 mV in det and ended at the same codes in as many steps (doc/notes/cal-runtime.md). CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list); where the rest would come from is in doc/notes/cal-runtime.md.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 

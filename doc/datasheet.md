@@ -67,7 +67,7 @@ The testbenches of the whole channel (calibration, supply current, start-up and 
 
 ## Where the figures come from
 
-All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the latest clean-clone CI run, of commit d72d653 (62 minutes, 420 CPU minutes), whose calibration transient runs with ngspice's KLU solver. It gave the same transistor figures, per run and to the printed digit, as the runs above and as those of 743f2cc. The calibration bench's .ac and tones have since moved into two KLU sessions, and the model's block simulations share their ngspice runs. Run bench by bench at the three corners, they gave the same .ac figures within 1e-5 dB, tone gains within 0.004 dB and the same first percentiles of the 200 model chips (doc/notes/cal-runtime.md, doc/notes/model-runtime.md); no clean-clone CI run of that version had finished when this was written.
+All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the latest clean-clone CI run, of commit d72d653 (62 minutes, 420 CPU minutes), whose calibration transient runs with ngspice's KLU solver. It gave the same transistor figures, per run and to the printed digit, as the runs above and as those of 743f2cc. The calibration bench's .ac and tones have since moved into two KLU sessions, the model's block simulations share their ngspice runs, holdcmp tracks on its decision and the calibration transient runs at ngspice's default tolerance. The clean-clone CI run of that version, commit aef2c44, gave the same figures for the twelve nominal calibrations to the printed digit. Its five mismatch seeds are other chips, and its seed table, holdcmp rows and model figures below are its own (doc/notes/holdcmp-self-timed-track.md).
 
 ## Supply current
 
@@ -141,11 +141,11 @@ Five fixed mismatch seeds at tt, each calibrated from mid-code at +3 deg and +0.
 
 | Seed | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 28.7 | 27.3 | 25, 6 | 32 | 256 | 58.4 | 42.1 |
-| 2 | 28.6 | 27.3 | 25, 7 | 29 | 232 | 58.6 | 41.2 |
-| 3 | 28.8 | 27.5 | 25, 7 | 31 | 248 | 63.0 | 42.1 |
-| 4 | 28.8 | 27.4 | 25, 6 | 30 | 240 | 57.1 | 43.4 |
-| 5 | 28.5 | 27.2 | 25, 7 | 29 | 232 | 55.5 | 40.6 |
+| 1 | 28.7 | 27.3 | 25, 6 | 32 | 256 | 58.4 | 42.2 |
+| 2 | 28.6 | 27.4 | 25, 7 | 29 | 232 | 60.1 | 41.5 |
+| 3 | 28.7 | 27.5 | 25, 7 | 31 | 248 | 63.1 | 42.0 |
+| 4 | 28.8 | 27.4 | 25, 6 | 30 | 240 | 57.7 | 43.2 |
+| 5 | 28.4 | 27.1 | 26, 7 | 30 | 240 | 58.0 | 43.3 |
 
 | Row | Figure | Worst (range) | Limit | Where |
 |---|---|---|---|---|
@@ -153,11 +153,11 @@ Five fixed mismatch seeds at tt, each calibrated from mid-code at +3 deg and +0.
 | irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 (spec) | fast_hot, -3 deg, +0.5 dB |
 | irr_1mhz_stretch | cal.irr_1mhz_db | 57.2 dB | at least 45 (spec, stretch) | fast_hot, -3 deg, +0.5 dB |
 | irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 (spec) | tt, -3 deg, -0.5 dB |
-| irr_band_mismatch | cal.irr_band_db | 40.6 dB (40.6 to 43.4) | at least 36 (spec) | tt, seed 5 |
+| irr_band_mismatch | cal.irr_band_db | 41.5 dB (41.5 to 43.3) | at least 36 (spec) | tt, seed 2 |
 | neighbour_gap | cal.neighbour_gap_db | -2.9 dB (-4.1 to -2.9) | at most 1 (spec) | tt, -3 deg, +0.5 dB |
 | gain | cal.gain_error_db | 0.78 dB (0.36 to 0.78) | at most 1.5 (spec) | fast_hot, +3 deg, -0.5 dB |
 
-neighbour_gap is held at tt for the nominal runs only. On seed 5 one neighbouring code gave 0.4 dB more IRR at 1 MHz than the calibrated code.
+neighbour_gap is held at tt for the nominal runs only. On the five seeds the calibrated code's IRR at 1 MHz was 2.4 to 9.3 dB above that of its best neighbour. The seeds are other chips than in earlier runs, because the kit's mismatch draws follow the devices in netlist order and holdcmp lost its delay's resistor and capacitor; seeds 1 and 3 ended at the same codes as before.
 
 ![IRR and gain before and after calibration at the three corners](irr_corners.png)
 
@@ -203,7 +203,7 @@ In the start-up testbench the supply rises from 0 V over 1 to 6 us with every no
 | logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic |
 | logdet_dc_rejection | logdet_dc.dc_shift_db | 0 dB | at most 0.1 | every corner | schematic |
 | logdet_overload | logdet_overload.overload_ok | 1 | at least 1 | every corner | schematic |
-| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.25 to +0.26 mV | within 1.5 | mean and 3 sigma of 20 seeds, every corner | schematic |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.30 to +0.39 mV | within 1.5 | mean and 3 sigma of 20 seeds, every corner | schematic |
 | holdcmp_wrong_decisions | holdcmp_tb.wrong_decisions | 0 | at most 0 | 20 seeds, every corner | schematic |
 | holdcmp_fell_stable | holdcmp_tb.fell_unstable | 0 | at most 0 | 20 seeds, every corner | schematic |
 
@@ -230,16 +230,16 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 
 ### Model figures
 
-The model figures come from the clean-clone CI run of commit d72d653 (62 minutes, 420 CPU minutes on 8 cores), whose transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
+The model figures come from the clean-clone CI run of commit aef2c44 (8 cores), whose nominal transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
 
 | Row | Figure | Worst | Limit | Where | Source |
 |---|---|---|---|---|---|
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 dB (spec) | slow_cold | model against core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 dB | slow_cold | model against core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 dB | slow_cold | model against core extracted |
-| model_band_yield | mc.irr_band_p1_db | 39.3 dB (39.3 to 41.9) | at least 36 dB (spec) | fast_hot | model |
-| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.6) | at least 36 dB | tt | model |
-| mc_cpu_time | mc.cpu_s | 345 s (341 to 345) | at most 600 s | fast_hot | model |
+| model_band_yield | mc.irr_band_p1_db | 38.5 dB (38.5 to 41.8) | at least 36 dB (spec) | fast_hot | model |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.5 dB (40.5 to 42.3) | at least 36 dB | tt | model |
+| mc_cpu_time | mc.cpu_s | 587 s (574 to 587) | at most 600 s | slow_cold | model |
 
 | Corner | Model codes | Transistor codes | Model IRR at 1 MHz | Transistor IRR at 1 MHz |
 |---|---|---|---|---|
@@ -249,11 +249,11 @@ The model figures come from the clean-clone CI run of commit d72d653 (62 minutes
 
 | Corner | First percentile with noise | Median with noise | First percentile without noise | Chips at a code end |
 |---|---|---|---|---|
-| tt | 39.4 dB | 42.0 dB | 40.4 dB | 0 |
-| slow_cold | 41.9 dB | 43.8 dB | 42.6 dB | 1 |
-| fast_hot | 39.3 dB | 42.4 dB | 40.9 dB | 2 |
+| tt | 39.6 dB | 42.0 dB | 40.5 dB | 1 |
+| slow_cold | 41.8 dB | 43.7 dB | 42.3 dB | 1 |
+| fast_hot | 38.5 dB | 42.6 dB | 40.9 dB | 2 |
 
-The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.8 to 1.6 dB of the first percentile. Every chip finished its search. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
+The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.5 to 2.4 dB of the first percentile. Every chip finished its search. These figures come from the CI run of aef2c44, after holdcmp began to track on its decision; the model takes holdcmp's threshold and the comparator's sigma from the new circuit, and fast_hot's first percentile with noise fell from 39.3 to 38.5 dB. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 

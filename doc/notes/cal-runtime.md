@@ -40,6 +40,32 @@ None of the changed decisions was a tie: the preamplifier put 0.24 to 0.51 V on 
 
 With the early reset the default tolerance was therefore not adopted, and the transient stayed at chgtol=1e-16 with holdcmp's StrongARM latched through the low half. The first table's tt rows were measured with that holdcmp, apart from the last three.
 
+## The default tolerance, with holdcmp tracking on its decision
+
+holdcmp now resumes tracking on the StrongARM's decision and has no slow edge (doc/notes/holdcmp-self-timed-track.md). We compared the seventeen searches of the clean-clone CI run of aef2c44 (default tolerance, default solver) with the same searches run alone at chgtol=1e-16 with KLU, from the kit headers and netlists that `signoff sim` writes, compare by compare:
+
+| Calibration | Transient runs | Codes, steps | Compares | Against 1e-16 |
+|---|---|---|---|---|
+| tt, +0.5 dB, +3 deg | 1 | (25, 6), 30 | 31 | same, and the same as the holdcmp before this change at 1e-16 (CI run of dca92de) |
+| tt, -0.5 dB, +3 deg | 1 | (5, 6), 36 | 37 | same |
+| tt, +0.5 dB, -3 deg | 1 | (25, 26), 26 | 27 | same as the holdcmp before this change at 1e-16 (CI run of dca92de); its own 1e-16 run was stopped |
+| tt, -0.5 dB, -3 deg | 1 | (5, 26), 34 | 35 | same |
+| slow_cold, +0.5 dB, +3 deg | 1 | (26, 6), 33 | 34 | same |
+| slow_cold, -0.5 dB, +3 deg | 1 | (6, 6), 35 | 36 | from compare 13, a tie (below) |
+| slow_cold, +0.5 dB, -3 deg | 1 | (26, 26), 27 | 28 | same |
+| slow_cold, -0.5 dB, -3 deg | 1 | (6, 26), 33 | 34 | same, and the same as the holdcmp before this change at 1e-16 |
+| fast_hot, +0.5 dB, +3 deg | 2 | (25, 6), 32 | 33 | ran at 1e-16, same as the separate run |
+| fast_hot, -0.5 dB, +3 deg | 2 | (5, 6), 36 | 37 | ran at 1e-16, same as the separate run |
+| fast_hot, +0.5 dB, -3 deg | 1 | (25, 26), 26 | 27 | same |
+| fast_hot, -0.5 dB, -3 deg | 1 | (5, 26), 36 | 37 | same |
+| tt, seed 1 | 1 | (25, 6), 32 | 33 | same |
+| tt, seed 2 | 1 | (25, 7), 29 | 30 | same |
+| tt, seed 3 | 2 | (25, 7), 31 | 32 | ran at 1e-16, same as the separate run |
+| tt, seed 4 | 1 | (25, 6), 30 | 31 | same |
+| tt, seed 5 | 1 | (26, 7), 30 | 31 | same |
+
+Three searches (two at fast_hot and seed 3) and the model bench's own search at fast_hot stopped on 'timestep too small' at a rising clock edge and ran again at 1e-16 (`tran_tries = 2`); the three calibrations took the same decisions as the separate runs at 1e-16. No search read a decision other than the one the StrongARM took (`latch_changes` 0 in all seventeen). tt at +0.5 dB and -3 deg was compared with the holdcmp before this change at 1e-16 only, because its own run at 1e-16 was stopped to free the machine. The mismatch seeds are new chips, since the kit's draws moved with the devices removed from holdcmp. At slow_cold, -0.5 dB and +3 deg the two runs parted at compare 13. det had risen by 1.89 mV in the CI run and by 1.08 mV at 1e-16, and the preamplifier put -4.9 and +10.4 mV on the StrongARM, which read "rose" and "fell". That is a tie within the decision error of the plan (about 3 mV at 3 sigma), and det itself differs by up to 0.8 mV between the two runs in the compares before it, which is reltol on a 0.5 V node. The CI run decided right (det rose). Both runs then ended at (6, 6) in 35 steps. The same search with KLU at the default tolerance took every decision as at 1e-16, so the difference comes with the solver rather than the tolerance.
+
 ## Where the transient spends its time
 
 We profiled the calibration transient of the first channel at tt (+3 deg, +0.5 dB) with `rusage all` over its first 40 and 62 us, on a machine loaded with five other simulations. The circuit is about 2700 equations: 350 PSP transistors, 228 rppd resistors in the r3_cmc model and 242 wire-load capacitors.
@@ -128,17 +154,27 @@ The clean-clone CI run of commit d72d653, with KLU in the calibration transient 
 
 ## Two cores
 
-The project's machines may have two cores, and CI must finish within 120 minutes there. That is not met. At chgtol=1e-16 each of the twenty calibration transients (seventeen calibration benches and the model bench's own at each corner) takes about 885 s of CPU at tt on a lightly loaded machine, 295 CPU-minutes together, which alone needs about 148 minutes on two cores. The cuts that were made elsewhere:
+The project's machines may have two cores, and CI must finish within 120 minutes there. That is still not met.
 
-| Part | Before | After | How |
+A two-core run of dca92de (`taskset -c 0,1 bash .ci/run` on a clean clone, transient at 1e-16 with KLU) was stopped after 38 minutes with one calibration bench finished (1281 s of CPU, 1172 s of it transient) and with the core's `iqi_dac_carry` at fast_hot stopped by signoff after 30 minutes. That bench runs on signoff's own extraction of the core, whose rppd bodies are nets held by 1e15 Ohm, and took 793 s of CPU alone at fast_hot on a loaded machine. At that rate the seventeen calibration benches alone need more than two and a half hours on two cores.
+
+The clean-clone CI run of aef2c44 (8 cores, empty HOME, with calibration runs at low priority beside it, load average 17 to 19) took 97 minutes and was green (SIGNOFF OPEN for the channel with output_noise its one open row, SIGNOFF PASS for the drawn core, every planted fault caught). Its parts, in CPU:
+
+| Part | Runs | CPU each | CPU-minutes |
 |---|---|---|---|
-| operating point and .ac, a calibration bench | 36 to 84 s | 13 to 17 s | one KLU session from the search's quiet operating point |
-| three tones, a calibration bench | 86 to 200 s | 78 to 89 s | one KLU session, 6 us of settling with a drift fit |
-| model bench, block simulations | 285 s | 130 s | samples in one run, KLU in the chain .ac, no gmin stepping, holdcmp's threshold alone |
-| mc, a corner | 741 s | 465 to 569 s | the same, on a loaded machine (doc/notes/model-runtime.md) |
+| calibration benches, transient run once at the default tolerance | 14 | 744 to 1061 s of transient | |
+| calibration benches whose transient stopped and ran again at 1e-16 | 3 | 1613 to 2146 s of transient | |
+| calibration benches in all (quiet operating point, transient, .ac, tones) | 17 | 851 to 2268 s | 337 |
+| operating points and .ac | 17 | 14 to 21 s | |
+| quiet operating point and three tones | 17 | 89 to 109 s | |
+| model benches (a transistor calibration each, fast_hot's run again at 1e-16) | 3 | 1082 to 1687 s | 64 |
+| mc | 3 | 574 to 587 s | 29 |
+| whole CI, user and system time of every process | | | 630 |
 
-Three attempts at running the transient at the default tolerance, which halves it, are recorded in doc/notes/holdcmp-strongarm-reset.md: the StrongARM reset from the track delay (the latch still jumped, just before the reset), reset 16 to 19 ns after the decision with a slow edge (a search stopped at the reset at slow_cold), and the same with a sharp edge (searches stopped at the reset at tt and slow_cold, and three fast_hot searches took wrong decisions). A two-core run (`taskset -c 0,1 bash .ci/run`) of the third was stopped after 25 minutes, when its first search had stopped at 204 us, so no two-core CI has been measured to its end.
+The load inflates these figures. Counted by Newton iterations at equal device evaluation (above), a transient at the default tolerance takes 0.58 of one at 1e-16 with KLU, and one that stops and runs again takes its lost part plus a whole run at 1e-16. With four of twenty transients run twice, as in this run, the twenty take about 0.72 of what they took at 1e-16 alone.
 
-No clean-clone CI run of the final version had finished when this note was written. The last complete one is that of d72d653 (62 minutes and 420 CPU-minutes on 8 cores, calibration benches at 756 to 981 s). The final version differs from it in the .ac and tone sessions, the model's block simulations and the decision log, all of which shorten or leave the benches as they were.
+The rest would have to come from:
 
-The rest would have to come from the transient. The default tolerance takes about half its CPU, once the latched StrongARM no longer jumps there by some other means than the early reset, which stopped searches and reversed decisions, and each search must then take the same decisions at both tolerances, compare for compare, as the decision log shows. The model bench's own transistor calibration at each corner (about 45 CPU-minutes in all) could be dropped only if the plan let it compare with the calibration bench's run.
+- the stop at the rising edge (doc/notes/holdcmp-self-timed-track.md), which costs a second transient in about one search of five and keeps KLU out of the first run, worth another 0.07 of the transient;
+- the tones (89 to 109 s with the quiet operating point, against 40 s booked) and mc (574 to 587 s, against 250 s booked, and close to its own 600 s row on a loaded machine), as in the plan's table;
+- the core's `iqi_dac_carry` on signoff's raw extraction (793 s at fast_hot alone), which the plan counts among the 25 CPU-minutes of everything else.

@@ -39,7 +39,7 @@ Nominal schematic runs of `benches/holdcmp_tb.sp` (`signoff sim signoff/rowiqtri
 | wrong_decisions, 3 mV and above | 0 | 0 | 0 | 0 |
 | wrong_small_decisions, 1 mV | | 0 | 0 | 0 |
 | fell_unstable at rising edges | 0 | 0 | 0 | 0 |
-| track_delay_ns | about 100 | 101.8 | 119.3 | 84.7 |
+| track_delay_ns, 20 seeds, since tracking follows the decision | a few gates | 2.1 | 2.74 to 2.81 | 1.73 to 1.80 |
 | idd_ua | 80 allotted | 34.0 | 33.7 | 34.3 |
 
 ## Using the block

@@ -28,17 +28,33 @@ rst and set each drive one more gate, the same on both, and o1 and o2 still see 
 
 ## Results
 
-`signoff sim signoff/rowiqtrim.toml holdcmp_tb` and `holdcmp_loop` at the three corners, schematic, with the calibration transients below in progress on the same machine:
+`signoff sim signoff/rowiqtrim.toml holdcmp_tb` with 20 mismatch seeds and `holdcmp_loop` at the three corners, schematic, on a machine loaded with calibration runs:
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| decision_error_mv, mean and 3 sigma of 20 seeds | within 1.5 | 0.35 | | |
-| wrong_decisions, 20 seeds | at most 0 | 0 | | |
-| fell_unstable, 20 seeds | at most 0 | 0 | | |
-| track_delay_ns, nominal | | | | |
-| idd_ua, nominal | | | | |
-| holdcmp_loop pm_deg | at least 60 | 80.9 | 78.6 | 83.2 |
+| decision_error_mv, mean and 3 sigma of 20 seeds | within 1.5 | -0.25 to +0.35 | -0.23 to +0.39 | -0.30 to +0.35 |
+| wrong_decisions, 20 seeds | at most 0 | 0 | 0 | 0 |
+| fell_unstable, 20 seeds | at most 0 | 0 | 0 | 0 |
+| unsettled threshold trials, 20 seeds | | 0 | 0 | 0 |
+| track_delay_ns, 20 seeds | | 2.1 | 2.74 to 2.81 | 1.73 to 1.80 |
+| idd_ua, 20 seeds | | 32.9 to 34.6 | 32.6 to 34.5 | 33.3 to 34.8 |
+| holdcmp_loop pm_deg, nominal | at least 60 | 80.9 | 78.6 | 83.2 |
+
+The decision error spans -0.30 to +0.39 mV over the three corners, against -0.25 to +0.26 mV before. Removing the delay's rppd and cap_cmim shifts the kit's mismatch draws of every device after it, so these are other seeds of the comparator and not the same chips. The track delay was 85 to 120 ns.
+
+In the operating point of holdcmp_loop (clk held low) the StrongARM settles to a decided state and trk is high at every corner, so the loop is measured in unity gain as before.
 
 ## The transient at the default tolerance
 
-With KLU, two of the first eight searches at the default tolerance stopped on 'timestep too small' with the cause unrecorded, each at a rising clock edge with clk near 0.5 V (tt at -0.5 dB, +3 deg at 264.001 us, fast_hot at -0.5 dB, +3 deg at 48.0006 us). The fast_hot deck, cut at 52 us, stopped there again with KLU, went on with ngspice's default solver, and went on with KLU and the old holdcmp. We did not find what KLU meets at that edge. The calibration transient therefore runs at the default tolerance with the default solver.
+Searched step by step against the same search at chgtol=1e-16 (doc/notes/cal-runtime.md), the StrongARM no longer changed state between decision and read. But some searches stopped on 'timestep too small', with the cause unrecorded, about 1 ns into a rising clock edge with clk between 0.45 and 0.6 V and every node of holdcmp at a rail:
+
+| Search | Solver | Stopped at |
+|---|---|---|
+| tt, -0.5 dB, +3 deg | KLU | 264.001 us |
+| fast_hot, -0.5 dB, +3 deg | KLU | 48.0006 us |
+| fast_hot, +0.5 dB, +3 deg | default | 80.0007 us |
+| fast_hot, -0.5 dB, +3 deg | default | 192.001 us |
+
+The fast_hot deck at +0.5 dB, +3 deg, cut at 80.002 us, stops at the same point with glibc's allocation fill at 90 instead of 165, and goes on at chgtol=1e-16. The fast_hot deck at -0.5 dB, +3 deg, cut at 52 us, went on with the default solver and with the holdcmp before this change. We did not find what ngspice meets at that edge. The bench therefore runs the search at the default tolerance with the default solver, and a search that stops on 'timestep too small' runs again at chgtol=1e-16 with KLU, the setting of every earlier CI run; the bench prints `tran_tries`.
+
+In the clean-clone CI run of aef2c44 three of the seventeen calibration benches (fast_hot at +0.5 and -0.5 dB with +3 deg, and seed 3 at tt) and the model bench's own search at fast_hot ran twice. Every calibration ended at the codes of the earlier CI runs for the nominal cases, and no read differed from its decision.
