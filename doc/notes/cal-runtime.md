@@ -18,8 +18,8 @@ CI must finish within 120 minutes on a machine with two cores, and twenty calibr
 | default chgtol, step limit 80 ns | 2263 | 922 | 55 s | stopped at 35 us, unfinished |
 | gear, default chgtol | 15715 | 4677 | 344 s | (25, 15), a wrong calibration |
 | holdcmp resetting after each decision (slow reset edge), default chgtol | 23541 | 5154 | 698 s, on a machine running 8 to 10 simulations | (25, 6), 272 us |
-| holdcmp resuming tracking on its decision, default chgtol | 21898 | 4331 | 665 s, 94608 Newton iterations, on a machine running 8 to 10 simulations | (25, 6), 30 steps |
-| the same without KLU | 21895 | 4319 | 854 s, 94532 Newton iterations, in a CI run on 8 loaded cores | (25, 6), 30 steps |
+| holdcmp resuming tracking on its decision, default chgtol, KLU | 21898 | 4331 | 665 s, 94608 Newton iterations, on a machine running 8 to 10 simulations | (25, 6), 30 steps |
+| the same with the default solver | 21895 | 4319 | 854 s, 94532 Newton iterations, in a CI run on 8 loaded cores | (25, 6), 30 steps |
 
 At the default tolerance the latched StrongARM of holdcmp jumped state at slow_cold. A StrongARM reset 15 to 20 ns after each decision, with the output latch holding fell, was tried in three forms and withdrawn (doc/notes/holdcmp-strongarm-reset.md). The jump came where the slow edge of the track delay crossed its first inverter's threshold, and holdcmp now resumes tracking on the StrongARM's decision and has no slow edge (doc/notes/holdcmp-self-timed-track.md). gear and a longer step limit each changed a decision and stay out.
 

@@ -55,6 +55,6 @@ Searched step by step against the same search at chgtol=1e-16 (doc/notes/cal-run
 | fast_hot, +0.5 dB, +3 deg | default | 80.0007 us |
 | fast_hot, -0.5 dB, +3 deg | default | 192.001 us |
 
-The fast_hot deck at +0.5 dB, +3 deg, cut at 80.002 us, stops at the same point with glibc's allocation fill at 90 instead of 165, and goes on at chgtol=1e-16. The fast_hot deck at -0.5 dB, +3 deg, cut at 52 us, went on with the default solver and with the holdcmp before this change. We did not find what ngspice meets at that edge. The bench therefore runs the search at the default tolerance with the default solver, and a search that stops on 'timestep too small' runs again at chgtol=1e-16 with KLU, the setting of every earlier CI run; the bench prints `tran_tries`.
+The fast_hot deck at +0.5 dB, +3 deg, cut at 80.002 us, stops at the same point with glibc's allocation fill at 90 instead of 165, and goes on at chgtol=1e-16. The fast_hot deck at -0.5 dB, +3 deg, cut at 52 us, went on with the default solver and with the holdcmp before this change. We did not find what ngspice meets at that edge, and both solvers meet it. The bench runs the search at the default tolerance with the default solver, which KLU beat by only 0.07 of the 1e-16 time (doc/notes/cal-runtime.md) and which stopped less often in these runs, and a search that stops on 'timestep too small' runs again at chgtol=1e-16 with KLU, the setting of every earlier CI run. The bench prints `tran_tries`.
 
 In the clean-clone CI run of aef2c44 three of the seventeen calibration benches (fast_hot at +0.5 and -0.5 dB with +3 deg, and seed 3 at tt) and the model bench's own search at fast_hot ran twice. Every calibration ended at the codes of the earlier CI runs for the nominal cases, and no read differed from its decision.
