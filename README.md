@@ -53,7 +53,7 @@ Every figure below comes from the clean-clone CI run of commit aef2c44 (`.ci/run
 | logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 | slow | stock flow |
 | logic_hold | flow.hold_slack_ns | 0.130 ns | at least 0 | fast | stock flow |
 
-In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.6, 41.8 and 38.5 dB at tt, slow_cold and fast_hot with det noise, and 40.5, 42.3 and 40.9 dB without it, so det noise at the present output noise costs 0.5 to 2.4 dB of the first percentile. Every chip finished its search, and one chip at tt, one at slow_cold and two at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). det noise now comes from the bench's own seeded generator, and at tt the same deck gave the same result for every chip in five runs, but between two CI runs two noisy chips at fast_hot ended at other codes, with the same first percentiles (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.8, 21.4 and 25.5 dB with noise and 23.9, 21.5 and 26.1 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
+In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.6, 41.8 and 38.5 dB at tt, slow_cold and fast_hot with det noise, and 40.5, 42.3 and 40.9 dB without it, so det noise at the present output noise costs 0.5 to 2.4 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search, and one chip at tt, one at slow_cold and two at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). det noise now comes from the bench's own seeded generator, and at tt the same deck gave the same result for every chip in five runs, but between two CI runs two noisy chips at fast_hot ended at other codes, with the same first percentiles (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.8, 21.4 and 25.5 dB with noise and 23.9, 21.5 and 26.1 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
 
 The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 26 for -3 deg), in 26 to 36 steps from mid-code.
 

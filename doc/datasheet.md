@@ -222,7 +222,7 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 ### Missed and estimated
 
 - **Output noise is missed.** The .noise estimate at 1 MHz and mid-code is 278.6, 265.3 and 292.8 nV/sqrt(Hz) at tt, slow_cold and fast_hot (core extracted) against 120. The row stands on the pending list. Three attempts with lower resistor levels reached 208 nV/sqrt(Hz) at best, and the interpolator op-amps' own noise must come down as well (Output noise of the filter and amplifier, section Three attempts on the whole channel).
-- **Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the calibration runs above see no noise. At the present output noise the noise on det at the end of the first amplitude pass is about three times its share of the decision budget at tt. The phase pass tolerates a first pass up to four codes off (Decision budget of the trim search). The model's seeds carry det noise sized from .noise.
+- **Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the calibration runs above see no noise. At the present output noise the noise on det at the end of the first amplitude pass is about three times its share of the decision budget at tt. The phase pass tolerates a first pass up to four codes off (Decision budget of the trim search). The model's seeds carry det noise sized from .noise. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so the cost of det noise in the model's yield is a lower bound.
 - **Area is an estimate** for every block but the drawn core (above).
 - **Supply current** leaves out iqcal's own current.
 - **Operating point.** The interpolator's operating point converges only by source stepping or ngspice's transient fallback at slow_cold. Sign-off noted the fallback in the iqi_loop, startup, iqi_dac_mono and noise testbenches. The calibration transient starts from nodesets of the quiet channel.
@@ -253,7 +253,7 @@ The model figures come from the clean-clone CI run of commit aef2c44 (8 cores), 
 | slow_cold | 41.8 dB | 43.7 dB | 42.3 dB | 1 |
 | fast_hot | 38.5 dB | 42.6 dB | 40.9 dB | 2 |
 
-The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.5 to 2.4 dB of the first percentile. Every chip finished its search. These figures come from the CI run of aef2c44, after holdcmp began to track on its decision; the model takes holdcmp's threshold and the comparator's sigma from the new circuit, and fast_hot's first percentile with noise fell from 39.3 to 38.5 dB. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
+The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.5 to 2.4 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search. These figures come from the CI run of aef2c44, after holdcmp began to track on its decision; the model takes holdcmp's threshold and the comparator's sigma from the new circuit, and fast_hot's first percentile with noise fell from 39.3 to 38.5 dB. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 
