@@ -33,6 +33,7 @@ OFFSET_TOLERANCE_V = 1e-3
 CODE_BITS = 5
 MID_CODE = 16
 OP_OPTIONS = "\n.options method=trap reltol=1e-3 itl4=100\n"
+OP_RETRY = ".options rshunt=1e12\n"    # ngspice has found the ADC model's sample node singular
 # ngspice's default charge tolerance first. Some searches stop on 'timestep too small' at a rising
 # clock edge there; such a search is run again at chgtol=1e-16 with KLU, the setting of earlier CI
 # runs (doc/notes/holdcmp-self-timed-track.md).
@@ -294,11 +295,22 @@ def operating_point(folder: Path, netlist: str, name: str) -> str:
     fallback, 10 to 45 s a time, and the fallback has stopped on 'timestep too
     small' at slow_cold when the tone sources start away from mid-rail.  Started
     from these nodesets every code and the transient's first point converge by
-    plain Newton in a few seconds."""
-    deck = folder / f"{name}.sp"
+    plain Newton in a few seconds.
+
+    Where every stepping method fails, the operating point is solved again
+    with 1 TOhm from every node to ground (OP_RETRY). It serves only as
+    nodesets, and the decks without the shunts converge from them."""
     nodes = f"{name}_nodes.txt"
-    deck.write_text(netlist + f".control\nop\nprint all > {nodes}\n.endc\n.end\n")
-    ngspice(deck, folder)
+    control = f".control\nop\nprint all > {nodes}\n.endc\n.end\n"
+    for options in ("", OP_RETRY):
+        deck = folder / (f"{name}.sp" if not options else f"{name}_rshunt.sp")
+        deck.write_text(netlist + options + control)
+        try:
+            ngspice(deck, folder)
+            break
+        except BenchError:
+            if options:
+                raise
     return nodesets_from(folder / nodes)
 
 
@@ -313,7 +325,7 @@ def tone_tries(frequency: float) -> list:
 
 def tone_control(frequency: float, step: float, tone_sources: list, vdd: float) -> list:
     """Control lines of one wanted tone at rated level, between markers that the log is split on."""
-    stop = TONE_SETTLE_S + TONE_PERIODS / frequency
+    stop = tone_stop_s(frequency)
     lines = [f'echo "tone {int(frequency)} begin"']
     for source, magnitude, phase in tone_sources:
         lines.append(f"alter @{source}[sin] = [ {vdd / 2} {INPUT_PEAK * magnitude / 2:.6g} {frequency:.6g} 0 0 "
@@ -348,6 +360,25 @@ def tone_failures(log: str, frequencies: list) -> dict:
     return failures
 
 
+def tone_stop_s(frequency: float) -> float:
+    return TONE_SETTLE_S + TONE_PERIODS / frequency
+
+
+def tone_short(path: Path, frequency: float) -> str:
+    """Why a tone's written waveform falls short of its stop time, or '' if it does not.
+
+    ngspice prints a stopped transient's error on stderr, which reaches the log
+    after every marker, so the waveform itself tells whether the tone ran."""
+    try:
+        time_axis, _ = irr.read_tran(path)
+    except irr.MeasurementError as error:
+        return str(error)
+    stop = tone_stop_s(frequency)
+    if time_axis[-1] < stop * (1 - 1e-6):
+        return f"its waveform ends at {time_axis[-1] * 1e6:.4g} us, before {stop * 1e6:.4g} us"
+    return ""
+
+
 def run_tones(folder: Path, netlist: str, nodesets: str, tone_sources: list, vdd: float) -> None:
     """Wanted tones at rated level, all in one ngspice session for each setting.
 
@@ -377,6 +408,10 @@ def run_tones(folder: Path, netlist: str, nodesets: str, tone_sources: list, vdd
             log = result.stdout + result.stderr
             (folder / (deck.stem + ".log")).write_text(log)
             failed = tone_failures(log, pending)
+            for frequency in pending:
+                short = tone_short(folder / f"tone_{int(frequency)}.txt", frequency)
+                if short and frequency not in failed:
+                    failed[frequency] = short
             if result.returncode != 0:
                 failed.update({frequency: f"ngspice exit status {result.returncode}" for frequency in pending})
             for frequency, reason in failed.items():
@@ -499,6 +534,7 @@ def main() -> int:
         "steps": cal["steps"],
         "decisions": cal["decisions"],
         "latch_changes": cal["latch_changes"],
+        "misread_compares": cal["misread_compares"],
         "closest_step_mv": cal["closest_step_mv"],
         "tran_tries": cal["tran_tries"],
         "offset_tran_mv": cal["offset"] * 1e3,

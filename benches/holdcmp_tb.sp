@@ -5,6 +5,9 @@ Iib ib 0 10u
 
 * STEP CLOCK
 * Rising edges at 0.5 us, 8.5 us, ...; det moves 0.3 us after each rising edge.
+* The last four steps at 0.9 V take the path of a code step in the channel: det first moves
+* 15 mV one way until 2 us, or 40 mV until 1.8 us, falls back with a 0.5 us time constant
+* and stands 3 mV the other way at the falling edge.
 Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 3.998u 8u)
 
 * DET SOURCE
@@ -21,14 +24,25 @@ Vseq seq 0 pwl(0u 0.1300 0.8u 0.1300 1.1u 0.1500 8.8u 0.1500 9.1u 0.1510 16.8u 0
 + 89.1u 0.5000 96.8u 0.5000 97.1u 0.5100 104.8u 0.5100 105.1u 0.5000 112.8u 0.5000
 + 113.1u 0.9000 120.8u 0.9000 121.1u 0.9010 128.8u 0.9010 129.1u 0.9000 136.8u 0.9000
 + 137.1u 0.9030 144.8u 0.9030 145.1u 0.9000 152.8u 0.9000 153.1u 0.9100 160.8u 0.9100
-+ 161.1u 0.9000)
++ 161.1u 0.9000
++ 168.8u 0.90000 169.5u 0.91500 170.5u 0.91500 170.75u 0.90779 171u 0.90341 171.25u 0.90076
++ 171.5u 0.89915 171.75u 0.89817 172u 0.89758 172.25u 0.89722 172.5u 0.89700 172.75u 0.89687
++ 173u 0.89679 173.25u 0.89674 173.5u 0.89671 173.75u 0.89669 174u 0.89668 174.25u 0.89667
++ 174.5u 0.89667 176.8u 0.89667 177.5u 0.88167 178.5u 0.88167 178.75u 0.88888 179u 0.89326
++ 179.25u 0.89591 179.5u 0.89752 179.75u 0.89850 180u 0.89909 180.25u 0.89945 180.5u 0.89967
++ 180.75u 0.89980 181u 0.89988 181.25u 0.89993 181.5u 0.89996 181.75u 0.89998 182u 0.89999
++ 182.25u 0.90000 182.5u 0.90000 184.8u 0.90000 185.1u 0.94000 186.3u 0.94000 186.55u 0.92287
++ 186.8u 0.91248 187.05u 0.90618 187.3u 0.90236 187.55u 0.90004 187.8u 0.89863 188.05u 0.89778
++ 188.3u 0.89726 188.55u 0.89695 188.8u 0.89676 189.05u 0.89664 189.3u 0.89657 189.55u 0.89653
++ 189.8u 0.89651 190.05u 0.89649 190.3u 0.89648 190.55u 0.89647 190.8u 0.89647 192.8u 0.89647
++ 193.1u 0.85647 194.3u 0.85647 194.55u 0.87360 194.8u 0.88399 195.05u 0.89029 195.3u 0.89411
++ 195.55u 0.89643 195.8u 0.89784 196.05u 0.89869 196.3u 0.89921 196.55u 0.89952 196.8u 0.89971
++ 197.05u 0.89983 197.3u 0.89990 197.55u 0.89994 197.8u 0.89996 198.05u 0.89998 198.3u 0.89999
++ 198.55u 0.90000 198.8u 0.90000)
 Bdet src 0 v = v(level) + v(step)*v(shape) + v(enable)*v(seq)
 Rdet src det 2k
 
-* With the default trtol a 20 ns step after a quiet stretch let the latched StrongARM jump
-* to its other state in one step (the step passes the error test on a few fF); trtol=1, as
-* ngspice uses with XSPICE devices in the channel benches, keeps the latch where it is.
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4
 .csparam vhalf={vdd/2}
 .csparam vlow={0.2*vdd}
 .csparam vhigh={0.8*vdd}
@@ -37,15 +51,18 @@ Rdet src det 2k
 .control
 
 * STEP SEQUENCE
-* Steps of +1, -1, +3, -3, +10 and -10 mV at 0.15, 0.5 and 0.9 V, each decision checked
-* for its sign and for a settled fell around the next rising edge.
-tran 2n 169u 0 20n
+* Steps of +1, -1, +3, -3, +10 and -10 mV at 0.15, 0.5 and 0.9 V, then the two code-step
+* paths, each decision checked against the settled step and for a settled fell around the
+* next rising edge.
+tran 2n 201u 0 20n
 
-compose delta_mv values 20 1 (-1) 3 (-3) 10 (-10) 350 1 (-1) 3 (-3) 10 (-10) 400 1 (-1) 3 (-3) 10 (-10)
+compose delta_mv values 20 1 (-1) 3 (-3) 10 (-10) 350 1 (-1) 3 (-3) 10 (-10) 400 1 (-1) 3 (-3) 10 (-10) (-3) 3 (-3) 3
+let nplain = 21
 let ncycle = length(delta_mv)
 let unstable = 0
 let wrong = 0
 let wrong_small = 0
+let code_step_wrong = 0
 let track_worst = 0
 
 let n = 0
@@ -65,10 +82,14 @@ while n < ncycle
   end
   let expected = delta_mv[n] lt 0
   if (f_before > vhalf) <> expected
-    if abs(delta_mv[n]) >= 3
-      let wrong = wrong + 1
+    if n >= nplain
+      let code_step_wrong = code_step_wrong + 1
     else
-      let wrong_small = wrong_small + 1
+      if abs(delta_mv[n]) >= 3
+        let wrong = wrong + 1
+      else
+        let wrong_small = wrong_small + 1
+      end
     end
   end
   let t_track = 0
@@ -83,11 +104,12 @@ while n < ncycle
   let n = n + 1
 end
 
-meas tran idd_avg avg i(vdd) from=0.5u to=168.5u
+meas tran idd_avg avg i(vdd) from=0.5u to=200.5u
 let idd = -idd_avg*1e6
 let track_ns = track_worst*1e9
 echo "wrong_decisions = $&wrong"
 echo "wrong_small_decisions = $&wrong_small"
+echo "code_step_wrong = $&code_step_wrong"
 echo "fell_unstable = $&unstable"
 echo "track_delay_ns = $&track_ns"
 echo "idd_ua = $&idd"

@@ -22,10 +22,12 @@ MISMATCH_SAMPLES = 6          # transistor .ac samples of the chain under the ki
 LAW_SAMPLES = 20              # detector laws fitted under the kit's mismatch
 IMBALANCE_DB = 0.7            # drawn evenly within +-, beyond the bench's 0.5 dB, inside the DAC's 0.75
 IMBALANCE_DEG = 4.5           # likewise beyond 3 deg, inside the DAC's 4.7
-# The StrongARM's offset reaches the decision divided by the preamplifier's gain, which the
-# holdcmp offset-storage note gives as 82 to 90 mV/mV; the least of them is used.
-PREAMP_GAIN = 82.0
-STRONGARM_PAIR = ("4u", "0.5u", 10e-6)
+# The offsets of the StrongARM and of the preamplifier both stand at o and reach the decision
+# divided by the hold's gain from det to o, 29 to 31 mV/mV at the three corners; the least is
+# used. Only the two input pairs are drawn; the mirrors and the cross-coupled devices are not.
+PREAMP_GAIN = 29.0
+STRONGARM_PAIR = ("8u", "1u", 10e-6)
+PREAMP_PAIR = ("8u", "2u", 5e-6)
 
 
 def percentile(values, fraction: float) -> float:
@@ -62,7 +64,9 @@ def main() -> int:
     mismatch = folder / "model_mismatch_units.spice"
     mismatch.write_text(model_blocks.mismatch_header(header.read_text(), 1))
     unit_sigma = model_blocks.unit_sigma(folder, mismatch)
-    comparator_sigma = model_blocks.pair_sigma(folder, mismatch, *STRONGARM_PAIR, name="model_strongarm") / PREAMP_GAIN
+    comparator_sigma = math.hypot(
+        model_blocks.pair_sigma(folder, mismatch, *STRONGARM_PAIR, name="model_strongarm"),
+        model_blocks.pair_sigma(folder, mismatch, *PREAMP_PAIR, name="model_preamp")) / PREAMP_GAIN
     stages.lap("sigma")
     # In-phase and quadrature noise at the detector input over its noise bandwidth (.noise estimate)
     noise_rms = noise_density * math.sqrt(2 * law["nbw_hz"])

@@ -599,3 +599,74 @@ specification beside it.
        sequence alternates), doc/notes/holdcmp-latch-memory.md
      - decision error -0.30 to +0.39 mV (mean and 3 sigma of 20 seeds, three
        corners) against 1.5 mV
+
+Seventh review
+--------------
+
+holdcmp's preamplifier is closed through a feedback capacitor in the hold, so
+the compare follows det's settled step instead of its path through the high
+half (doc/notes/holdcmp-settled-compare.md). One reviewer worked the changed
+plan through with the specification beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R7-1
+     - The hold's settling lag is in no budget. A carry peaking at 15 mV and
+       decaying to 3 mV below the held level leaves 1.9 mV of lag at 85 C
+       with the planned 0.42 to 0.60 us time constant.
+     - serious
+     - preamplifier current doubled and half of CO switched off in the hold:
+       0.31 to 0.33 us
+     - holdcmp_loop (``hold_ugf_mhz``), holdcmp_code_step
+     - hold loop crossing 0.49 to 0.52 MHz; no code-step path misread
+   * - R7-2
+     - The planned code-step paths jump from the peak to the settled level,
+       so a hold three times too slow still passes them.
+     - serious
+     - paths with a 0.5 us exponential tail, 15 and 40 mV, both signs
+     - holdcmp_code_step, 20 seeds, three corners
+     - the open-loop preamplifier misread all four; the new one none
+   * - R7-3
+     - The count of misread compares cannot fail where the model decides,
+       because the model's wrapper compares det at the two edges.
+     - serious
+     - none: the count is made on the transistor calibrations of the cal
+       bench, and the wrapper now does what the circuit does
+     - cal_settled_sign, cal_settled_sign_mismatch,
+       cal_settled_sign_mismatch_slow_cold
+     - see the calibration rows in the datasheet
+   * - R7-4
+     - Two mismatch samples need not include a chip that shows the fault.
+     - minor
+     - four samples at slow_cold, of which the fourth misread two compares
+       with the open-loop preamplifier. The other imbalance signs are not run
+       under mismatch at slow_cold, for CI time
+     - irr_1mhz_mismatch_slow_cold, irr_band_mismatch_slow_cold
+     - see the calibration rows in the datasheet
+   * - R7-5
+     - The hold is a new feedback loop with no stability row.
+     - minor
+     - holdcmp_loop measures the hold loop too
+     - holdcmp_hold_phase_margin, at least 60 deg
+     - 103.8 to 110.4 deg
+   * - R7-6
+     - Clipping of o and its recovery are untested.
+     - minor
+     - the 40 mV code-step paths drive o to a rail at slow_cold
+     - holdcmp_code_step
+     - read right at every corner and seed
+   * - R7-7
+     - x sees CS at full value once RISO has settled, not CS in series with
+       CDET, so CD (0.444 pF) leaves the switch charge 10 % unbalanced.
+     - minor
+     - CD equals CS
+     - holdcmp_decision_error
+     - see "holdcmp: offset storage"

@@ -46,6 +46,72 @@ def test_nodesets_from_a_missing_print_fail(tmp_path):
         cal.nodesets_from(tmp_path / "op_nodes.txt")
 
 
+# OPERATING POINT
+def fake_op(failing: tuple):
+    """Stands in for the bench's ngspice call on an operating-point deck."""
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck.name)
+        if deck.name in failing:
+            raise cal.BenchError(f"ngspice failed on {deck.name}")
+        shunted = "rshunt" in deck.read_text()
+        (folder / "quiet_nodes.txt").write_text(f"xdut.vcm = {0.61 if shunted else 0.6}\n")
+        return ""
+    return run, decks
+
+
+def test_operating_point_without_shunts_when_it_converges(tmp_path, monkeypatch):
+    run, decks = fake_op(())
+    monkeypatch.setattr(cal, "ngspice", run)
+    assert cal.operating_point(tmp_path, "* net\n", "quiet") == ".nodeset v(xdut.vcm)=0.6\n"
+    assert decks == ["quiet.sp"]
+
+
+def test_failed_operating_point_is_solved_again_with_shunts(tmp_path, monkeypatch):
+    run, decks = fake_op(("quiet.sp",))
+    monkeypatch.setattr(cal, "ngspice", run)
+    assert cal.operating_point(tmp_path, "* net\n", "quiet") == ".nodeset v(xdut.vcm)=0.61\n"
+    assert decks == ["quiet.sp", "quiet_rshunt.sp"]
+    assert "rshunt=1e12" in (tmp_path / "quiet_rshunt.sp").read_text()
+    assert "rshunt" not in (tmp_path / "quiet.sp").read_text()
+
+
+def test_operating_point_failing_with_shunts_fails_the_bench(tmp_path, monkeypatch):
+    run, decks = fake_op(("quiet.sp", "quiet_rshunt.sp"))
+    monkeypatch.setattr(cal, "ngspice", run)
+    with pytest.raises(cal.BenchError):
+        cal.operating_point(tmp_path, "* net\n", "quiet")
+
+
+# TONE WAVEFORMS
+def tone_file(path: Path, stop: float) -> Path:
+    time_axis = np.linspace(0, stop, 400)
+    rows = "\n".join(f"{x:.10e} {np.sin(2e6 * np.pi * x):.6e}" for x in time_axis)
+    path.write_text("time v(outp)-v(outn)\n" + rows + "\n")
+    return path
+
+
+def test_a_whole_tone_is_not_short(tmp_path):
+    path = tone_file(tmp_path / "tone.txt", cal.tone_stop_s(1e6))
+    assert cal.tone_short(path, 1e6) == ""
+
+
+def test_a_tone_stopped_early_is_short(tmp_path):
+    # A 1 MHz tone that stopped at 8.8 us, as in a run whose error reached stderr alone
+    path = tone_file(tmp_path / "tone.txt", 8.8e-6)
+    assert "8.8 us" in cal.tone_short(path, 1e6)
+    # the same waveform is long enough for a 2 MHz tone
+    assert cal.tone_short(path, 2e6) == ""
+
+
+def test_a_missing_or_garbled_tone_is_short(tmp_path):
+    assert cal.tone_short(tmp_path / "absent.txt", 1e6)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(outp)-v(outn)\n0 1\n1e-9 nan?\n")
+    assert cal.tone_short(garbled, 1e6)
+
+
 # TONE SETTINGS
 def test_tone_tries_known_answer():
     assert cal.tone_tries(0.5e6) == [("trap", pytest.approx(10e-9)), ("trap", pytest.approx(5e-9)),
@@ -104,10 +170,14 @@ OP_STOP = "doAnalyses: iteration limit reached\ntran simulation(s) aborted"
 
 
 class FakeNgspice:
-    """Stands in for ngspice: fails the tones listed for each deck name, passes the rest."""
+    """Stands in for ngspice: fails the tones listed for each deck name, passes the rest.
 
-    def __init__(self, failing: dict, status: int = 0, stop: str = TRAN_STOP):
+    A failed tone writes half its waveform. One listed in silent also ends half way but
+    says so on stderr alone, after the log's last marker."""
+
+    def __init__(self, failing: dict, status: int = 0, stop: str = TRAN_STOP, silent: dict = None):
         self.failing = failing
+        self.silent = silent or {}
         self.status = status
         self.stop = stop
         self.decks = []
@@ -117,11 +187,17 @@ class FakeNgspice:
         self.decks.append(deck.name)
         text = deck.read_text()
         sections = {}
+        stderr = ""
         for frequency in cal.CHECK_TONES_HZ:
             if f"tone {int(frequency)} begin" in text:
                 broken = frequency in self.failing.get(deck.stem, ())
+                quiet = frequency in self.silent.get(deck.stem, ())
                 sections[frequency] = self.stop if broken else TRAN_START + "No. of Data Rows : 9"
-        return subprocess.CompletedProcess(command, self.status, session_log(sections), "")
+                stop = cal.tone_stop_s(frequency) * (0.5 if broken or quiet else 1.0)
+                tone_file(Path(cwd) / f"tone_{int(frequency)}.txt", stop)
+                if quiet:
+                    stderr += "doAnalyses: TRAN:  Timestep too small; time = 8.8e-06\n"
+        return subprocess.CompletedProcess(command, self.status, session_log(sections), stderr)
 
 
 def test_failed_tone_moves_on_alone(tmp_path, monkeypatch):
@@ -133,6 +209,15 @@ def test_failed_tone_moves_on_alone(tmp_path, monkeypatch):
     assert "tone 2000000 begin" in second and "tone 1000000 begin" not in second
     stop = cal.TONE_SETTLE_S + 4 * 0.5e-6
     assert f"tran 2.5e-09 {stop:.6g} 0 2.5e-09" in second
+
+
+def test_tone_stopped_on_stderr_alone_moves_on(tmp_path, monkeypatch):
+    fake = FakeNgspice({}, silent={"cal_tones_klu_1": (1e6,)})
+    monkeypatch.setattr(cal.subprocess, "run", fake)
+    cal.run_tones(tmp_path, "* net\n", "", SOURCES, 1.2)
+    assert fake.decks == ["cal_tones_klu_1.sp", "cal_tones_klu_2.sp"]
+    second = (tmp_path / "cal_tones_klu_2.sp").read_text()
+    assert "tone 1000000 begin" in second and "tone 2000000 begin" not in second
 
 
 def test_klu_failures_go_on_to_the_default_solver(tmp_path, monkeypatch):

@@ -60,6 +60,32 @@ def test_codes_and_start():
     assert (rows[0]["amp"], rows[0]["phase"]) == (25, 6)
 
 
+def test_misread_settled_steps_in_both_signs():
+    # -4 mV read as a rise and +4 mV read as a fall are misread; 2 mV either way is below the bar.
+    time, columns = record([-4e-3, 4e-3, -4e-3, 4e-3, -2e-3, 2e-3], [0, 1, 1, 0, 0, 1], [0, 1, 1, 0, 0, 1])
+    rows = decisions.decisions(time, columns, VDD, 0.0)
+    assert [decisions.misread(row) for row in rows] == [True, True, False, False, False, False]
+    assert decisions.summary(rows)["misread_compares"] == 2
+
+
+def test_misread_follows_the_read_not_the_decision():
+    time, columns = record([-5e-3, 5e-3], [1, 0], [0, 1])
+    rows = decisions.decisions(time, columns, VDD, 0.0)
+    assert decisions.summary(rows)["misread_compares"] == 2
+    assert decisions.summary(rows)["latch_changes"] == 2
+
+
+def test_det_step_is_taken_before_the_edges():
+    # det kicked by 20 mV for 7 ns after each edge but the first leaves the settled step alone.
+    time, columns = record([-4e-3, 4e-3], [1, 0], [1, 0])
+    phase = time % STEP
+    kicked = ((phase < 7e-9) & (time > STEP / 2)) | ((phase >= STEP / 2) & (phase < STEP / 2 + 7e-9))
+    columns["det"] = columns["det"] + np.where(kicked, 20e-3, 0.0)
+    rows = decisions.decisions(time, columns, VDD, 0.0)
+    assert [row["det_step_mv"] for row in rows] == pytest.approx([-4, 4], abs=1e-6)
+    assert decisions.summary(rows)["misread_compares"] == 0
+
+
 def test_closest_step_picks_smallest_magnitude_in_either_order():
     rows = [{"det_step_mv": -0.2, "fell_decided": 1, "fell_read": 1},
             {"det_step_mv": 0.1, "fell_decided": 0, "fell_read": 0}]

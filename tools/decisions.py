@@ -12,7 +12,8 @@ HOLDCMP = ("x", "xr", "o", "vref", "sclk", "o1", "o2")
 COLUMNS = ("clk", "det", "fell") + HOLDCMP + tuple(f"a{bit}" for bit in range(CODE_BITS)) \
     + tuple(f"p{bit}" for bit in range(CODE_BITS))
 DECIDED_AFTER_S = 60e-9       # StrongARM and output latch settled
-READ_BEFORE_S = 5e-9          # fell as the logic reads it at the next rising edge
+READ_BEFORE_S = 5e-9          # fell as the logic reads it, and det as it stands, just before an edge
+SETTLED_STEP_MV = 3.0         # a settled det step this large must be read with its own sign
 FIELDS = ("step", "time_us", "amp", "phase", "det_step_mv", "input_mv", "preamp_mv", "fell_decided", "fell_read")
 
 
@@ -64,7 +65,7 @@ def decisions(time: np.ndarray, columns: dict, vdd: float, start_s: float) -> li
             "time_us": fall * 1e6,
             "amp": code("a", fall),
             "phase": code("p", fall),
-            "det_step_mv": (at("det", fall) - at("det", hold)) * 1e3,
+            "det_step_mv": (at("det", fall - READ_BEFORE_S) - at("det", hold - READ_BEFORE_S)) * 1e3,
             "input_mv": (at("x", fall) - at("xr", fall)) * 1e3,
             "preamp_mv": (at("o", fall) - at("vref", fall)) * 1e3,
             "fell_decided": int(at("fell", fall + DECIDED_AFTER_S) > half),
@@ -90,11 +91,19 @@ def write(path: Path, rows: list) -> None:
                              for key, value in row.items()})
 
 
+def misread(row: dict) -> bool:
+    """A settled det step of SETTLED_STEP_MV or more whose fell, as read, gives the other sign."""
+    step = row["det_step_mv"]
+    return abs(step) >= SETTLED_STEP_MV and bool(row["fell_read"]) != (step < 0)
+
+
 def summary(rows: list) -> dict:
-    """Figures of a search: compares, latch changes between decision and read, closest det step."""
+    """Figures of a search: compares, latch changes between decision and read, misread
+    settled steps, closest det step."""
     return {
         "decisions": len(rows),
         "latch_changes": sum(row["fell_decided"] != row["fell_read"] for row in rows),
+        "misread_compares": sum(misread(row) for row in rows),
         "closest_step_mv": min(abs(row["det_step_mv"]) for row in rows),
     }
 
