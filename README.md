@@ -157,7 +157,7 @@ The model carries calibration over mismatch and imbalance, where transistor runs
 
 det, offset and pedestal reach `iqcal_model` (rtl/iqcal_model.sv) through d_cosim. The wrapper holds det at the rising edge, compares it with det at the falling edge, offset and pedestal included, and drives the same iqcal RTL as the transistor runs.
 
-Every parameter comes from simulations that the bench makes at its corner on the netlists it is given, with the core extracted (tools/model_blocks.py): the channel's .ac from I alone and from Q alone at code 0, at each single code bit and at mid-code; the detector's law, ripple, settling and noise bandwidth from the `logdet_tf` deck; holdcmp's decision threshold from the `holdcmp_tb` deck; the output noise from the `noise` deck. The yield bench adds mismatch: six transistor .ac samples of the chain at mid-code under the kit's mismatch, whose covariance each chip draws from; the detector's law fitted on 20 samples of the detector under the kit's mismatch (`benches/logdet_law.sp`), whose covariance each chip's slope, intercept and floor are drawn from; every unit resistor of the DAC ladders at the kit's sigma (one operating point of 64 units); and the comparator's offset from the kit's sigma of its input pair over the preamplifier's gain. Det noise is in-phase and quadrature noise at the detector input, each with a sigma of the output noise density (.noise) times the square root of twice the detector's noise bandwidth, an estimate. The bench draws one value of each for every clock edge from a generator seeded by the chip's number and writes them as PWL sources, so each hold and each compare sees its own value and the same deck gives the same decisions.
+Every parameter comes from simulations that the bench makes at its corner on the netlists it is given, with the core extracted (tools/model_blocks.py): the channel's .ac from I alone and from Q alone at code 0, at each single code bit and at mid-code; the detector's law, ripple, settling and noise bandwidth from the `logdet_tf` deck; holdcmp's decision threshold from the `holdcmp_tb` deck; the output noise from the `noise` deck. The yield bench adds mismatch: six transistor .ac samples of the chain at mid-code under the kit's mismatch, whose covariance each chip draws from; the detector's law fitted on 20 samples of the detector under the kit's mismatch (`benches/logdet_law.sp`), whose covariance each chip's slope, intercept and floor are drawn from; every unit resistor of the DAC ladders at the kit's sigma (one operating point of 64 units); and the comparator's offset from the kit's sigma of the StrongARM's and the preamplifier's input pairs, over the hold's gain from det to o. Det noise is in-phase and quadrature noise at the detector input, each with a sigma of the output noise density (.noise) times the square root of twice the detector's noise bandwidth, an estimate. The bench draws one value of each for every clock edge from a generator seeded by the chip's number and writes them as PWL sources, so each hold and each compare sees its own value and the same deck gives the same decisions.
 
 - `model` runs the model's calibration and the transistors' own at the bench's +3 deg and +0.5 dB, and compares their calibrated IRR at 1 MHz (`model.irr_gap_db`), with both pairs of codes. It then holds the model's IRR at the transistors' codes and their eight neighbours to the transistors' .ac.
 - `mc` calibrates 200 model chips in one ngspice session, each from mid-code at its own imbalance (within 0.7 dB and 4.5 deg) with its own mismatch and noise, and prints the first percentile of band-minimum IRR at the calibrated codes and the number of chips whose search ended at a code end. Each chip is calibrated a second time without det noise, which parts the noise's cost from the rest. It writes each chip to mc_seeds.csv; `tools/plot_yield.py` draws them.
