@@ -47,18 +47,25 @@ def test_nodesets_from_a_missing_print_fail(tmp_path):
 
 
 # OPERATING POINT
-def fake_op(failing: tuple):
-    """Stands in for the bench's ngspice call on an operating-point deck."""
+def fake_deck_run(failing: tuple, write):
+    """Stands in for the bench's ngspice call: fails the decks named, lets write() answer the rest."""
     decks = []
 
     def run(deck, folder):
         decks.append(deck.name)
         if deck.name in failing:
             raise cal.BenchError(f"ngspice failed on {deck.name}")
+        return write(deck, folder)
+    return run, decks
+
+
+def fake_op(failing: tuple):
+    """Operating-point decks, whose node voltage tells whether the deck had the shunts."""
+    def write(deck, folder):
         shunted = "rshunt" in deck.read_text()
         (folder / "quiet_nodes.txt").write_text(f"xdut.vcm = {0.61 if shunted else 0.6}\n")
         return ""
-    return run, decks
+    return fake_deck_run(failing, write)
 
 
 def test_operating_point_without_shunts_when_it_converges(tmp_path, monkeypatch):
@@ -253,20 +260,14 @@ def test_crashed_session_fails_every_tone(tmp_path, monkeypatch):
 
 # .AC SESSION
 def fake_ac_run(failing: tuple):
-    """Stands in for the bench's ngspice call on the .ac deck: writes what the deck asks for."""
-    decks = []
-
-    def run(deck, folder):
-        decks.append(deck.name)
-        if deck.name in failing:
-            raise cal.BenchError(f"ngspice failed on {deck.name}")
-        text = deck.read_text()
+    """The .ac deck: writes what the deck asks for."""
+    def write(deck, folder):
         (folder / "cal_op_nodes.txt").write_text("xdut.vcm = 0.6\n")
-        for name in re.findall(r"wrdata (ac_\S+\.txt)", text):
+        for name in re.findall(r"wrdata (ac_\S+\.txt)", deck.read_text()):
             rows = ["frequency v v"] + [f"{f:.6e} 4.0 0.0" for f in (0.95e6, 1e6, 1.05e6)]
             (folder / name).write_text("\n".join(rows) + "\n")
         return "offset = 0.00125\n"
-    return run, decks
+    return fake_deck_run(failing, write)
 
 
 def fake_tones(gain: float):
