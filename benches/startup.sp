@@ -91,7 +91,7 @@ Vclk clk 0 0
 * the operating point too is caught. The comparator latch sits metastable in an operating
 * point, so holdcmp is held to its design current instead.
 op
-compose design_ua values 34 214 214 0 64 239 190 35
+compose design_ua values 34 214 214 0 64 239 190 49
 let nominal = vector(8)
 let nominal[0] = -i(vdd_bias)*1e6
 let nominal[1] = -i(vdd_opi)*1e6

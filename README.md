@@ -24,7 +24,10 @@ Every figure below comes from the clean-clone CI run of commit aef2c44 (`.ci/run
 | function_typical | cal.irr_1mhz_db | 58.2 dB | at least 40 | tt, +0.5 dB -3 deg | core extracted |
 | irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 | fast_hot, +0.5 dB -3 deg | core extracted |
 | irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 | tt, -0.5 dB -3 deg | core extracted |
-| irr_band_mismatch | cal.irr_band_db | 41.5 dB (41.5 to 43.3) | at least 36 | tt, seed 2 | core extracted |
+| irr_band_mismatch | cal.irr_band_db | 41.1 dB (41.1 to 43.7) | at least 36 | tt, seed 2 | core extracted |
+| irr_1mhz_mismatch_slow_cold | cal.irr_1mhz_db | 55.4 dB (55.4 to 76.2) | at least 40 | slow_cold, -0.5 dB -3 deg, sample 4 | core extracted |
+| irr_band_mismatch_slow_cold | cal.irr_band_db | 43.0 dB (43.0 to 44.9) | at least 36 | slow_cold, -0.5 dB -3 deg, sample 4 | core extracted |
+| cal_settled_sign (and on both sets of mismatch samples) | cal.misread_compares | 0 | at most 0 | every calibration | core extracted |
 | neighbour_gap | cal.neighbour_gap_db | -2.9 dB | at most 1 | tt | core extracted |
 | gain | cal.gain_error_db | 0.78 dB | at most 1.5 | fast_hot, -0.5 dB | core extracted |
 | supply_current | idd.idd_ma | 1.01 mA | at most 1.4 | tt | core extracted |
@@ -38,8 +41,10 @@ Every figure below comes from the clean-clone CI run of commit aef2c44 (`.ci/run
 | logdet_settling | logdet_tf.settle_us | 3.85 us | at most 4 | slow_cold | schematic |
 | logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic |
 | logdet_filter_phase_margin | logdet_loop.pm_deg | 98.1 deg | at least 55 | fast_hot | schematic |
-| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.30 to +0.39 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic |
-| holdcmp_phase_margin | holdcmp_loop.pm_deg | 78.6 deg | at least 60 | slow_cold | schematic |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.78 to +0.62 mV (mean and 3 sigma) | within 1.5 | every corner, 20 seeds | schematic |
+| holdcmp_code_step | holdcmp_tb.code_step_wrong | 0 | at most 0 | every corner, 20 seeds | schematic |
+| holdcmp_phase_margin | holdcmp_loop.pm_deg | 72.0 deg | at least 60 | slow_cold | schematic |
+| holdcmp_hold_phase_margin | holdcmp_loop.hold_pm_deg | 103.8 deg | at least 60 | fast_hot | schematic |
 | output_noise | noise.out_noise_nv | 292.8 nV/sqrt(Hz) | at most 120 | fast_hot | missed, pending |
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 | slow_cold | model and core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 | slow_cold | model and core extracted |

@@ -108,9 +108,9 @@ python3 tools/device_area.py circuits/*.spice --lef $PDK_ROOT/ihp-sg13g2/libs.re
 | ppf | 64,249 | 156,237 | estimate |
 | outamp | 4,692 | 40,248 | estimate |
 | logdet | 38,383 | 116,351 | estimate |
-| holdcmp | 5,156 | 6,934 | estimate |
+| holdcmp | 4,953 | 7,208 | estimate |
 | iqcal | 3,630 of cells | 20,449 | flow die, 143 x 143 um at 30% utilisation |
-| Total | | 486,175 | 141,290 drawn, the rest estimated |
+| Total | | 486,449 | 141,290 drawn, the rest estimated |
 
 The total leaves out the routes between blocks. The filter's devices alone take 0.064 mm2, so the 0.08 mm2 that the architecture gives the filter (rowiqtrim architecture, Blocks) holds only if its resistors and capacitors are placed at no more than 1.25 times their area. The estimate is about twice that budget.
 
@@ -122,30 +122,39 @@ Each calibration run starts from mid-code (16, 16) and runs the transistor trim 
 
 | Corner | Imbalance | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) | Gain error (dB) | Tone gain, 1 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 30 | 240 | 58.9 | 41.5 | 0.42 | 12.00 |
-| tt | -3 deg, +0.5 dB | 28.6 | 27.3 | 25, 26 | 26 | 208 | 58.2 | 41.4 | 0.42 | 12.00 |
-| tt | +3 deg, -0.5 dB | 27.8 | 27.8 | 5, 6 | 36 | 288 | 58.7 | 41.4 | 0.52 | 11.49 |
-| tt | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 34 | 272 | 59.2 | 41.4 | 0.52 | 11.49 |
+| tt | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 32 | 256 | 58.9 | 41.5 | 0.42 | 12.00 |
+| tt | -3 deg, +0.5 dB | 28.6 | 27.3 | 25, 26 | 30 | 240 | 58.2 | 41.4 | 0.42 | 12.00 |
+| tt | +3 deg, -0.5 dB | 27.8 | 27.8 | 5, 6 | 36 | 288 | 58.7 | 41.4 | 0.52 | 11.50 |
+| tt | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 34 | 272 | 59.2 | 41.4 | 0.52 | 11.50 |
 | slow_cold | +3 deg, +0.5 dB | 28.1 | 27.2 | 26, 6 | 33 | 264 | 59.3 | 44.5 | 0.43 | 12.15 |
-| slow_cold | -3 deg, +0.5 dB | 28.2 | 27.3 | 26, 26 | 27 | 216 | 59.6 | 44.7 | 0.43 | 12.15 |
+| slow_cold | -3 deg, +0.5 dB | 28.2 | 27.3 | 26, 26 | 31 | 248 | 59.6 | 44.7 | 0.43 | 12.15 |
 | slow_cold | +3 deg, -0.5 dB | 28.2 | 27.3 | 6, 6 | 35 | 280 | 58.7 | 44.6 | 0.36 | 11.65 |
 | slow_cold | -3 deg, -0.5 dB | 28.3 | 27.4 | 6, 26 | 33 | 264 | 60.2 | 44.8 | 0.36 | 11.65 |
-| fast_hot | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 32 | 256 | 57.9 | 41.7 | 0.36 | 11.78 |
-| fast_hot | -3 deg, +0.5 dB | 28.5 | 27.3 | 25, 26 | 26 | 208 | 57.2 | 41.6 | 0.36 | 11.78 |
+| fast_hot | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 34 | 272 | 57.9 | 41.7 | 0.36 | 11.78 |
+| fast_hot | -3 deg, +0.5 dB | 28.5 | 27.3 | 25, 26 | 30 | 240 | 57.2 | 41.6 | 0.36 | 11.78 |
 | fast_hot | +3 deg, -0.5 dB | 27.9 | 27.8 | 5, 6 | 36 | 288 | 58.1 | 41.6 | 0.78 | 11.28 |
-| fast_hot | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 36 | 288 | 58.5 | 41.6 | 0.78 | 11.28 |
+| fast_hot | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 34 | 272 | 58.5 | 41.6 | 0.78 | 11.28 |
 
-The image-rejection formula gives 28.2 dB for 3 deg and 0.5 dB, which the mid-code figures at 1 MHz match within 0.6 dB. The search ended within a code of the same pair for each sign at every corner, in 26 to 36 steps (208 to 288 us). Gain error is the larger departure from 12 dB of the .ac gain across the band and of the gain for a wanted tone at the rated level at 0.5, 1 and 2 MHz.
+The image-rejection formula gives 28.2 dB for 3 deg and 0.5 dB, which the mid-code figures at 1 MHz match within 0.6 dB. The search ended within a code of the same pair for each sign at every corner, in 30 to 36 steps (240 to 288 us). No compare of any calibration, nominal or under mismatch, read a settled det step of 3 mV or more with the other sign (cal_settled_sign and its two mismatch rows), and every read equalled its decision (cal_decisions_held). Gain error is the larger departure from 12 dB of the .ac gain across the band and of the gain for a wanted tone at the rated level at 0.5, 1 and 2 MHz.
 
 Five fixed mismatch seeds at tt, each calibrated from mid-code at +3 deg and +0.5 dB and judged at its own codes:
 
 | Seed | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 28.7 | 27.3 | 25, 6 | 32 | 256 | 58.4 | 42.2 |
-| 2 | 28.6 | 27.4 | 25, 7 | 29 | 232 | 60.1 | 41.5 |
-| 3 | 28.7 | 27.5 | 25, 7 | 31 | 248 | 63.1 | 42.0 |
-| 4 | 28.8 | 27.4 | 25, 6 | 30 | 240 | 57.7 | 43.2 |
-| 5 | 28.4 | 27.1 | 26, 7 | 30 | 240 | 58.0 | 43.3 |
+| 1 | 28.6 | 27.3 | 25, 6 | 32 | 256 | 58.5 | 42.0 |
+| 2 | 28.6 | 27.3 | 25, 7 | 31 | 248 | 57.9 | 41.1 |
+| 3 | 28.7 | 27.4 | 25, 7 | 31 | 248 | 62.6 | 41.6 |
+| 4 | 28.7 | 27.4 | 25, 6 | 32 | 256 | 59.4 | 42.8 |
+| 5 | 28.4 | 27.2 | 26, 7 | 30 | 240 | 56.4 | 43.7 |
+
+Four fixed mismatch samples at slow_cold, where det settles slowest after a code step, each calibrated from mid-code at -3 deg and -0.5 dB:
+
+| Sample | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) | Gain error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 28.2 | 27.2 | 6, 26 | 33 | 264 | 61.6 | 44.2 | 0.37 |
+| 2 | 28.2 | 27.2 | 6, 26 | 33 | 264 | 64.5 | 44.1 | 0.35 |
+| 3 | 28.1 | 27.1 | 6, 26 | 33 | 264 | 76.2 | 44.9 | 0.36 |
+| 4 | 28.1 | 27.3 | 6, 26 | 35 | 280 | 55.4 | 43.0 | 0.37 |
 
 | Row | Figure | Worst (range) | Limit | Where |
 |---|---|---|---|---|
@@ -153,11 +162,15 @@ Five fixed mismatch seeds at tt, each calibrated from mid-code at +3 deg and +0.
 | irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 (spec) | fast_hot, -3 deg, +0.5 dB |
 | irr_1mhz_stretch | cal.irr_1mhz_db | 57.2 dB | at least 45 (spec, stretch) | fast_hot, -3 deg, +0.5 dB |
 | irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 (spec) | tt, -3 deg, -0.5 dB |
-| irr_band_mismatch | cal.irr_band_db | 41.5 dB (41.5 to 43.3) | at least 36 (spec) | tt, seed 2 |
+| irr_band_mismatch | cal.irr_band_db | 41.1 dB (41.1 to 43.7) | at least 36 (spec) | tt, seed 2 |
+| irr_1mhz_mismatch_slow_cold | cal.irr_1mhz_db | 55.4 dB (55.4 to 76.2) | at least 40 | slow_cold, -3 deg, -0.5 dB, sample 4 |
+| irr_band_mismatch_slow_cold | cal.irr_band_db | 43.0 dB (43.0 to 44.9) | at least 36 | slow_cold, -3 deg, -0.5 dB, sample 4 |
 | neighbour_gap | cal.neighbour_gap_db | -2.9 dB (-4.1 to -2.9) | at most 1 (spec) | tt, -3 deg, +0.5 dB |
 | gain | cal.gain_error_db | 0.78 dB (0.36 to 0.78) | at most 1.5 (spec) | fast_hot, +3 deg, -0.5 dB |
+| cal_settled_sign, cal_settled_sign_mismatch, cal_settled_sign_mismatch_slow_cold | cal.misread_compares | 0 | at most 0 | every calibration |
+| cal_decisions_held, cal_decisions_held_mismatch | cal.latch_changes | 0 | at most 0 | the twelve nominal calibrations and the five tt seeds; the slow_cold samples, which no row of it judges, also read 0 |
 
-neighbour_gap is held at tt for the nominal runs only. On the five seeds the calibrated code's IRR at 1 MHz was 2.4 to 9.3 dB above that of its best neighbour. The seeds are other chips than in earlier runs, because the kit's mismatch draws follow the devices in netlist order and holdcmp lost its delay's resistor and capacitor; seeds 1 and 3 ended at the same codes as before.
+neighbour_gap is held at tt for the nominal runs only. On the five seeds the calibrated code's IRR at 1 MHz was 1.3 to 9.0 dB above that of its best neighbour, and on the four slow_cold samples 1.1 to 24.6 dB. The seeds are other chips than in earlier runs, because the kit's mismatch draws follow the devices in netlist order and holdcmp has new devices.
 
 ![IRR and gain before and after calibration at the three corners](irr_corners.png)
 
@@ -180,7 +193,8 @@ python3 tools/plot_irr.py --out doc/irr_corners.png \
 | outamp_phase_margin | outamp_loop.pm_deg | 88.3 | 90.7 | 85.9 | at least 55 deg (spec) | schematic |
 | outamp_cm_phase_margin | outamp_loop.cm_pm_deg | 70.5 | 72.6 | 68.6 | at least 45 deg (spec) | schematic |
 | logdet_filter_phase_margin | logdet_loop.pm_deg, least of three det levels | 100.2 | 100.9 | 98.1 | at least 55 deg | schematic |
-| holdcmp_phase_margin | holdcmp_loop.pm_deg | 80.9 | 78.6 | 83.2 | at least 60 deg | schematic |
+| holdcmp_phase_margin | holdcmp_loop.pm_deg, tracking | 74.2 | 72.0 | 76.9 | at least 60 deg | schematic |
+| holdcmp_hold_phase_margin | holdcmp_loop.hold_pm_deg, closed through CF | 105.4 | 110.4 | 103.8 | at least 60 deg | schematic |
 | startup | startup.settle_us | 16.6 | 18.4 | 13.1 | at most 50 us (spec) | core extracted |
 
 In the start-up testbench the supply rises from 0 V over 1 to 6 us with every node at 0 V. The figure is the time after which the outputs of the interpolator, the filter and the output amplifier, det and vcm stay within 5 mV of their final values. It is printed only when every block's current ends within 20% of its operating point.
@@ -203,9 +217,10 @@ In the start-up testbench the supply rises from 0 V over 1 to 6 us with every no
 | logdet_noise_bandwidth | logdet_tf.nbw_khz | 295.8 kHz | at most 300 | fast_hot | schematic |
 | logdet_dc_rejection | logdet_dc.dc_shift_db | 0 dB | at most 0.1 | every corner | schematic |
 | logdet_overload | logdet_overload.overload_ok | 1 | at least 1 | every corner | schematic |
-| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.30 to +0.39 mV | within 1.5 | mean and 3 sigma of 20 seeds, every corner | schematic |
+| holdcmp_decision_error | holdcmp_tb.decision_error_mv | -0.78 to +0.62 mV | within 1.5 | mean and 3 sigma of 20 seeds, every corner | schematic |
 | holdcmp_wrong_decisions | holdcmp_tb.wrong_decisions | 0 | at most 0 | 20 seeds, every corner | schematic |
 | holdcmp_fell_stable | holdcmp_tb.fell_unstable | 0 | at most 0 | 20 seeds, every corner | schematic |
+| holdcmp_code_step | holdcmp_tb.code_step_wrong | 0 | at most 0 | 20 seeds, every corner | schematic |
 
 The detector's settling row is judged at nominal. Under the kit's mismatch it spreads as below, over 20 samples at each corner (`signoff sim signoff/rowiqtrim.toml logdet_tf --corner tt,slow_cold,fast_hot --samples 20`, schematic, run outside CI on the circuits of this datasheet). Settling is the time for det to come within 1 mV of its final level after a 3 to 30 mV or 30 to 3 mV step.
 

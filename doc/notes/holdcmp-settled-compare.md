@@ -8,7 +8,7 @@ We made the fault show in our own benches before changing the circuit:
 
 - `holdcmp_tb` got four det paths shaped like a code step: 15 mV up until 2 us or 40 mV up until 1.8 us, falling back with a 0.5 us time constant to 3 mV below the held level at the falling edge, and the same paths mirrored. The old circuit read all four with the wrong sign at tt, slow_cold and fast_hot (`code_step_wrong = 4`, nominal runs).
 - The calibration bench counts the compares whose settled det step (det 5 ns before the falling edge against det 5 ns before the preceding rising edge) is 3 mV or more while fell, as read by the logic, gives the other sign (`misread_compares`).
-- Mismatch calibrations at slow_cold with -0.5 dB and -3 deg: nominal and samples 1 to 6 of sign-off's draw, old circuit. Sample 4 misread two compares, both near its optimum in the second pass. det rose by 24 and 47 mV within 1.5 us and stood 8.3 mV below the held level at the falling edge, but o read a rise. The search still ended at (5, 25) with 54.1 dB at 1 MHz. The other six misread nothing (54.1 to 72.3 dB). None of these chips stopped far from its optimum, so the rows hold four samples, of which the fourth shows the fault.
+- Mismatch calibrations at slow_cold with -0.5 dB and -3 deg: nominal and samples 1 to 6 of sign-off's draw, old circuit. Sample 4 misread two compares, both near its optimum in the second pass. det rose by 24 and 47 mV within 1.5 us and stood 8.3 mV below the held level at the falling edge, but o read a rise. The search still ended at (5, 25) with 54.1 dB at 1 MHz. The other six misread nothing (57.6 to 72.3 dB). None of these chips stopped far from its optimum, so the rows hold four samples, of which the fourth shows the fault.
 
 Mismatch samples 2 and 3 found no operating point of the quiet channel at slow_cold by any stepping method, with the old circuit. With the new one all four nominal calibrations at slow_cold failed the same way, although a start-up transient from 0 V settled normally. ngspice reported a singular matrix at the ADC model's sample node, which reaches the rest of the circuit only through the kit's rppd, and the transient fallback ended on NaN. The bench now solves such an operating point again with 1 TOhm from every node to ground (`.options rshunt=1e12`), which source stepping then finds in about 9 s, and uses it only as nodesets: the transient and the .ac decks run without the shunts and converge from them.
 
@@ -36,7 +36,7 @@ For the time constant in the hold we doubled the preamplifier's current (10 uA t
 | and output offset storage: the StrongARM's inputs through 0.5 pF capacitors, reset to vref while tracking | -0.77 to +0.77 mV, but both StrongARM inputs then float during the hold. Below the input pair's threshold, as at power-up, the comparator never decides, so trk never rises to reset them; the loop-gain bench found that balanced state as its operating point at slow_cold. Withdrawn |
 | CF 12.6 fF with CO switched in the hold (above) | adopted |
 
-Slowing the hold further was not an option. Near the optimum det was still moving by up to 10 mV/us at the falling edge in the searches above, and the lag of the hold is that slope times its time constant.
+Slowing the hold further was not an option. Near the optimum det was still moving by up to 9 mV/us at the falling edge in the searches above, and the lag of the hold is that slope times its time constant.
 
 ## Bench settings met on the way
 
