@@ -642,7 +642,7 @@ plan through with the specification beside it.
        bench, and the wrapper now does what the circuit does
      - cal_settled_sign, cal_settled_sign_mismatch,
        cal_settled_sign_mismatch_slow_cold
-     - see the calibration rows in the datasheet
+     - no misread compare in any of the 21 calibrations
    * - R7-4
      - Two mismatch samples need not include a chip that shows the fault.
      - minor
@@ -650,7 +650,7 @@ plan through with the specification beside it.
        with the open-loop preamplifier. The other imbalance signs are not run
        under mismatch at slow_cold, for CI time
      - irr_1mhz_mismatch_slow_cold, irr_band_mismatch_slow_cold
-     - see the calibration rows in the datasheet
+     - 55.4 to 76.2 dB at 1 MHz, 43.0 to 44.9 dB across the band
    * - R7-5
      - The hold is a new feedback loop with no stability row.
      - minor
@@ -669,4 +669,4 @@ plan through with the specification beside it.
      - minor
      - CD equals CS
      - holdcmp_decision_error
-     - see "holdcmp: offset storage"
+     - -0.78 to +0.62 mV, mean and 3 sigma of 20 seeds, three corners

@@ -67,11 +67,11 @@ The testbenches of the whole channel (calibration, supply current, start-up and 
 
 ## Where the figures come from
 
-All transistor figures come from two clean-clone CI sign-off runs of the same circuits and benches (`.ci/run` with an empty HOME on 8 cores). The Results of the README quote the first, of commit 2e1242a (71 minutes). The per-run figures below were read from the build folder of the second, of commit 1a07366 (57 minutes, 406 CPU minutes). Both runs gave the same sign-off and calibration figures to the last digit, and differ only in their run times. The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the latest clean-clone CI run, of commit d72d653 (62 minutes, 420 CPU minutes), whose calibration transient runs with ngspice's KLU solver. It gave the same transistor figures, per run and to the printed digit, as the runs above and as those of 743f2cc. The calibration bench's .ac and tones have since moved into two KLU sessions, the model's block simulations share their ngspice runs, holdcmp tracks on its decision and the calibration transient runs at ngspice's default tolerance. The clean-clone CI run of that version, commit aef2c44, gave the same figures for the twelve nominal calibrations to the printed digit. Its five mismatch seeds are other chips, and its seed table, holdcmp rows and model figures below are its own (doc/notes/holdcmp-self-timed-track.md).
+All transistor figures come from the clean-clone CI sign-off run of commit eecf588 (`.ci/run` with an empty HOME on 8 cores, 51 minutes, 300 CPU minutes). The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the same run. holdcmp's preamplifier is closed through a feedback capacitor in the hold since the previous datasheet, and its figures, the calibrations' and the model's below are those of the new circuit (holdcmp: the compare follows det's path, not its settled step). Every other block is unchanged, and its figures equal those of the earlier CI runs to the printed digit.
 
 ## Supply current
 
-With the detector, the comparator and the switch drivers running during calibration, the channel draws 1.01 mA at tt against the specification's 1.4 mA (idd testbench, core extracted). iqcal's own current is not in this figure, because the logic runs as a Verilator model in the testbench.
+With the detector, the comparator and the switch drivers running during calibration, the channel draws 1.02 mA at tt against the specification's 1.4 mA (idd testbench, core extracted). iqcal's own current is not in this figure, because the logic runs as a Verilator model in the testbench.
 
 Each block's current comes from the start-up testbench, where every block has its own supply source. It is the mean from 145 to 150 us after the supply ramp, at mid-code with the clock stopped (core extracted, the other blocks schematic):
 
@@ -82,8 +82,8 @@ Each block's current comes from the start-up testbench, where every block has it
 | ppf | 64.0 | 57.3 | 69.7 |
 | outamp | 239.3 | 210.5 | 265.2 |
 | logdet | 195.1 | 143.6 | 263.8 |
-| holdcmp | 35.0 | 32.5 | 37.1 |
-| Sum | 995 | 839 | 1158 |
+| holdcmp | 48.9 | 46.6 | 51.0 |
+| Sum | 1009 | 853 | 1172 |
 
 ## Area
 
@@ -245,16 +245,16 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 
 ### Model figures
 
-The model figures come from the clean-clone CI run of commit aef2c44 (8 cores), whose nominal transistor figures equal those above to the printed digit. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
+The model figures come from the clean-clone CI run of commit eecf588 (8 cores), the run of the transistor figures above. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
 
 | Row | Figure | Worst | Limit | Where | Source |
 |---|---|---|---|---|---|
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 dB (spec) | slow_cold | model against core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 dB | slow_cold | model against core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 dB | slow_cold | model against core extracted |
-| model_band_yield | mc.irr_band_p1_db | 38.5 dB (38.5 to 41.8) | at least 36 dB (spec) | fast_hot | model |
+| model_band_yield | mc.irr_band_p1_db | 38.3 dB (38.3 to 41.7) | at least 36 dB (spec) | fast_hot | model |
 | model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.5 dB (40.5 to 42.3) | at least 36 dB | tt | model |
-| mc_cpu_time | mc.cpu_s | 587 s (574 to 587) | at most 600 s | slow_cold | model |
+| mc_cpu_time | mc.cpu_s | 263 s (252 to 263) | at most 600 s | tt | model |
 
 | Corner | Model codes | Transistor codes | Model IRR at 1 MHz | Transistor IRR at 1 MHz |
 |---|---|---|---|---|
@@ -264,11 +264,11 @@ The model figures come from the clean-clone CI run of commit aef2c44 (8 cores), 
 
 | Corner | First percentile with noise | Median with noise | First percentile without noise | Chips at a code end |
 |---|---|---|---|---|
-| tt | 39.6 dB | 42.0 dB | 40.5 dB | 1 |
-| slow_cold | 41.8 dB | 43.7 dB | 42.3 dB | 1 |
-| fast_hot | 38.5 dB | 42.6 dB | 40.9 dB | 2 |
+| tt | 39.3 dB | 41.9 dB | 40.5 dB | 0 |
+| slow_cold | 41.7 dB | 43.7 dB | 42.3 dB | 1 |
+| fast_hot | 38.3 dB | 42.5 dB | 40.9 dB | 1 |
 
-The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.5 to 2.4 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search. These figures come from the CI run of aef2c44, after holdcmp began to track on its decision; the model takes holdcmp's threshold and the comparator's sigma from the new circuit, and fast_hot's first percentile with noise fell from 39.3 to 38.5 dB. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
+The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.6 to 2.6 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search. The model takes holdcmp's threshold from the holdcmp_tb deck and the comparator's sigma (93 to 94 uV) from the StrongARM's and the preamplifier's input pairs over the hold's gain of 29. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 
@@ -281,7 +281,7 @@ python3 tools/plot_yield.py build/signoff/rowiqtrim/spec/mc/fast_hot/mc_seeds.cs
 
 ### Calibration logic in the stock flow
 
-iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from the CI run of commit d72d653, and equal those of the run of 743f2cc.
+iqcal goes through the kit's stock OpenROAD-flow-scripts flow (`make flow`). OpenSTA times the routed netlist with the flow's SPEF at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with a 5% derate. These figures come from the CI run of commit eecf588, and equal those of the runs of d72d653 and 743f2cc.
 
 | Row | Figure | Worst | Limit | Where |
 |---|---|---|---|---|

@@ -178,3 +178,18 @@ The rest would have to come from:
 - the stop at the rising edge (doc/notes/holdcmp-self-timed-track.md), which costs a second transient in about one search of five and keeps KLU out of the first run, worth another 0.07 of the transient;
 - the tones (89 to 109 s with the quiet operating point, against 40 s booked) and mc (574 to 587 s, against 250 s booked, and close to its own 600 s row on a loaded machine), as in the plan's table;
 - the core's `iqi_dac_carry` on signoff's raw extraction (793 s at fast_hot alone), which the plan counts among the 25 CPU-minutes of everything else.
+
+## With the closed-loop hold
+
+holdcmp's preamplifier is closed through a feedback capacitor in the hold (doc/notes/holdcmp-settled-compare.md), and four mismatch calibrations at slow_cold joined the seventeen. The clean-clone CI run of eecf588 (8 cores, empty HOME, a quiet machine) took 51 minutes and 300 CPU-minutes (17799 s user, 177 s system) and was green: SIGNOFF OPEN for the channel with output_noise its one open row, SIGNOFF PASS for the drawn core, every planted fault caught.
+
+| Part | Runs | CPU each | CPU-minutes |
+|---|---|---|---|
+| calibration benches, transient run once | 16 | 304 to 497 s of transient | |
+| calibration benches whose transient stopped and ran again at 1e-16 | 5 | 660 to 832 s of transient | |
+| calibration benches in all | 21 | 345 to 897 s | 181 |
+| model benches | 3 | 443 to 790 s | 29 |
+| mc | 3 | 219 to 225 s | 11 |
+| whole CI, user and system time of every process | | | 300 |
+
+On two cores these 300 CPU-minutes need at least 150 minutes, so CI still does not fit there. The stop at a clock edge still costs a second transient in about one search of four. It also stopped `holdcmp_tb` once, at slow_cold with seed 19, with the clock input at mid-swing (doc/notes/holdcmp-settled-compare.md), so it is not particular to the calibration deck.
