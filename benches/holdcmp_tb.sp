@@ -51,7 +51,7 @@ Rdet src det 2k
 .control
 
 * STEP SEQUENCE
-* Steps of +1, -1, +3, -3, +10 and -10 mV at 0.15, 0.5 and 0.9 V, then the two code-step
+* Steps of +1, -1, +3, -3, +10 and -10 mV at 0.15, 0.5 and 0.9 V, then the four code-step
 * paths, each decision checked against the settled step and for a settled fell around the
 * next rising edge.
 tran 2n 201u 0 20n
