@@ -480,8 +480,10 @@ DACS = {
 
 
 def switch_row(row, part, legs, x0, x1, flip):
-    """Switch pairs beside their legs on the array's grid, with the substrate tie on the far side.
-    A crowd of switches at the right end is pushed back left, so that the row ends with the array."""
+    """Switch pairs beside their legs on the array's grid, with the substrate tie 1.6 um off the
+    devices' edge away from the pins: no part of a switch's 11 um channel is then more than 12.6 um
+    from the tie, within the 20 um of the kit's latch-up rule LU.b. A crowd of switches at the
+    right end is pushed back left, so that the row ends with the array."""
     start = x0 + 0.25 + UNIT / 2 - 0.15
     slots, slot = [], 0
     for leg_x, pair in sorted(legs):
@@ -499,7 +501,7 @@ def switch_row(row, part, legs, x0, x1, flip):
         row.place(part, x, 0.0, {"d": drain, "g": gate, "s": source}, flip=flip)
         drops.append(x + 6.7)
     end = start + (slots[-1][0] + 3) * UNIT
-    row.tap(x0, end, 12.8 if flip else -1.6, False, "vss", drops, side=-1 if flip else 1)
+    row.tap(x0, end, 1.6 if flip else -1.6, False, "vss", drops, side=-1 if flip else 1)
     return end
 
 
