@@ -17,16 +17,16 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 The interpolator core (iqi_opamp and iqi_dac) is drawn, and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-Every figure below comes from the clean-clone CI run of commit eecf588 (`.ci/run` with an empty HOME on 8 cores, 51 minutes and 300 CPU-minutes, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner, five mismatch seeds at tt and four mismatch samples at slow_cold with -0.5 dB and -3 deg. holdcmp now holds its preamplifier closed through a feedback capacitor, so the compare follows det's settled step rather than its path through the high half (doc/notes/holdcmp-settled-compare.md). The twelve nominal calibrations ended at the same codes as before, in up to four steps more or two fewer, and no compare of any calibration read a settled det step of 3 mV or more with the other sign. The mismatch samples are other chips than before, because the kit's draws follow the devices in netlist order. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
+Every figure below comes from the clean-clone CI run of commit 4df1636 (`.ci/run` with an empty HOME on 8 cores, 56 minutes, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner, five mismatch seeds at tt and four mismatch samples at slow_cold with -0.5 dB and -3 deg. holdcmp holds its preamplifier closed through a feedback capacitor, so the compare follows det's settled step rather than its path through the high half (doc/notes/holdcmp-settled-compare.md). No compare of any calibration read a settled det step of 3 mV or more with the other sign. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
 
 | Row | Figure | Worst | Limit | Where | Netlist |
 |---|---|---|---|---|---|
 | function_typical | cal.irr_1mhz_db | 58.2 dB | at least 40 | tt, +0.5 dB -3 deg | core extracted |
 | irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 | fast_hot, +0.5 dB -3 deg | core extracted |
 | irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 | tt, -0.5 dB -3 deg | core extracted |
-| irr_band_mismatch | cal.irr_band_db | 41.1 dB (41.1 to 43.7) | at least 36 | tt, seed 2 | core extracted |
-| irr_1mhz_mismatch_slow_cold | cal.irr_1mhz_db | 55.4 dB (55.4 to 76.2) | at least 40 | slow_cold, -0.5 dB -3 deg, sample 4 | core extracted |
-| irr_band_mismatch_slow_cold | cal.irr_band_db | 43.0 dB (43.0 to 44.9) | at least 36 | slow_cold, -0.5 dB -3 deg, sample 4 | core extracted |
+| irr_band_mismatch | cal.irr_band_db | 41.3 dB (41.3 to 42.3) | at least 36 | tt, seed 5 | core extracted |
+| irr_1mhz_mismatch_slow_cold | cal.irr_1mhz_db | 57.1 dB (57.1 to 66.5) | at least 40 | slow_cold, -0.5 dB -3 deg, sample 4 | core extracted |
+| irr_band_mismatch_slow_cold | cal.irr_band_db | 44.0 dB (44.0 to 44.7) | at least 36 | slow_cold, -0.5 dB -3 deg, sample 4 | core extracted |
 | cal_settled_sign (and on both sets of mismatch samples) | cal.misread_compares | 0 | at most 0 | every calibration | core extracted |
 | neighbour_gap | cal.neighbour_gap_db | -2.9 dB | at most 1 | tt | core extracted |
 | gain | cal.gain_error_db | 0.78 dB | at most 1.5 | fast_hot, -0.5 dB | core extracted |
@@ -49,22 +49,22 @@ Every figure below comes from the clean-clone CI run of commit eecf588 (`.ci/run
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 | slow_cold | model and core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 | slow_cold | model and core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 | slow_cold | model and core extracted |
-| model_band_yield | mc.irr_band_p1_db | 38.3 dB (38.3 to 41.7) | at least 36 | fast_hot | model |
-| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.5 dB (40.5 to 42.3) | at least 36 | tt | model |
-| mc_cpu_time | mc.cpu_s | 263 s (252 to 263) | at most 600 | tt | model |
+| model_band_yield | mc.irr_band_p1_db | 38.9 dB (38.9 to 41.8) | at least 36 | fast_hot | model |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.1) | at least 36 | tt | model |
+| mc_cpu_time | mc.cpu_s | 294 s (265 to 294) | at most 600 | slow_cold | model |
 | logic_bench | rtl.failures | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_reset | reset.unknown_outputs | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_route | flow.route_violations | 0 | at most 0 | no corner | stock flow |
 | logic_setup | flow.setup_slack_ns | 298.58 ns | at least 0 | slow | stock flow |
 | logic_hold | flow.hold_slack_ns | 0.130 ns | at least 0 | fast | stock flow |
 
-In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.3, 41.7 and 38.3 dB at tt, slow_cold and fast_hot with det noise, and 40.5, 42.3 and 40.9 dB without it, so det noise at the present output noise costs 0.6 to 2.6 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search, and one chip at slow_cold and one at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). det noise now comes from the bench's own seeded generator, and at tt the same deck gave the same result for every chip in five runs, but between two CI runs two noisy chips at fast_hot ended at other codes, with the same first percentiles (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.87 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.7, 21.4 and 25.6 dB with noise and 23.9, 21.6 and 26.0 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
+In the model bench the model's search and the transistors' own ended at the same codes at every corner ((25, 6) at tt and fast_hot, (26, 6) at slow_cold). The 200 model chips give a first percentile of band-minimum IRR of 39.1, 41.8 and 38.9 dB at tt, slow_cold and fast_hot with det noise, and 40.4, 42.1 and 40.8 dB without it, so det noise at the present output noise costs 0.3 to 1.9 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search, and one chip at slow_cold and one at fast_hot ended at a code end. The model's detector law had been 2.3 times too flat against its noise, and its floor was drawn from an offset that never reaches a rectifier (doc/notes/model-detector-law.md). det noise now comes from the bench's own seeded generator, and at tt the same deck gave the same result for every chip in five runs, but between two CI runs two noisy chips at fast_hot ended at other codes, with the same first percentiles (doc/notes/model-repeatability.md). The three planted faults were caught in that run: search_no_reverse by logic_bench (8656 failed checks), miller_third by iqi_cm_phase_margin (2.86 deg at fast_hot), and filter_capacitors by model_band_yield, whose first percentile fell to 23.8, 21.4 and 25.6 dB with noise and 23.8, 21.5 and 26.1 dB without, with 59 to 117 chips at a code end. The logic's self-checking testbench runs 2236 cases and 16217 checks.
 
-The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 26 for -3 deg), in 30 to 36 steps from mid-code.
+The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-amplifier gain-bandwidth, detector slope, linearity, ripple, DC rejection and overload, holdcmp decisions) passed in the same run. Every calibration ended within a code of the same pair for its signs (amplitude 25 or 26 for +0.5 dB and 5 or 6 for -0.5 dB, phase 6 or 7 for +3 deg and 25 or 26 for -3 deg), in 30 to 36 steps from mid-code.
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list, and is the one row that keeps the channel's sign-off open. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): the calibration transient runs at ngspice's default charge tolerance with the default solver, and a search that stops on 'timestep too small' at a clock edge, as five of the twenty-one did in CI, runs again at chgtol=1e-16 with KLU (`cal.tran_tries`). A quiet operating point that every stepping method misses, as at slow_cold, is solved again with 1 TOhm from every node to ground and serves only as nodesets. In the clean-clone CI run of eecf588 (8 cores, empty HOME, green) CI took 51 minutes and 300 CPU-minutes (17799 s user, 177 s system of every process). Its twenty-one calibration benches took 345 to 897 s of CPU each (`cal.cpu_s`; transient 304 to 497 s where it ran once and 660 to 832 s where it ran twice), 181 CPU-minutes in all, the model benches 443 to 790 s and the 200-seed benches 219 to 225 s. CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list); where the rest would come from is in doc/notes/cal-runtime.md.
+Run time (doc/notes/cal-runtime.md): the calibration transient runs at ngspice's default charge tolerance with the default solver, and a search that stops on 'timestep too small' at a clock edge, as two of the twenty-one did in the CI run of 4df1636, runs again at chgtol=1e-16 with KLU (`cal.tran_tries`). A quiet operating point that every stepping method misses, as at slow_cold, is solved again with 1 TOhm from every node to ground and serves only as nodesets. In the clean-clone CI run of eecf588 (8 cores, empty HOME, green) CI took 51 minutes and 300 CPU-minutes (17799 s user, 177 s system of every process). Its twenty-one calibration benches took 345 to 897 s of CPU each (`cal.cpu_s`; transient 304 to 497 s where it ran once and 660 to 832 s where it ran twice), 181 CPU-minutes in all, the model benches 443 to 790 s and the 200-seed benches 219 to 225 s. In the CI run of 4df1636 (56 minutes; the CPU time of the whole run was not taken) the calibration benches took 395 to 1062 s of CPU each (transient 344 to 509 s where it ran once and 943 to 1002 s where it ran twice), 190 CPU-minutes in all. CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list); where the rest would come from is in doc/notes/cal-runtime.md.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
@@ -88,7 +88,7 @@ The SDC gives the outside 300 ns at each port. The codes must settle within 300 
 
 ![The drawn interpolator core](doc/iqi_core.png)
 
-iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md). In the CI run above, `signoff run signoff/core.toml` passed DRC (the kit's KLayout deck, no density or antenna rules), LVS, extraction, its two rows and its planted fault. iqi_dac takes 111,838 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2), 141,290 um2 for the core; the rest of the channel is not drawn, so no total area is given.
+iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells (doc/notes/core-layout.md). In the CI run above, `signoff run signoff/core.toml` passed DRC (the kit's KLayout deck, no density or antenna rules), LVS, extraction, its two rows and its planted fault. Every part of the core's N+ active outside the n-well lies within 20 um of a substrate tie (the kit's latch-up rule LU.b, which the kit's deck passes as long as an N+ region comes that near at one point); that was checked on the GDS of 4df1636 by a KLayout region script run by hand, not in CI. iqi_dac takes 107,569 um2 and each iqi_opamp 14,726 um2 (CELL.area_um2), 137,021 um2 for the core; the rest of the channel is not drawn, so no total area is given.
 
 ## Using it
 
@@ -99,7 +99,7 @@ make setup cal
 make check
 ```
 
-Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 51 minutes on 8 cores in the clean-clone run above.
+Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 56 minutes on 8 cores in the clean-clone run above.
 
 Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, and cal_decisions.csv with every compare of its search: det's step between hold and compare, the StrongARM's input, and `fell` as decided and as read by the logic. `python3 tools/decisions.py FIRST SECOND` names the first compare at which two such logs differ.
 

@@ -67,7 +67,7 @@ The testbenches of the whole channel (calibration, supply current, start-up and 
 
 ## Where the figures come from
 
-All transistor figures come from the clean-clone CI sign-off run of commit eecf588 (`.ci/run` with an empty HOME on 8 cores, 51 minutes, 300 CPU minutes). The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the same run. holdcmp's preamplifier is closed through a feedback capacitor in the hold since the previous datasheet, and its figures, the calibrations' and the model's below are those of the new circuit (holdcmp: the compare follows det's path, not its settled step). Every other block is unchanged, and its figures equal those of the earlier CI runs to the printed digit.
+All transistor figures come from the clean-clone CI sign-off run of commit 4df1636 (`.ci/run` with an empty HOME on 8 cores, 56 minutes). The interpolator core (iqi_opamp and iqi_dac) was simulated from its extracted layout (Magic, capacitance only, prepared by `tools/prepare_extracted.py`), and every other block from its schematic with junction areas and estimated wire loads. Limits marked "spec" are the specification's, and the rest are the project's own. The model and logic figures come from the same run.
 
 ## Supply current
 
@@ -87,30 +87,30 @@ Each block's current comes from the start-up testbench, where every block has it
 
 ## Area
 
-Only the interpolator core is drawn. Its area is sign-off's CELL.area_um2 from `signoff run signoff/core.toml` in the clean-clone CI run of commit 1a07366 (57 minutes, SIGNOFF PASS for the drawn core). The layout has not changed since.
+Only the interpolator core is drawn. Its area is sign-off's CELL.area_um2 from `signoff run signoff/core.toml` in the clean-clone CI run of commit 4df1636 (SIGNOFF PASS for the drawn core).
 
 Every other block is an estimate from its devices. `tools/device_area.py` sums W x L of every rppd, rhigh, cap_cmim and MOS device in circuits/*.spice, and takes the switch drivers' size from the kit's standard-cell LEF. We then add an allowance for spacing and wiring, taken from the drawn core:
 
 - MIM capacitors count 1.2 times their W x L. The kit's cap_cmim cell with its via tabs takes 937.5 um2 for the 800 um2 Miller capacitor of the drawn op-amp.
-- Resistors, transistors and standard cells count 8.9 times their W x L. That is the ratio of the drawn core once its capacitors are counted at 1.2. It is 8.2 for the DAC alone and 13.9 for the op-amp alone, so a block of many small transistors (outamp, logdet) can come out larger than its estimate.
+- Resistors, transistors and standard cells count 8.6 times their W x L. That is the ratio of the drawn core once its capacitors are counted at 1.2. It is 7.9 for the DAC alone and 13.9 for the op-amp alone, so a block of many small transistors (outamp, logdet) can come out larger than its estimate.
 
 ```
 python3 tools/device_area.py circuits/*.spice --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
-    --allowance 8.9 --capacitor-allowance 1.2 --cell bias --cell ppf --cell outamp --cell logdet --cell holdcmp
+    --allowance 8.6 --capacitor-allowance 1.2 --cell bias --cell ppf --cell outamp --cell logdet --cell holdcmp
 ```
 
 | Block | Device area (um2) | Area (um2) | Source |
 |---|---|---|---|
-| iqi_dac | 15,470 | 111,838 | drawn, 190.6 x 586.8 um |
+| iqi_dac | 15,470 | 107,569 | drawn, 190.6 x 564.4 um |
 | iqi_opamp, two | 5,043 | 29,452 | drawn, 106.3 x 138.5 um each |
-| switch drivers, 20 sg13g2_inv_1 | 109 | 969 | estimate |
-| bias | 1,913 | 3,697 | estimate |
-| ppf | 64,249 | 156,237 | estimate |
-| outamp | 4,692 | 40,248 | estimate |
-| logdet | 38,383 | 116,351 | estimate |
-| holdcmp | 4,953 | 7,208 | estimate |
+| switch drivers, 20 sg13g2_inv_1 | 109 | 936 | estimate |
+| bias | 1,913 | 3,643 | estimate |
+| ppf | 64,249 | 153,153 | estimate |
+| outamp | 4,692 | 38,899 | estimate |
+| logdet | 38,383 | 113,613 | estimate |
+| holdcmp | 4,953 | 7,159 | estimate |
 | iqcal | 3,630 of cells | 20,449 | flow die, 143 x 143 um at 30% utilisation |
-| Total | | 486,449 | 141,290 drawn, the rest estimated |
+| Total | | 474,873 | 137,021 drawn, the rest estimated |
 
 The total leaves out the routes between blocks. The filter's devices alone take 0.064 mm2, so the 0.08 mm2 that the architecture gives the filter (rowiqtrim architecture, Blocks) holds only if its resistors and capacitors are placed at no more than 1.25 times their area. The estimate is about twice that budget.
 
@@ -124,8 +124,8 @@ Each calibration run starts from mid-code (16, 16) and runs the transistor trim 
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | +3 deg, +0.5 dB | 28.5 | 27.2 | 25, 6 | 32 | 256 | 58.9 | 41.5 | 0.42 | 12.00 |
 | tt | -3 deg, +0.5 dB | 28.6 | 27.3 | 25, 26 | 30 | 240 | 58.2 | 41.4 | 0.42 | 12.00 |
-| tt | +3 deg, -0.5 dB | 27.8 | 27.8 | 5, 6 | 36 | 288 | 58.7 | 41.4 | 0.52 | 11.50 |
-| tt | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 34 | 272 | 59.2 | 41.4 | 0.52 | 11.50 |
+| tt | +3 deg, -0.5 dB | 27.8 | 27.8 | 5, 6 | 36 | 288 | 58.7 | 41.4 | 0.52 | 11.49 |
+| tt | -3 deg, -0.5 dB | 27.9 | 27.8 | 5, 26 | 34 | 272 | 59.2 | 41.4 | 0.52 | 11.49 |
 | slow_cold | +3 deg, +0.5 dB | 28.1 | 27.2 | 26, 6 | 33 | 264 | 59.3 | 44.5 | 0.43 | 12.15 |
 | slow_cold | -3 deg, +0.5 dB | 28.2 | 27.3 | 26, 26 | 31 | 248 | 59.6 | 44.7 | 0.43 | 12.15 |
 | slow_cold | +3 deg, -0.5 dB | 28.2 | 27.3 | 6, 6 | 35 | 280 | 58.7 | 44.6 | 0.36 | 11.65 |
@@ -141,20 +141,20 @@ Five fixed mismatch seeds at tt, each calibrated from mid-code at +3 deg and +0.
 
 | Seed | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 28.6 | 27.3 | 25, 6 | 32 | 256 | 58.5 | 42.0 |
-| 2 | 28.6 | 27.3 | 25, 7 | 31 | 248 | 57.9 | 41.1 |
-| 3 | 28.7 | 27.4 | 25, 7 | 31 | 248 | 62.6 | 41.6 |
-| 4 | 28.7 | 27.4 | 25, 6 | 32 | 256 | 59.4 | 42.8 |
-| 5 | 28.4 | 27.2 | 26, 7 | 30 | 240 | 56.4 | 43.7 |
+| 1 | 28.6 | 27.2 | 25, 6 | 32 | 256 | 58.0 | 41.5 |
+| 2 | 28.7 | 27.4 | 25, 7 | 31 | 248 | 62.3 | 42.0 |
+| 3 | 28.8 | 27.5 | 25, 7 | 31 | 248 | 62.4 | 42.3 |
+| 4 | 28.6 | 27.2 | 25, 6 | 32 | 256 | 62.9 | 42.3 |
+| 5 | 28.6 | 27.4 | 25, 7 | 31 | 248 | 59.4 | 41.3 |
 
 Four fixed mismatch samples at slow_cold, where det settles slowest after a code step, each calibrated from mid-code at -3 deg and -0.5 dB:
 
 | Sample | IRR before, 1 MHz (dB) | Before, band min (dB) | Codes (amp, phase) | Steps | Calibration time (us) | IRR after, 1 MHz (dB) | After, band min (dB) | Gain error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 28.2 | 27.2 | 6, 26 | 33 | 264 | 61.6 | 44.2 | 0.37 |
-| 2 | 28.2 | 27.2 | 6, 26 | 33 | 264 | 64.5 | 44.1 | 0.35 |
-| 3 | 28.1 | 27.1 | 6, 26 | 33 | 264 | 76.2 | 44.9 | 0.36 |
-| 4 | 28.1 | 27.3 | 6, 26 | 35 | 280 | 55.4 | 43.0 | 0.37 |
+| 1 | 28.2 | 27.3 | 6, 26 | 33 | 264 | 64.4 | 44.7 | 0.37 |
+| 2 | 28.0 | 27.0 | 6, 26 | 33 | 264 | 66.5 | 44.3 | 0.35 |
+| 3 | 28.0 | 27.0 | 6, 26 | 33 | 264 | 63.2 | 44.1 | 0.37 |
+| 4 | 28.2 | 27.4 | 6, 25 | 32 | 256 | 57.1 | 44.0 | 0.39 |
 
 | Row | Figure | Worst (range) | Limit | Where |
 |---|---|---|---|---|
@@ -162,15 +162,15 @@ Four fixed mismatch samples at slow_cold, where det settles slowest after a code
 | irr_1mhz | cal.irr_1mhz_db | 57.2 dB (57.2 to 60.2) | at least 40 (spec) | fast_hot, -3 deg, +0.5 dB |
 | irr_1mhz_stretch | cal.irr_1mhz_db | 57.2 dB | at least 45 (spec, stretch) | fast_hot, -3 deg, +0.5 dB |
 | irr_band | cal.irr_band_db | 41.4 dB (41.4 to 44.8) | at least 36 (spec) | tt, -3 deg, -0.5 dB |
-| irr_band_mismatch | cal.irr_band_db | 41.1 dB (41.1 to 43.7) | at least 36 (spec) | tt, seed 2 |
-| irr_1mhz_mismatch_slow_cold | cal.irr_1mhz_db | 55.4 dB (55.4 to 76.2) | at least 40 | slow_cold, -3 deg, -0.5 dB, sample 4 |
-| irr_band_mismatch_slow_cold | cal.irr_band_db | 43.0 dB (43.0 to 44.9) | at least 36 | slow_cold, -3 deg, -0.5 dB, sample 4 |
+| irr_band_mismatch | cal.irr_band_db | 41.3 dB (41.3 to 42.3) | at least 36 (spec) | tt, seed 5 |
+| irr_1mhz_mismatch_slow_cold | cal.irr_1mhz_db | 57.1 dB (57.1 to 66.5) | at least 40 | slow_cold, -3 deg, -0.5 dB, sample 4 |
+| irr_band_mismatch_slow_cold | cal.irr_band_db | 44.0 dB (44.0 to 44.7) | at least 36 | slow_cold, -3 deg, -0.5 dB, sample 4 |
 | neighbour_gap | cal.neighbour_gap_db | -2.9 dB (-4.1 to -2.9) | at most 1 (spec) | tt, -3 deg, +0.5 dB |
 | gain | cal.gain_error_db | 0.78 dB (0.36 to 0.78) | at most 1.5 (spec) | fast_hot, +3 deg, -0.5 dB |
 | cal_settled_sign, cal_settled_sign_mismatch, cal_settled_sign_mismatch_slow_cold | cal.misread_compares | 0 | at most 0 | every calibration |
 | cal_decisions_held, cal_decisions_held_mismatch | cal.latch_changes | 0 | at most 0 | the twelve nominal calibrations and the five tt seeds; the slow_cold samples, which no row of it judges, also read 0 |
 
-neighbour_gap is held at tt for the nominal runs only. On the five seeds the calibrated code's IRR at 1 MHz was 1.3 to 9.0 dB above that of its best neighbour, and on the four slow_cold samples 1.1 to 24.6 dB. The seeds are other chips than in earlier runs, because the kit's mismatch draws follow the devices in netlist order and holdcmp has new devices.
+neighbour_gap is held at tt for the nominal runs only. On the five seeds the calibrated code's IRR at 1 MHz was 2.3 to 9.1 dB above that of its best neighbour, and on the four slow_cold samples 1.0 to 14.5 dB.
 
 ![IRR and gain before and after calibration at the three corners](irr_corners.png)
 
@@ -206,7 +206,7 @@ In the start-up testbench the supply rises from 0 V over 1 to 6 us with every no
 | iqi_opamp_gain | iqi_opamp.a0_db | 68.7 dB | at least 60 | fast_hot | op-amp extracted |
 | iqi_opamp_gbw | iqi_opamp.gbw_mhz | 98.0 MHz | at least 15 | fast_hot | op-amp extracted |
 | dac_amp_carry_7_8, 15_16, 23_24 | iqi_dac_mono.amp_step_*_db | 0.046 dB | at least 0.025 | slow_cold, fast_hot | core extracted |
-| dac_phase_carry_7_8, 15_16, 23_24 | iqi_dac_mono.phase_step_*_deg | 0.289 deg | at least 0.156 | slow_cold, fast_hot | core extracted |
+| dac_phase_carry_7_8, 15_16, 23_24 | iqi_dac_mono.phase_step_*_deg | 0.290 deg | at least 0.156 | slow_cold, fast_hot | core extracted |
 | injection_tracking | iqi_dac_mono.inj_track_deg | 0.58 deg | at most 1 | slow_cold | core extracted |
 | ppf_rejection | ppf_ac.ppf_rej_min_db | 45.0 dB | at least 44 | slow_cold | schematic |
 | outamp_gbw | outamp_loop.gbw_mhz | 81.6 MHz | at least 40 | fast_hot | schematic |
@@ -245,30 +245,30 @@ The drawn core's own configuration passed DRC (the kit's KLayout deck, without d
 
 ### Model figures
 
-The model figures come from the clean-clone CI run of commit eecf588 (8 cores), the run of the transistor figures above. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
+The model figures come from the clean-clone CI run of commit 4df1636 (8 cores), the run of the transistor figures above. The model is Verilog-A with its parameters from block simulations of the extracted core at the same corner. The model bench compares the model's calibration with a transistor calibration of its own at +3 deg and +0.5 dB. The yield bench calibrates 200 model chips at each corner, each at its own imbalance within 0.7 dB and 4.5 deg, with mismatch, with its detector law drawn from 20 fits of the detector under the kit's mismatch, and with det noise sized from .noise (an estimate).
 
 | Row | Figure | Worst | Limit | Where | Source |
 |---|---|---|---|---|---|
 | model_agreement | model.irr_gap_db | 0.17 dB (0.02 to 0.17) | at most 3 dB (spec) | slow_cold | model against core extracted |
 | model_same_code | model.same_code_gap_db | 0.17 dB | at most 1 dB | slow_cold | model against core extracted |
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 dB | slow_cold | model against core extracted |
-| model_band_yield | mc.irr_band_p1_db | 38.3 dB (38.3 to 41.7) | at least 36 dB (spec) | fast_hot | model |
-| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.5 dB (40.5 to 42.3) | at least 36 dB | tt | model |
-| mc_cpu_time | mc.cpu_s | 263 s (252 to 263) | at most 600 s | tt | model |
+| model_band_yield | mc.irr_band_p1_db | 38.9 dB (38.9 to 41.8) | at least 36 dB (spec) | fast_hot | model |
+| model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.1) | at least 36 dB | tt | model |
+| mc_cpu_time | mc.cpu_s | 294 s (265 to 294) | at most 600 s | slow_cold | model |
 
 | Corner | Model codes | Transistor codes | Model IRR at 1 MHz | Transistor IRR at 1 MHz |
 |---|---|---|---|---|
 | tt | 25, 6 | 25, 6 | 58.94 dB | 58.87 dB |
 | slow_cold | 26, 6 | 26, 6 | 59.45 dB | 59.28 dB |
-| fast_hot | 25, 6 | 25, 6 | 57.92 dB | 57.90 dB |
+| fast_hot | 25, 6 | 25, 6 | 57.92 dB | 57.91 dB |
 
 | Corner | First percentile with noise | Median with noise | First percentile without noise | Chips at a code end |
 |---|---|---|---|---|
-| tt | 39.3 dB | 41.9 dB | 40.5 dB | 0 |
-| slow_cold | 41.7 dB | 43.7 dB | 42.3 dB | 1 |
-| fast_hot | 38.3 dB | 42.5 dB | 40.9 dB | 1 |
+| tt | 39.1 dB | 42.0 dB | 40.4 dB | 0 |
+| slow_cold | 41.8 dB | 43.8 dB | 42.1 dB | 1 |
+| fast_hot | 38.9 dB | 42.6 dB | 40.8 dB | 1 |
 
-The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.6 to 2.6 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search. The model takes holdcmp's threshold from the holdcmp_tb deck and the comparator's sigma (93 to 94 uV) from the StrongARM's and the preamplifier's input pairs over the hold's gain of 29. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
+The yield row is met at every corner. Det noise at the present output noise (279 nV/sqrt(Hz) at tt, 195 uV rms in phase and as much in quadrature at the detector input) costs 0.3 to 1.9 dB of the first percentile. The model's det noise is the noise within the detector's noise bandwidth alone. The wideband noise at the detector input, which raises the detector's floor, is left out, so this cost is a lower bound. Every chip finished its search. The model takes holdcmp's threshold from the holdcmp_tb deck and the comparator's sigma (93 to 94 uV) from the StrongARM's and the preamplifier's input pairs over the hold's gain of 29. The first percentile is taken by nearest rank, the second lowest of 200 chips. At tt the bench's deck printed the same result for every chip in three runs and in two CI runs. Between those CI runs two noisy chips at fast_hot ended at other codes, both above 41 dB, and the first percentiles did not change (Model: a chip that decides differently from run to run). The detector's law under mismatch, which each chip draws from, spreads at tt from 14.9 to 17.3 mV/dB in slope and from 92 to 167 uV in floor over 20 samples (Model: detector law and its spread).
 
 ![Band-minimum IRR of the 200 model chips at fast_hot, with and without det noise](yield_fast_hot.png)
 
@@ -295,4 +295,4 @@ The SDC gives the outside 300 ns at each port, so the setup figure is nearly the
 
 ![The drawn interpolator core: iqi_dac on the left, iqi_opamp on the right](iqi_core.png)
 
-iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells, with common-centroid R-2R arrays (Interpolator core layout). The picture is made by `klayout -zz -r layout/render.py` from the built GDS.
+iqi_dac and iqi_opamp are drawn by `layout/core.py` from the kit's PCells, with common-centroid R-2R arrays (Interpolator core layout). The picture is made by `klayout -zz -r layout/render.py` from the built GDS. Every part of the core's N+ active outside the n-well lies within 20 um of a substrate tie (the kit's latch-up rule LU.b), as a KLayout region script run by hand on the GDS of 4df1636 found; CI runs the kit's deck, which tests LU.b only by whether an N+ region comes that near at one point.

@@ -10,11 +10,11 @@ The picture is made by `klayout -zz -r layout/render.py` from the built GDS.
 
 | Cell | Size | Area (CELL.area_um2) |
 |---|---|---|
-| iqi_dac | 190.6 x 586.8 um | 111,838 um2 |
+| iqi_dac | 190.6 x 564.4 um | 107,569 um2 |
 | iqi_opamp | 106.3 x 138.5 um | 14,726 um2 |
-| core, DAC and two op-amps | | 141,290 um2 |
+| core, DAC and two op-amps | | 137,021 um2 |
 
-The figures are those of the rewired DAC (last section); the first DAC took 184.2 x 528.6 um.
+The figures are those of the rewired DAC (last section) with its switch-row ties beside the switches (Problems met); the first DAC took 184.2 x 528.6 um.
 
 iqi_dac is a stack of rows. From the bottom: the amplitude DAC's lower switches, its resistor array and its upper switches, then the same three rows for the phase DAC, and on top the own-path and feedback resistors beside the four 0.8 pF capacitors. A routing channel runs below every row and above the last one.
 
@@ -45,18 +45,20 @@ Every pin drops on Metal2 into the channel beside its row. There each net has on
 
 The op-amp's resistors take their bottom head aside on Metal1, so that both pins drop into the channel above. The capacitor plates leave through a TopMetal1 tab with TopVia1 and a Metal5 tab, each onto a via stack down to Metal2.
 
-A substrate tie runs along every NMOS row and switch row, tied to vss by drops between the devices. The PMOS row has an n-well tie on vdd.
+A substrate tie runs along every NMOS row and switch row, tied to vss by drops between the devices. Each lies along its devices' edge, so that no part of their N+ active is more than 20 um from it (the kit's latch-up rule LU.b): a switch row's tie is 1.6 um off the switches' edge away from the pins, 12.6 um from their far end. The PMOS row has an n-well tie on vdd.
 
 ## Sign-off
 
-All figures in this section come from the extracted layout of the rewired DAC, in the `signoff run signoff/core.toml -j 2` of a clean-clone CI run (SIGNOFF PASS), with capacitance extracted and no wire resistance. The first layout passed the same run on one core in 20.5 minutes.
+All figures in this section come from the extracted layout of commit 4df1636, in the `signoff run signoff/core.toml -j 2` of its clean-clone CI run (SIGNOFF PASS), with capacitance extracted and no wire resistance. The first layout passed the same run on one core in 20.5 minutes.
 
 | Check | iqi_dac | iqi_opamp |
 |---|---|---|
 | drc (kit's KLayout deck, no density) | no violation | no violation |
 | lvs | 240 devices, 33 ports match | 40 devices, 8 ports match |
-| pex, wiring capacitance | 4912 fF | 757 fF |
-| area | 111,838 um2 | 14,726 um2 |
+| pex, wiring capacitance | 4898 fF | 757 fF |
+| area | 107,569 um2 | 14,726 um2 |
+
+The kit's deck passes LU.b for an N+ region that comes within 20 um of a tie at any one point. On the GDS of 4df1636, N+ active outside the n-well less the substrate ties grown by 20 um leaves nothing in either cell, so every part of it lies within 20 um of a tie. That was a KLayout region script run by hand; CI does not run it. The kit's run_drc.py, run by hand in full without density, also reports no violation on either cell.
 
 The configuration holds one row on each block. The op-amp's row is its loaded gain-bandwidth from benches/iqi_opamp.sp, an op-amp alone. The DAC's row is the amplitude step across the 15/16 carry from benches/iqi_dac_carry.sp, which runs the two 6 us windows of iqi_dac_mono around that carry and nothing else, because the whole iqi_dac_mono transient ran for more than 20 CPU minutes at slow_cold on the extracted core without finishing. The project configuration still runs iqi_dac_mono for its carry rows, now on the extracted core.
 
@@ -72,15 +74,15 @@ The schematic gave 97.0, 97.4 and 92.7 MHz and a 15/16 step of 0.0464 and 0.0465
 
 ## Locked rows on the extracted core
 
-The project configuration gives both blocks their layout, so every row of the channel simulates the extracted op-amps and DAC (the polyphase filter, the switch drivers and the other blocks stay schematics). The first DAC layout missed injection tracking on its extraction, so for a while only the op-amp was extracted there (Rewired DAC, below). With the rewired DAC in, the benches that hold the DAC were run with `signoff sim signoff/rowiqtrim.toml BENCH --corner tt,slow_cold,fast_hot`:
+The project configuration gives both blocks their layout, so every row of the channel simulates the extracted op-amps and DAC (the polyphase filter, the switch drivers and the other blocks stay schematics). The first DAC layout missed injection tracking on its extraction, so for a while only the op-amp was extracted there (Rewired DAC, below). On the DAC of 4df1636 the figures come from the clean-clone CI run of the README, except the tt column of the two carry steps, which CI does not run at tt and which come from `signoff sim signoff/rowiqtrim.toml iqi_dac_mono --corner tt`:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | iqi_loop.pm_deg, I and Q (at least 55) | 73.8, 73.9 | 81.6, 81.7 | 66.2, 66.3 |
 | iqi_loop.cm_pm_deg, I and Q (at least 45) | 66.3, 66.3 | 70.3, 70.3 | 60.9, 60.9 |
 | iqi_dac_mono.inj_track_deg (at most 1) | 0.45 | 0.58 | 0.35 |
-| iqi_dac_mono.amp_step_15_16_db (at least 0.025) | 0.0449 | 0.0458 | 0.0467 |
-| iqi_dac_mono.phase_step_15_16_deg (at least 0.156) | 0.291 | 0.289 | 0.290 |
+| iqi_dac_mono.amp_step_15_16_db (at least 0.025) | 0.0450 | 0.0481 | 0.0463 |
+| iqi_dac_mono.phase_step_15_16_deg (at least 0.156) | 0.293 | 0.290 | 0.290 |
 
 Runs on the first DAC layout gave common-mode margins of 68.8 deg at slow_cold and 58.7 deg at fast_hot, against 66.2 deg on the schematic at fast_hot. The calibration figures on the extracted core are those of the README.
 
@@ -91,13 +93,14 @@ Runs on the first DAC layout gave common-mode margins of 68.8 deg at slow_cold a
 | A DAC unit left unconnected | tests/faults/dac_unit_open.patch | make layout | lvs: 96 rppd in the layout against 100 | `signoff run signoff/core.toml -j 1` |
 | Miller capacitors at a third, in the schematic and the layout script | tests/faults/miller_third.patch | make extracted | iqi_cm_phase_margin | the clean-clone CI run of the README; the fault's own run, below |
 
-In the clean-clone CI run of the README, with both blocks extracted, the Miller fault was caught by iqi_cm_phase_margin at 2.87 deg (fast_hot). Before that, with the first DAC layout, it was run by `signoff run signoff/rowiqtrim.toml --only faults -j 1`. In the patched copy the extracted op-amp matched its schematic (both capacitors 16.33 um square) and iqi_cm_phase_margin failed. cm_pm_deg was 5.6 and 5.7 deg at tt and -23.4 and -23.6 deg at fast_hot, while pm_deg stayed at 68.9 to 69.3 and 60.7 to 61.1 deg. At slow_cold the transient operating point left both op-amps off their working point (loop gain -34 dB at 1 kHz), so the loop never crossed 0 dB and that run gave no value. The comparison run that the command starts next holds every row of the configuration, the calibration bench included, so it was stopped before it finished. The clean loop figures are those of the table above, and the whole sign-off run makes the comparison.
+In the clean-clone CI run of the README, with both blocks extracted, the Miller fault was caught by iqi_cm_phase_margin at 2.86 deg (fast_hot). Before that, with the first DAC layout, it was run by `signoff run signoff/rowiqtrim.toml --only faults -j 1`. In the patched copy the extracted op-amp matched its schematic (both capacitors 16.33 um square) and iqi_cm_phase_margin failed. cm_pm_deg was 5.6 and 5.7 deg at tt and -23.4 and -23.6 deg at fast_hot, while pm_deg stayed at 68.9 to 69.3 and 60.7 to 61.1 deg. At slow_cold the transient operating point left both op-amps off their working point (loop gain -34 dB at 1 kHz), so the loop never crossed 0 dB and that run gave no value. The comparison run that the command starts next holds every row of the configuration, the calibration bench included, so it was stopped before it finished. The clean loop figures are those of the table above, and the whole sign-off run makes the comparison.
 
 ## Problems met
 
 - The first DRC run of iqi_dac found off-grid shapes at the capacitor via stacks (placed at 0.3 and 0.7 of the plate) and Metal3 and Metal4 pads of those stacks under the 0.144 um2 minimum area, then one Metal3 track of a single drop below it. Every coordinate is now snapped to 5 nm, the stack pads are 0.4 um square and a track is at least 0.6 um long.
+- The two top switch rows of iqi_dac had their ties 12.8 um past the switches' upper edge instead of beside it, which left the lower 3.5 um of each of the 40 switches more than 20 um from a tie (LU.b). The kit's deck tests LU.b by whether an N+ region comes within 20 um of a tie anywhere, so it passed them. The ties now sit 1.6 um off the edge, as in the bottom rows, and the DAC is 22.4 um shorter.
 - The loop bench read the probe resistance from the device in place (`r_dc` of xrop). The extracted netlist renumbers devices, so that name is gone. The bench now reads it from a copy of the same rppd (1/1 um) at vcm. On a scratch deck both gave 299.96 Ohm at fast_hot and 353.73 Ohm at slow_cold.
 
 ## Rewired DAC
 
-The first DAC layout lagged the injected path behind the own path: on its extraction injection_tracking read 2.70 deg at tt and 3.05 deg at slow_cold against 1 deg (0.57 and 0.72 on the schematic), from wiring capacitance on the 50 kOhm ladder nets. The ladder nets now run on short, spaced tracks beside the array, the I and Q paths are kept apart, and the own path's remaining lag is matched by a plate over a split own-path resistor. On the rewired DAC's extraction iqi_dac_mono gives 0.58 deg at slow_cold and 0.35 deg at fast_hot. The rewired DAC passes the kit's DRC deck (`signoff run signoff/core.toml --only drc`) and the LVS match (`signoff extract`), at 190.6 x 586.8 um and 111,838 um2. The unit-open fault still fails the match (96 rppd in the layout against 100).
+The first DAC layout lagged the injected path behind the own path: on its extraction injection_tracking read 2.70 deg at tt and 3.05 deg at slow_cold against 1 deg (0.57 and 0.72 on the schematic), from wiring capacitance on the 50 kOhm ladder nets. The ladder nets now run on short, spaced tracks beside the array, the I and Q paths are kept apart, and the own path's remaining lag is matched by a plate over a split own-path resistor. On the rewired DAC's extraction iqi_dac_mono gives 0.58 deg at slow_cold and 0.35 deg at fast_hot. The rewired DAC passes the kit's DRC deck (`signoff run signoff/core.toml --only drc`) and the LVS match (`signoff extract`), at 190.6 x 564.4 um and 107,569 um2 with its switch-row ties beside the switches. The unit-open fault still fails the match (96 rppd in the layout against 100).
