@@ -501,7 +501,8 @@ def switch_row(row, part, legs, x0, x1, flip):
         row.place(part, x, 0.0, {"d": drain, "g": gate, "s": source}, flip=flip)
         drops.append(x + 6.7)
     end = start + (slots[-1][0] + 3) * UNIT
-    row.tap(x0, end, 1.6 if flip else -1.6, False, "vss", drops, side=-1 if flip else 1)
+    side = -1 if flip else 1     # the way the pins point; the tie lies on the other side
+    row.tap(x0, end, -1.6 * side, False, "vss", drops, side=side)
     return end
 
 
