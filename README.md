@@ -17,7 +17,7 @@ rowiqtrim is a self-calibrating low-IF I/Q image-reject channel for the Bluetoot
 
 The interpolator core (iqi_opamp and iqi_dac) is drawn, and every row that uses it simulates its extracted netlist (Magic, capacitance only, prepared by `tools/prepare_extracted.py`). Every other block is a schematic. Corners are the kit's typical, slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Only SIGNOFF PASS is signed off; the run ends SIGNOFF OPEN while rows stand on the pending list.
 
-Every figure below comes from the clean-clone CI run of commit 4df1636 (`.ci/run` with an empty HOME on 8 cores, 56 minutes, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner, five mismatch seeds at tt and four mismatch samples at slow_cold with -0.5 dB and -3 deg. holdcmp holds its preamplifier closed through a feedback capacitor, so the compare follows det's settled step rather than its path through the high half (doc/notes/holdcmp-settled-compare.md). No compare of any calibration read a settled det step of 3 mV or more with the other sign. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
+Every figure below comes from the clean-clone CI run of commit 90a2e68 on two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME, 160 minutes and 315 CPU-minutes, verdict SIGNOFF OPEN for the channel, with only the output_noise row open, and SIGNOFF PASS for the drawn core). The 8-core CI run of 4df1636, whose layout is the same, gave the same figures except the CPU times. The calibration rows hold four imbalance signs (+-3 deg, +-0.5 dB) at each corner, five mismatch seeds at tt and four mismatch samples at slow_cold with -0.5 dB and -3 deg. holdcmp holds its preamplifier closed through a feedback capacitor, so the compare follows det's settled step rather than its path through the high half (doc/notes/holdcmp-settled-compare.md). No compare of any calibration read a settled det step of 3 mV or more with the other sign. The model rows come from the model (Verilog-A, its parameters from block simulations of the extracted core at each corner).
 
 | Row | Figure | Worst | Limit | Where | Netlist |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the clean-clone CI run of commit 4df1636 (`.ci/run
 | model_nine_codes | model.nine_code_gap_db | 0.17 dB (0.11 to 0.17) | at most 1 | slow_cold | model and core extracted |
 | model_band_yield | mc.irr_band_p1_db | 38.9 dB (38.9 to 41.8) | at least 36 | fast_hot | model |
 | model_band_yield_quiet | mc.quiet_irr_band_p1_db | 40.4 dB (40.4 to 42.1) | at least 36 | tt | model |
-| mc_cpu_time | mc.cpu_s | 294 s (265 to 294) | at most 600 | slow_cold | model |
+| mc_cpu_time | mc.cpu_s | 244 s (239 to 244) | at most 600 | fast_hot | model |
 | logic_bench | rtl.failures | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_reset | reset.unknown_outputs | 0 | at most 0 | no corner | RTL, Icarus |
 | logic_route | flow.route_violations | 0 | at most 0 | no corner | stock flow |
@@ -64,7 +64,7 @@ The other project rows (DAC carries, op-amp gain and gain-bandwidth, output-ampl
 
 The output noise (.noise estimate, 265 to 293 nV/sqrt(Hz) against 120) stays on the pending list, and is the one row that keeps the channel's sign-off open. The interpolator's operating point still needs source stepping, or ngspice's transient fallback at slow_cold (doc/notes/iqi-operating-point.md); the calibration transient starts from nodesets of the quiet channel.
 
-Run time (doc/notes/cal-runtime.md): the calibration transient runs at ngspice's default charge tolerance with the default solver, and a search that stops on 'timestep too small' at a clock edge, as two of the twenty-one did in the CI run of 4df1636, runs again at chgtol=1e-16 with KLU (`cal.tran_tries`). A quiet operating point that every stepping method misses, as at slow_cold, is solved again with 1 TOhm from every node to ground and serves only as nodesets. In the clean-clone CI run of eecf588 (8 cores, empty HOME, green) CI took 51 minutes and 300 CPU-minutes (17799 s user, 177 s system of every process). Its twenty-one calibration benches took 345 to 897 s of CPU each (`cal.cpu_s`; transient 304 to 497 s where it ran once and 660 to 832 s where it ran twice), 181 CPU-minutes in all, the model benches 443 to 790 s and the 200-seed benches 219 to 225 s. In the CI run of 4df1636 (56 minutes; the CPU time of the whole run was not taken) the calibration benches took 395 to 1062 s of CPU each (transient 344 to 509 s where it ran once and 943 to 1002 s where it ran twice), 190 CPU-minutes in all. CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list); where the rest would come from is in doc/notes/cal-runtime.md.
+Run time (doc/notes/cal-runtime.md): the calibration transient runs at ngspice's default charge tolerance with the default solver, and a search that stops on 'timestep too small' at a clock edge, as two of the twenty-one did in the CI runs of 4df1636 and 90a2e68, runs again at chgtol=1e-16 with KLU (`cal.tran_tries`). A quiet operating point that every stepping method misses, as at slow_cold, is solved again with 1 TOhm from every node to ground and serves only as nodesets. In the clean-clone CI run of eecf588 (8 cores, empty HOME, green) CI took 51 minutes and 300 CPU-minutes (17799 s user, 177 s system of every process). Its twenty-one calibration benches took 345 to 897 s of CPU each (`cal.cpu_s`; transient 304 to 497 s where it ran once and 660 to 832 s where it ran twice), 181 CPU-minutes in all, the model benches 443 to 790 s and the 200-seed benches 219 to 225 s. In the CI run of 4df1636 (56 minutes; the CPU time of the whole run was not taken) the calibration benches took 395 to 1062 s of CPU each (transient 344 to 509 s where it ran once and 943 to 1002 s where it ran twice), 190 CPU-minutes in all. On two cores (`taskset -c 0,1 bash .ci/run`, clean clone of 90a2e68, empty HOME, green) CI took 160 minutes and 315 CPU-minutes (18685 s user, 189 s system), and its calibration benches 341 to 1127 s of CPU each, 186 CPU-minutes in all. CI does not fit a two-core machine's 120 minutes (row ci_two_cores on the pending list); where the rest would come from is in doc/notes/cal-runtime.md.
 
 Crossed corners (slow and fast transistors at the opposite temperature and supply, sf and fs, passives against transistors) are run outside CI by `make crossed`, which writes doc/crossed-corners.md. In its last run the filter's rejection (42.9 dB against 44, wcs passives at 85 C) and four detector rows (slope, log-linearity, settling and noise bandwidth) were missed at some of the crossings; they are listed in doc/notes/crossed-corner-misses.md and not mended. Every other row measured there was met.
 
@@ -99,7 +99,7 @@ make setup cal
 make check
 ```
 
-Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 56 minutes on 8 cores in the clean-clone run above.
+Both commands print nothing while the simulations run, and `make check` runs the longest. With the model benches, which add one transistor calibration and one 200-seed model run at each corner, CI took 56 minutes on 8 cores (clean clone of 4df1636) and 160 minutes on two (clean clone of 90a2e68).
 
 Progress can be followed in the folders that signoff writes as each bench starts: build/signoff/rowiqtrim/spec/BENCH/CORNER/ for `make check` (the calibration bench adds the imbalance to the corner's folder name, as in tt_imb_db_0.5_imb_deg_3) and build/signoff/rowiqtrim.sim.cal/spec/cal/ for `make cal`. Deck benches write run.log and command benches command.log, where the model benches report each stage. A calibration bench writes cal_tran.log when its transient ends, and cal_decisions.csv with every compare of its search: det's step between hold and compare, the StrongARM's input, and `fell` as decided and as read by the logic. `python3 tools/decisions.py FIRST SECOND` names the first compare at which two such logs differ.
 
